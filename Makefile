@@ -1,0 +1,43 @@
+# ArlBalanced-driver
+SHELL := bash
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+LEAVES := arl_cell arl_bias arl_swbank arl_term
+CONFIG := signoff/arlbalanced.toml
+
+.PHONY: all venv netlists test signoff clean
+
+all: netlists
+
+# PYTHON ENVIRONMENT
+venv: $(VENV)/.done
+$(VENV)/.done: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+# LEAF NETLISTS
+netlists: $(LEAVES:%=build/xschem/%.spice)
+
+# Each run gets its own undo store, since xschem runs started together can
+# otherwise exit without a netlist.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set top_subckt 1; set undo_type memory' \
+	    -o $(CURDIR)/build/xschem -N $*.spice $*.sch
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+include $(wildcard mk/*.mk)
+
+# TESTS AND SIGN-OFF
+test: venv
+	$(PY) -m pytest -q tests
+
+signoff: all
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build
