@@ -1,0 +1,9 @@
+module constant(a, y);
+  input a;
+  output y;
+  sg13g2_nand2_1 g1 (
+    .A(a),
+    .B(1'b1),
+    .Y(y)
+  );
+endmodule

@@ -1,0 +1,9 @@
+module garbled(a, y);
+  input a;
+  output y;
+  sg13g2_inv_1 g1 (
+    .A(a),
+    .Y(y)
+  );
+  always @(a) y = ~a;
+endmodule

@@ -1,0 +1,8 @@
+module unknown(a, y);
+  input a;
+  output y;
+  sg13g2_inv_3 g1 (
+    .A(a),
+    .Y(y)
+  );
+endmodule
