@@ -26,7 +26,7 @@ netlists: $(LEAVES:%=build/xschem/%.spice)
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	    --tcl 'set top_subckt 1; set undo_type memory' \
+	    --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o $(CURDIR)/build/xschem -N $*.spice $*.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
