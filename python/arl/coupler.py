@@ -24,18 +24,22 @@ EPS_OXIDE = 4.1
 # would add the same capacitance to both modes, and the even mode has a
 # seventh of the odd mode's, so it would hardly tune the equal split. Joined
 # strips switch line-to-line capacitance, which is where the odd mode is.
-# Switch figures are from an AC run of one sg13_lv_nmos (l = 0.13 um, typical)
-# at 30 GHz: on resistance times width and off capacitance per width.
-RON_WIDTH = 660e-6  # ohm m
-COFF_PER_WIDTH = 0.54e-9  # F/m
+# Switch figures per width are from an AC run of one range pair of
+# arl_swbank (typical, 30 GHz), driven odd and even, on and off. The
+# switches' junctions and channel load each strip to ground as well.
+RON_WIDTH = 614e-6  # ohm m
+ON_GROUND_PER_WIDTH = 0.54e-9  # F/m
+OFF_GROUND_PER_WIDTH = 0.38e-9
+OFF_ACROSS_PER_WIDTH = 0.25e-9
 SUB_RATIO = 0.3  # strip to substrate over strip to line, TopMetal1 under TopMetal2
 BUS_CAP = 2e-15  # strip to the switch
 SHARED_CAP = 4e-15  # shared node of two switches, to ground
 GROUND_PATH = 20e-12  # strip to switch
-# The fine sets carry a small part of the line current, so their switches
-# are kept small: their floating remainder would otherwise use up the range.
-RANGE_Q = 15
-FINE_Q = 8
+# The strip branch Q sets each switch's width. A wider switch loads its strip
+# to ground through its junctions, which costs more in the even mode than its
+# lower resistance saves, so the hybrid's loss is least near these values.
+RANGE_Q = 4
+FINE_Q = 3
 Q_FREQUENCY = 30e9
 LINE_Q = 15
 LINE_GROUND_MIN = 5e-15  # line to substrate beside the strips, each node
@@ -128,11 +132,13 @@ def series(a, b):
 def set_capacitance(s, grounded):
     """Capacitance that one strip set adds at its line node, (even, odd)."""
     sub = SUB_RATIO * s.strip + BUS_CAP
-    off = COFF_PER_WIDTH * s.width
     shared = SHARED_CAP / 2
     if grounded:
-        return series(s.strip, sub + shared), s.strip
-    return series(s.strip, sub + series(off, shared)), series(s.strip, sub + off)
+        ground = sub + ON_GROUND_PER_WIDTH * s.width
+        return series(s.strip, ground + shared), s.strip
+    ground = sub + OFF_GROUND_PER_WIDTH * s.width
+    across = OFF_ACROSS_PER_WIDTH * s.width
+    return series(s.strip, ground + series(across, shared)), series(s.strip, ground + across)
 
 
 def bisect(function, low, high):
@@ -274,11 +280,11 @@ def modal_centres(d, code):
     return d.f0 * math.sqrt(even0 / even), d.f0 * math.sqrt(odd0 / odd)
 
 
-# LOSSLESS FOUR-PORT
+# FOUR-PORT
 def four_port(d, code, f):
-    """S-matrix of the lossless lumped coupler with ideal switches, ports p1..p4."""
+    """S-matrix of the lumped coupler with its strip sets and switches, ports p1..p4."""
     w = 2 * math.pi * f
-    nodes = 4 + 12 + 6  # line nodes, strips, shared nodes
+    nodes = 4 + 12 + 12 + 6  # line nodes, strips, switch pins, shared nodes
     y = np.zeros((nodes, nodes), complex)
 
     def branch(a, b, admittance):
@@ -288,7 +294,8 @@ def four_port(d, code, f):
             y[a, b] -= admittance
             y[b, a] -= admittance
 
-    z_lines = 1j * w * d.l * np.array([[1, d.k], [d.k, 1]])
+    r_line = 2 * math.pi * Q_FREQUENCY * d.l / LINE_Q
+    z_lines = 1j * w * d.l * np.array([[1, d.k], [d.k, 1]]) + r_line * np.eye(2)
     y_lines = np.linalg.inv(z_lines)
     incidence = np.zeros((nodes, 2))
     incidence[0, 0], incidence[1, 0] = 1, -1
@@ -301,17 +308,25 @@ def four_port(d, code, f):
 
     for index, s in enumerate(d.sets):
         grounded = not (code >> s.bit) & 1
-        off = COFF_PER_WIDTH * s.width
+        path = 1j * w * GROUND_PATH + 2 * math.pi * Q_FREQUENCY * GROUND_PATH / LINE_Q
         sub = SUB_RATIO * s.strip + BUS_CAP
-        on = 1 / (RON_WIDTH / s.width)
+        if grounded:
+            ground = ON_GROUND_PER_WIDTH * s.width
+            across = 1 / (RON_WIDTH / s.width)
+        else:
+            ground = OFF_GROUND_PER_WIDTH * s.width
+            across = 1j * w * OFF_ACROSS_PER_WIDTH * s.width
         for end, pair in enumerate(((0, 2), (1, 3))):
-            mid = 16 + 2 * index + end
+            mid = 28 + 2 * index + end
             branch(mid, None, 1j * w * SHARED_CAP)
             for node in pair:
                 strip = 4 + 4 * index + node
+                pin = 16 + 4 * index + node
                 branch(node, strip, 1j * w * s.strip)
                 branch(strip, None, 1j * w * sub)
-                branch(strip, mid, on if grounded else 1j * w * off)
+                branch(strip, pin, 1 / path)
+                branch(pin, None, 1j * w * ground)
+                branch(pin, mid, across)
 
     # Reduce to the four ports.
     a, b = slice(0, 4), slice(4, nodes)

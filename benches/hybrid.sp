@@ -1,0 +1,133 @@
+hybrids with their switch banks and terminations, every code
+.include spice/arl_hybrid.spice
+
+* SUPPLY AND CODE
+vsup vdd 0 {vdd}
+vc2 c2 0 dc 0
+vc1 c1 0 dc 0
+vc0 c0 0 dc 0
+rc2 c2 code2 1k
+rc1 c1 code1 1k
+rc0 c0 code0 1k
+xinv2 gate2 code2 vdd 0 sg13g2_inv_2
+xinv1 gate1 code1 vdd 0 sg13g2_inv_2
+xinv0 gate0 code0 vdd 0 sg13g2_inv_2
+
+* INPUT HYBRID, PORTS 1 TO 3
+v1 i1 0 dc 0 ac 1 portnum 1 z0 50
+v2 i2 0 dc 0 ac 1 portnum 2 z0 50
+v3 i3 0 dc 0 ac 1 portnum 3 z0 50
+xhybrid_in i1 i2 i3 i4
++ a2_1 a2_2 a2_3 a2_4 a1_1 a1_2 a1_3 a1_4 a0_1 a0_2 a0_3 a0_4 0 arl_hybrid
+xbank_in a2_1 a2_2 a2_3 a2_4 a1_1 a1_2 a1_3 a1_4 a0_1 a0_2 a0_3 a0_4
++ gate2 gate1 gate0 0 arl_swbank
+xterm_in i4 0 arl_term
+
+* OUTPUT HYBRID, PORTS 4 TO 6
+v4 o1 0 dc 0 ac 1 portnum 4 z0 50
+v5 o2 0 dc 0 ac 1 portnum 5 z0 50
+v6 o3 0 dc 0 ac 1 portnum 6 z0 50
+xhybrid_out o1 o2 o3 o4
++ b2_1 b2_2 b2_3 b2_4 b1_1 b1_2 b1_3 b1_4 b0_1 b0_2 b0_3 b0_4 0 arl_hybrid
+xbank_out b2_1 b2_2 b2_3 b2_4 b1_1 b1_2 b1_3 b1_4 b0_1 b0_2 b0_3 b0_4
++ gate2 gate1 gate0 0 arl_swbank
+xterm_out o4 0 arl_term
+
+.control
+set num_threads=1
+
+* Vectors live in the plot of their analysis, so values kept across
+* analyses are held in variables.
+op
+let supply = v(vdd)
+set supply = "$&supply"
+set suffix = _ghz
+
+foreach code 000 001 010 011 100 101 110 111
+  let digits = $code
+  let bit2 = floor(digits/100)
+  let bit1 = floor(digits/10) - 10*bit2
+  let bit0 = digits - 10*floor(digits/10)
+  set bit2 = "$&bit2"
+  set bit1 = "$&bit1"
+  set bit0 = "$&bit0"
+  let level2 = $bit2*$supply
+  let level1 = $bit1*$supply
+  let level0 = $bit0*$supply
+  alter vc2 dc = $&level2
+  alter vc1 dc = $&level1
+  alter vc0 dc = $&level0
+
+  * GATE LEVELS
+  op
+  let gates = vector(6)
+  let gates[0] = v(xbank_in.g2_13)
+  let gates[1] = v(xbank_in.g1_13)
+  let gates[2] = v(xbank_in.g0_13)
+  let gates[3] = v(xbank_out.g2_13)
+  let gates[4] = v(xbank_out.g1_13)
+  let gates[5] = v(xbank_out.g0_13)
+  let wanted = vector(6)
+  let wanted[0] = (1 - $bit2)*$supply
+  let wanted[1] = (1 - $bit1)*$supply
+  let wanted[2] = (1 - $bit0)*$supply
+  let wanted[3] = wanted[0]
+  let wanted[4] = wanted[1]
+  let wanted[5] = wanted[2]
+  let off_rail = vecmax(abs(gates - wanted))
+  echo "gate_$code" levels $&gates
+  if off_rail > 0.1*$supply
+    echo "Error: code $code has a gate $&off_rail V from its rail"
+  end
+
+  * CROSSOVER
+  * meas on an sp plot crashes this ngspice, so the crossing is found by hand.
+  sp lin 201 20e9 40e9
+  let split = db(s_2_1) - db(s_3_1)
+  let f = real(frequency)
+  let crossing = -1
+  let index = 0
+  while index < length(split) - 1
+    let here = split[index]
+    let next = split[index + 1]
+    if here >= 0 & next < 0 & crossing < 0
+      let crossing = f[index] + (f[index + 1] - f[index])*here/(here - next)
+    end
+    let index = index + 1
+  end
+  if crossing < 0
+    echo "Error: code $code has no crossover from 20 to 40 GHz"
+  end
+  let xover = crossing/1e9
+  echo xover_$code$suffix = $&xover
+
+  * LOSS BEYOND THE SPLIT AT THE NOMINAL CODES
+  * Points 85 and 125 are 28.5 and 32.5 GHz.
+  let loss = -10*log10(mag(s_2_1)^2 + mag(s_3_1)^2)
+  let loss_out = -10*log10(mag(s_5_4)^2 + mag(s_6_4)^2)
+  if $code = 001
+    let loss_low_in = loss[85]
+    let loss_low_out = loss_out[85]
+    set loss_low_in = "$&loss_low_in"
+    set loss_low_out = "$&loss_low_out"
+  end
+  if $code = 101
+    let loss_high_in = loss[125]
+    let loss_high_out = loss_out[125]
+    set loss_high_in = "$&loss_high_in"
+    set loss_high_out = "$&loss_high_out"
+  end
+end
+
+let loss_in = vector(2)
+let loss_in[0] = $loss_low_in
+let loss_in[1] = $loss_high_in
+let loss_out = vector(2)
+let loss_out[0] = $loss_low_out
+let loss_out[1] = $loss_high_out
+let loss_in_db = vecmax(loss_in)
+let loss_out_db = vecmax(loss_out)
+print loss_in_db
+print loss_out_db
+.endc
+.end
