@@ -41,44 +41,12 @@ set num_threads=1
 op
 let supply = v(vdd)
 set supply = "$&supply"
+set bank_in = xbank_in
+set bank_out = xbank_out
 set suffix = _ghz
 
 foreach code 000 001 010 011 100 101 110 111
-  let digits = $code
-  let bit2 = floor(digits/100)
-  let bit1 = floor(digits/10) - 10*bit2
-  let bit0 = digits - 10*floor(digits/10)
-  set bit2 = "$&bit2"
-  set bit1 = "$&bit1"
-  set bit0 = "$&bit0"
-  let level2 = $bit2*$supply
-  let level1 = $bit1*$supply
-  let level0 = $bit0*$supply
-  alter vc2 dc = $&level2
-  alter vc1 dc = $&level1
-  alter vc0 dc = $&level0
-
-  * GATE LEVELS
-  op
-  let gates = vector(6)
-  let gates[0] = v(xbank_in.g2_13)
-  let gates[1] = v(xbank_in.g1_13)
-  let gates[2] = v(xbank_in.g0_13)
-  let gates[3] = v(xbank_out.g2_13)
-  let gates[4] = v(xbank_out.g1_13)
-  let gates[5] = v(xbank_out.g0_13)
-  let wanted = vector(6)
-  let wanted[0] = (1 - $bit2)*$supply
-  let wanted[1] = (1 - $bit1)*$supply
-  let wanted[2] = (1 - $bit0)*$supply
-  let wanted[3] = wanted[0]
-  let wanted[4] = wanted[1]
-  let wanted[5] = wanted[2]
-  let off_rail = vecmax(abs(gates - wanted))
-  echo "gate_$code" levels $&gates
-  if off_rail > 0.1*$supply
-    echo "Error: code $code has a gate $&off_rail V from its rail"
-  end
+  .include benches/set_code.ctl
 
   * CROSSOVER
   * meas on an sp plot crashes this ngspice, so the crossing is found by hand.

@@ -1,0 +1,40 @@
+quadrature and amplitude balance at the cell inputs, nominal codes
+.include benches/driver_fixture.spice
+vsource source 0 dc 0 ac 1
+rsource source rf_in 50
+rload rf_out 0 50
+
+.control
+set num_threads=1
+op
+let supply = v(vdd)
+set supply = "$&supply"
+set bank_in = xdut.xcore.xbank_in
+set bank_out = xdut.xcore.xbank_out
+
+foreach code 001 101
+  .include benches/set_code.ctl
+
+  if $code = 001
+    ac lin 13 27e9 30e9
+  else
+    ac lin 13 31e9 34e9
+  end
+  let ratio = v(xdut.base_b)/v(xdut.base_a)
+  let phase = 180/pi*cph(ratio)
+  let phase_error = vecmax(abs(abs(phase) - 90))
+  let imbalance = vecmax(abs(db(ratio)))
+  set phase_$code = "$&phase_error"
+  set imbalance_$code = "$&imbalance"
+end
+
+let phase_error_low_deg = $phase_001
+let phase_error_high_deg = $phase_101
+let imbalance_low_db = $imbalance_001
+let imbalance_high_db = $imbalance_101
+print phase_error_low_deg
+print phase_error_high_deg
+print imbalance_low_db
+print imbalance_high_db
+.endc
+.end
