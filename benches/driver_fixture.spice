@@ -5,7 +5,7 @@ vsup vdd 0 {vdd}
 iref 0 iref dc 0.3m
 vc2 c2 0 dc 0
 vc1 c1 0 dc 0
-vc0 c0 0 dc 0
+vc0 c0 0 dc {vdd}
 rc2 c2 code2 1k
 rc1 c1 code1 1k
 rc0 c0 code0 1k

@@ -1,0 +1,25 @@
+driver supply power and cell currents, idle at the nominal low code
+.include benches/driver_fixture.spice
+rin rf_in 0 50
+rout rf_out 0 50
+
+.control
+set num_threads=1
+* An operating point can land on a wrong state silently, so the currents are
+* read from a settled transient.
+tran 5p 2n
+meas tran supply_a avg i(vsup) from=1n to=2n
+meas tran reference_v avg v(iref) from=1n to=2n
+meas tran return_a avg v(xdut.xcore.xreturn_a.m) from=1n to=2n
+meas tran return_b avg v(xdut.xcore.xreturn_b.m) from=1n to=2n
+meas tran supply_v avg v(vdd) from=1n to=2n
+let supply_mw = 1e3*(-supply_a*supply_v + reference_v*0.3e-3)
+let cell_a_ma = 1e3*return_a/0.1
+let cell_b_ma = 1e3*return_b/0.1
+let v_iref = reference_v
+print supply_mw
+print cell_a_ma
+print cell_b_ma
+print v_iref
+.endc
+.end
