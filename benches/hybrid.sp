@@ -9,9 +9,9 @@ vc0 c0 0 dc 0
 rc2 c2 code2 1k
 rc1 c1 code1 1k
 rc0 c0 code0 1k
-xinv2 gate2 code2 vdd 0 sg13g2_inv_2
-xinv1 gate1 code1 vdd 0 sg13g2_inv_2
-xinv0 gate0 code0 vdd 0 sg13g2_inv_2
+xinv2 gate2 code2 vdd 0 sg13g2_inv_8
+xinv1 gate1 code1 vdd 0 sg13g2_inv_8
+xinv0 gate0 code0 vdd 0 sg13g2_inv_8
 
 * INPUT HYBRID, PORTS 1 TO 3
 v1 i1 0 dc 0 ac 1 portnum 1 z0 50

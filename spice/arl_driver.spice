@@ -1,0 +1,41 @@
+.include spice/arl_return.spice
+.include spice/arl_core.spice
+.include spice/arl_hybrid.spice
+.include spice/arl_match.spice
+
+.subckt arl_driver rf_in rf_out iref code2 code1 code0 vdd vss
+
+* GATE DRIVERS
+* A code bit of 1 leaves its strips floating, so each gate takes the inverted bit.
+xinv2 gate2 code2 vdd vss sg13g2_inv_8
+xinv1 gate1 code1 vdd vss sg13g2_inv_8
+xinv0 gate0 code0 vdd vss sg13g2_inv_8
+
+* INPUT HYBRID
+xhybrid_in rf_in thru_in cpl_in iso_in
++ sin2_1 sin2_2 sin2_3 sin2_4 sin1_1 sin1_2 sin1_3 sin1_4 sin0_1 sin0_2 sin0_3 sin0_4
++ vss arl_hybrid
+xterm_in iso_in vss arl_term
+
+* INPUT MATCHING
+xmatch_in_a thru_in base_a vss arl_match_in
+xmatch_in_b cpl_in base_b vss arl_match_in
+
+* CORE
+xcore base_a base_b col_a col_b iref
++ sin2_1 sin2_2 sin2_3 sin2_4 sin1_1 sin1_2 sin1_3 sin1_4 sin0_1 sin0_2 sin0_3 sin0_4
++ sout2_1 sout2_2 sout2_3 sout2_4 sout1_1 sout1_2 sout1_3 sout1_4 sout0_1 sout0_2 sout0_3 sout0_4
++ gate2 gate1 gate0 vdd vss arl_core
+
+* OUTPUT MATCHING
+xmatch_out_a col_a load_a vdd vss arl_match_out
+xmatch_out_b col_b load_b vdd vss arl_match_out
+
+* OUTPUT HYBRID
+* Cell A took the through path at the input, so it enters the coupled port
+* here and both paths add at p1.
+xhybrid_out rf_out load_b load_a iso_out
++ sout2_1 sout2_2 sout2_3 sout2_4 sout1_1 sout1_2 sout1_3 sout1_4 sout0_1 sout0_2 sout0_3 sout0_4
++ vss arl_hybrid
+xterm_out iso_out vss arl_term
+.ends arl_driver
