@@ -32,7 +32,7 @@ def test_grover_bar_by_hand():
 
 
 def test_line_length_meets_equation_7(design):
-    assert 2 * design.l_self - design.l_mutual == pytest.approx(design.l, rel=1e-6)
+    assert 2 * design.l_self - design.l_mutual == pytest.approx(design.line_l, rel=1e-6)
 
 
 # CODE PLAN

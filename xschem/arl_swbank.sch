@@ -20,15 +20,15 @@ C {iopin.sym} -400 -720 0 0 {name=p13 lab=gate2}
 C {iopin.sym} -400 -680 0 0 {name=p14 lab=gate1}
 C {iopin.sym} -400 -640 0 0 {name=p15 lab=gate0}
 C {iopin.sym} -400 -600 0 0 {name=p16 lab=vss}
-T {range set: strip branch Q 4 on an 83 fF strip at 30 GHz, least hybrid loss. Gate resistors of 2 kohm, one a pair, so the gate node is a virtual ground in the odd mode} 0 -120 0 0 0.3 0.3 {}
+T {range set: strip branch Q 4 on a 50 fF strip at 30 GHz, least hybrid loss. Gate resistors of 2 kohm, one a pair, so the gate node is a virtual ground in the odd mode} 0 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M2_1
 l=0.13u
-w=38u
-ng=8
-as=8.65p
-ad=7.22p
-ps=51.14u
-pd=41.04u
+w=23.2u
+ng=4
+as=6.15p
+ad=4.41p
+ps=36.92u
+pd=24.72u
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -40,12 +40,12 @@ C {lab_pin.sym} 20 0 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 0 0 0 {name=l4 sig_type=std_logic lab=g2_13}
 C {sg13g2_pr/sg13_lv_nmos.sym} 250 0 0 0 {name=M2_3
 l=0.13u
-w=38u
-ng=8
-as=8.65p
-ad=7.22p
-ps=51.14u
-pd=41.04u
+w=23.2u
+ng=4
+as=6.15p
+ad=4.41p
+ps=36.92u
+pd=24.72u
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -86,12 +86,12 @@ C {lab_pin.sym} 680 -30 0 0 {name=l13 sig_type=std_logic lab=j2_13}
 C {lab_pin.sym} 680 30 0 0 {name=l14 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M2_2
 l=0.13u
-w=38u
-ng=8
-as=8.65p
-ad=7.22p
-ps=51.14u
-pd=41.04u
+w=23.2u
+ng=4
+as=6.15p
+ad=4.41p
+ps=36.92u
+pd=24.72u
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -103,12 +103,12 @@ C {lab_pin.sym} 820 0 0 0 {name=l17 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 780 0 0 0 {name=l18 sig_type=std_logic lab=g2_24}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1050 0 0 0 {name=M2_4
 l=0.13u
-w=38u
-ng=8
-as=8.65p
-ad=7.22p
-ps=51.14u
-pd=41.04u
+w=23.2u
+ng=4
+as=6.15p
+ad=4.41p
+ps=36.92u
+pd=24.72u
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -154,15 +154,15 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1600 -30 0 0 {name=l29 sig_type=std_logic lab=gate2}
 C {lab_pin.sym} 1600 30 0 0 {name=l30 sig_type=std_logic lab=vss}
-T {fine set of weight 2: Q 3 on a 28 fF strip. Gate resistors of 2 kohm, one a pair, so the gate node is a virtual ground in the odd mode} 0 180 0 0 0.3 0.3 {}
+T {fine set of weight 2: Q 3 on a 17 fF strip. Gate resistors of 2 kohm, one a pair, so the gate node is a virtual ground in the odd mode} 0 180 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M1_1
 l=0.13u
-w=9.6u
+w=5.8u
 ng=2
-as=3.26p
-ad=1.82p
-ps=20.56u
-pd=10.36u
+as=1.97p
+ad=1.1p
+ps=12.96u
+pd=6.56u
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -174,12 +174,12 @@ C {lab_pin.sym} 20 300 0 0 {name=l33 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 300 0 0 {name=l34 sig_type=std_logic lab=g1_13}
 C {sg13g2_pr/sg13_lv_nmos.sym} 250 300 0 0 {name=M1_3
 l=0.13u
-w=9.6u
+w=5.8u
 ng=2
-as=3.26p
-ad=1.82p
-ps=20.56u
-pd=10.36u
+as=1.97p
+ad=1.1p
+ps=12.96u
+pd=6.56u
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -220,12 +220,12 @@ C {lab_pin.sym} 680 270 0 0 {name=l43 sig_type=std_logic lab=j1_13}
 C {lab_pin.sym} 680 330 0 0 {name=l44 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=M1_2
 l=0.13u
-w=9.6u
+w=5.8u
 ng=2
-as=3.26p
-ad=1.82p
-ps=20.56u
-pd=10.36u
+as=1.97p
+ad=1.1p
+ps=12.96u
+pd=6.56u
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -237,12 +237,12 @@ C {lab_pin.sym} 820 300 0 0 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 780 300 0 0 {name=l48 sig_type=std_logic lab=g1_24}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1050 300 0 0 {name=M1_4
 l=0.13u
-w=9.6u
+w=5.8u
 ng=2
-as=3.26p
-ad=1.82p
-ps=20.56u
-pd=10.36u
+as=1.97p
+ad=1.1p
+ps=12.96u
+pd=6.56u
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -288,15 +288,15 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1600 270 0 0 {name=l59 sig_type=std_logic lab=gate1}
 C {lab_pin.sym} 1600 330 0 0 {name=l60 sig_type=std_logic lab=vss}
-T {fine set of weight 1: Q 3 on a 16 fF strip. Gate resistors of 2 kohm, one a pair, so the gate node is a virtual ground in the odd mode} 0 480 0 0 0.3 0.3 {}
+T {fine set of weight 1: Q 3 on a 10 fF strip. Gate resistors of 2 kohm, one a pair, so the gate node is a virtual ground in the odd mode} 0 480 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M0_1
 l=0.13u
-w=5.6u
+w=3.5u
 ng=2
-as=1.9p
-ad=1.06p
-ps=12.56u
-pd=6.36u
+as=1.19p
+ad=0.665p
+ps=8.36u
+pd=4.26u
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -308,12 +308,12 @@ C {lab_pin.sym} 20 600 0 0 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 600 0 0 {name=l64 sig_type=std_logic lab=g0_13}
 C {sg13g2_pr/sg13_lv_nmos.sym} 250 600 0 0 {name=M0_3
 l=0.13u
-w=5.6u
+w=3.5u
 ng=2
-as=1.9p
-ad=1.06p
-ps=12.56u
-pd=6.36u
+as=1.19p
+ad=0.665p
+ps=8.36u
+pd=4.26u
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -354,12 +354,12 @@ C {lab_pin.sym} 680 570 0 0 {name=l73 sig_type=std_logic lab=j0_13}
 C {lab_pin.sym} 680 630 0 0 {name=l74 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=M0_2
 l=0.13u
-w=5.6u
+w=3.5u
 ng=2
-as=1.9p
-ad=1.06p
-ps=12.56u
-pd=6.36u
+as=1.19p
+ad=0.665p
+ps=8.36u
+pd=4.26u
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -371,12 +371,12 @@ C {lab_pin.sym} 820 600 0 0 {name=l77 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 780 600 0 0 {name=l78 sig_type=std_logic lab=g0_24}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1050 600 0 0 {name=M0_4
 l=0.13u
-w=5.6u
+w=3.5u
 ng=2
-as=1.9p
-ad=1.06p
-ps=12.56u
-pd=6.36u
+as=1.19p
+ad=0.665p
+ps=8.36u
+pd=4.26u
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
