@@ -9,7 +9,7 @@ CONFIG := signoff/arlbalanced.toml
 
 .PHONY: all venv netlists test signoff clean
 
-all: netlists
+all: venv netlists coupler ctrl
 
 # PYTHON ENVIRONMENT
 venv: $(VENV)/.done
@@ -33,8 +33,12 @@ build/xschem/%.spice: xschem/%.sch
 include $(wildcard mk/*.mk)
 
 # TESTS AND SIGN-OFF
-test: venv
-	$(PY) -m pytest -q tests
+# signoff exits non-zero on SIGNOFF FAIL and ERROR, and zero on OPEN and PASS.
+test: all
+	PYTHONPATH=python $(PY) -m pytest -q tests
+	signoff run $(CONFIG)
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
 
 signoff: all
 	signoff run $(CONFIG)
