@@ -1,5 +1,3 @@
-"""Tunable twisted hybrid: L and C from the coupler specification, strip sets, lumped netlist."""
-
 import argparse
 import math
 import sys

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Convert a flat Yosys gate-level Verilog netlist into a SPICE subcircuit of kit standard cells."""
-
 import argparse
 import os
 import re
