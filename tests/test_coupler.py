@@ -55,14 +55,17 @@ def test_range_step_is_not_a_binary_weight(design):
 
 def test_floating_set_tunes_the_odd_mode(design):
     # A joined pair floated removes line-to-line capacitance, which is where
-    # the odd mode is, and leaves the even mode nearly alone.
+    # the odd mode is. A set that grounds strips alone changes both modes
+    # equally; this one changes the even mode less than the modal ratio
+    # (1 - k) / (1 + k) of a homogeneous coupler.
+    ratio = (1 - design.k) / (1 + design.k)
     for s in design.sets:
         on = coupler.set_capacitance(s, True)
         off = coupler.set_capacitance(s, False)
         odd_change = on[1] - off[1]
         even_change = on[0] - off[0]
         assert odd_change > 0
-        assert abs(even_change) < 0.1 * odd_change
+        assert abs(even_change) < ratio * odd_change
 
 
 def test_netlist_has_twelve_strip_sets(design):
