@@ -19,8 +19,8 @@ Every figure below is from the schematic (xschem leaf netlists with estimated wi
 
 | row | limit | worst | at |
 |---|---|---|---|
-| S21 at 28.5 GHz, code 001 | at least 6 dB | 8.96 dB | slow |
-| S21 at 32.5 GHz, code 101 | at least 6 dB | 8.74 dB | slow |
+| S21 at 28.5 GHz, code 001 | at least 6 dB | 8.95 dB | slow |
+| S21 at 32.5 GHz, code 101 | at least 6 dB | 8.73 dB | slow |
 | S21 spread, 27 to 30 GHz | at most 1.5 dB | 0.54 dB | fast |
 | S21 spread, 31 to 34 GHz | at most 1.5 dB | 0.62 dB | slow_cold |
 | S11, 27 to 30 GHz | at most -10 dB | -16.1 dB | slow |
@@ -38,8 +38,10 @@ Every figure below is from the schematic (xschem leaf netlists with estimated wi
 | hybrid loss beyond the split (stretch) | at most 2 dB | 0.98 dB | slow |
 | one cell alone, Rollett K, 1 to 60 GHz | above 1 | 1.09 | fast |
 | one cell alone, Rollett delta, 1 to 60 GHz | below 1 | 0.85 | fast |
+| hybrid equal split at code 001 | 28 to 29 GHz | 28.53 to 28.84 GHz | all corners |
+| hybrid equal split at code 101 | 32 to 33 GHz | 32.18 to 32.63 GHz | all corners |
 
-The reference pin sits at 1.05 V at typical and 1.14 V at slow_cold (cell-alone bench), which is the compliance the 0.3 mA reference source must meet. The crossover of the hybrids moves from 28.6 GHz at code 001 to 32.4 GHz at code 101 at typical (hybrid bench). The behavioural model, the logic bench and the flow of the code register are not built yet, so their rows stand in `signoff/pending` with the other open items.
+The reference pin sits at 1.05 V at typical and 1.14 V at slow_cold (cell-alone bench), which is the compliance the 0.3 mA reference source must meet. The last two rows are the project's own, as are the cell-alone rows. Three more crossings of process, passives, supply and temperature were run once outside CI (`doc/crossings.md`). The behavioural model, the logic bench and the flow of the code register are not built yet, so their rows stand in `signoff/pending` with the other open items.
 
 ## Use
 
