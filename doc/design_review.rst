@@ -42,13 +42,13 @@ The plan was reviewed before design work by working concrete cases through it, a
      - serious
      - Cell gain budget 12.5 dB typical and 10 dB slow at 34 GHz.
      - gain bench s21_high_db at slow; cell-alone S21 at every corner
-     - yes, CI: 8.74 dB at slow. The cell gives 11.95 dB at 34 GHz typical, 0.55 dB under its budget (doc/failures.md)
+     - yes, CI: 8.73 dB at slow. The cell gives 11.95 dB at 34 GHz typical, 0.55 dB under its budget (doc/failures.md)
    * - R6
      - An operating point can't clock a flip-flop, so S-parameter benches can't hold a code through the register.
      - serious
      - Static code through kit inverters in arl_driver; arl_ctrl only in arl_top. Every S-parameter deck prints its six gate levels and writes an error line when one is more than 10 % of vdd off its rail.
      - gain, stability, quad and hybrid benches; function bench compares with s21_high_db
-     - yes, CI: function 10.39 dB against s21_high_db 10.58 dB at typical
+     - yes, CI: function 10.51 dB against s21_high_db 10.58 dB at typical
    * - R7
      - The device's own slope makes the current spread 0.43 of the area spread, for a gain-difference sigma up to 0.42 dB.
      - moderate

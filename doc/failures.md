@@ -29,4 +29,4 @@ The register loaded 101 but not 001. Load and code changed 150 ps before the clo
 `set top_subckt 1` has no effect in this xschem, and the leaf netlists came out with `.subckt` commented out. The Makefile sets `top_is_subckt` instead.
 
 ## Cell gain budget short at 34 GHz
-The cell alone gives 11.95 dB at 34 GHz at typical against its 12.5 dB budget, and its current falls to 7.4 mA at slow, because the base current taken through iref grows as beta falls. Every driver row is still met (8.74 dB worst S21). The budget miss is kept open for the drawn core, whose wiring will cost gain.
+The cell alone gives 11.95 dB at 34 GHz at typical against its 12.5 dB budget, and its current falls to 7.4 mA at slow, because the base current taken through iref grows as beta falls. Every driver row is still met (8.73 dB worst S21). The drawn core will add wiring to the cell, so the cell is to be revisited with it.
