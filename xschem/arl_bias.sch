@@ -91,3 +91,6 @@ spiceprefix=X
 C {lab_pin.sym} 900 270 0 0 {name=lw7 sig_type=std_logic lab=bias_b}
 C {lab_pin.sym} 900 330 0 0 {name=lw8 sig_type=std_logic lab=vss}
 T {Wire loads: the bias lines run to both cells across the core} 600 200 0 0 0.3 0.3 {}
+T {R1, rppd 1 um by 3 um (845 ohm): about 210 mV at 0.25 mA} 0 400 0 0 0.3 0.3 {}
+T {C1, 30 um square MIM (1.36 pF): holds the reference node at RF} 0 440 0 0 0.3 0.3 {}
+T {R4, R5, rppd 1 um square (330 ohm): keep the cells' bias lines apart at RF} 0 480 0 0 0.3 0.3 {}

@@ -409,3 +409,8 @@ C {lab_pin.sym} 1720 570 0 0 {name=l109 sig_type=std_logic lab=e8}
 C {lab_pin.sym} 1720 630 0 0 {name=l110 sig_type=std_logic lab=vss}
 T {Each device has its own emitter resistor, so every HBT is ballasted on its own and draws its own area.} 0 -200 0 0 0.3 0.3 {}
 T {R1 is the low-band base load (about 200 ohm to the decoupled bias pin). R11-R18 and R2/C3 hold K above 1 at 15 to 25 GHz.} 0 -160 0 0 0.3 0.3 {}
+T {C1, 25 um square MIM (0.95 pF): DC block, 6 ohm at 27 GHz} 0 400 0 0 0.3 0.3 {}
+T {R21-R28, rppd 2 um by 0.8 um (140 ohm): 150 mV at 1.125 mA} 0 440 0 0 0.3 0.3 {}
+T {C11-C18, 30 um square MIM (1.36 pF each): emitter bypass, 4 ohm at 30 GHz} 0 480 0 0 0.3 0.3 {}
+T {C2, 40 um square MIM (2.4 pF): decouples the bias pin} 0 520 0 0 0.3 0.3 {}
+T {C4, C5, C21-C28: estimated wire loads} 0 560 0 0 0.3 0.3 {}
