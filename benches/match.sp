@@ -55,8 +55,8 @@ rb04 sb0_4 0 {tie}
 .control
 set num_threads=1
 op
-let cell_a_ma = 1e3*v(xcore.xreturn_a.m)/0.1
-let cell_b_ma = 1e3*v(xcore.xreturn_b.m)/0.1
+let cell_a_ma = 1e3*@r.xcore.xreturn_a.r1[i]
+let cell_b_ma = 1e3*@r.xcore.xreturn_b.r1[i]
 print cell_a_ma
 print cell_b_ma
 

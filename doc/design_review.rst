@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it, and again later with three more cases. The table keeps each finding with its failing case, severity, fix and the test or run that covers it. "Run" says whether that test or run has been carried out on the present design, and where.
+The plan was reviewed before design work by working concrete cases through it, and again later with three more cases. The table keeps each finding with its failing case, severity, fix and the test or run that covers it. "Run" says whether that test or run has been carried out on the present design, and where. "CI" is ``signoff run signoff/arlbalanced.toml`` as ``.ci/run`` runs it, on the schematic with estimated wire loads; no figure here is from an extracted layout.
 
 .. list-table::
    :header-rows: 1

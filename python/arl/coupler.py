@@ -343,8 +343,7 @@ def four_port(d, code, f):
 def crossover(d, code, low=15e9, high=50e9):
     """Frequency of equal split between the through and coupled ports."""
     def imbalance(f):
-        s = four_port(d, code, f)
-        return abs(s[1, 0]) - abs(s[2, 0])
+        return split_at(d, code, f)
 
     grid = np.linspace(low, high, 141)
     values = [imbalance(f) for f in grid]

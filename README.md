@@ -70,5 +70,6 @@ The project needs these tools on the machine: `signoff` (the sign-off command), 
 | `python/arl/` | coupler calculator, Touchstone reader, `make sparams`, Verilog-to-SPICE converter |
 | `benches/` | ngspice decks judged by the sign-off |
 | `signoff/` | configuration, locked limits, pending list |
-| `doc/` | design review, design failures, cell-alone notes |
+| `doc/` | design review, design failures, cell-alone notes, corner crossings |
+| `design/` | configuration for the once-only crossings outside CI |
 | `tests/` | pytest; `tests/cases/` holds inputs the project writes |

@@ -1,23 +1,23 @@
 # Design failures
 
-Each entry is a failure met while building the first cut, with its cause and fix. Figures are from the schematic unless stated.
+Each entry is a failure met while building the first cut, with its cause and fix. Bench figures are from the schematic, read with `signoff sim signoff/arlbalanced.toml BENCH --corner typical` unless a corner is named. Figures from the coupler calculator's lumped four-port (`make coupler`) are marked as such; they come from neither the schematic nor a layout.
 
 ## Grounded strips hardly tuned the hybrid
-The coupler calculator's four-port showed that strips which only ground their own line node change both modal capacitances by the same amount. The even mode has about a seventh of the odd mode's capacitance, so code 101 moved the equal split by well under the planned 4 GHz. We now join the two strips of one bit at one coupler end, one under each line, through their switches at a shared node. A joined pair switches line-to-line capacitance, which is where the odd mode is, and the hybrid bench reads 28.6 GHz at code 001 and 32.4 GHz at code 101 (typical).
+The coupler calculator's four-port (`make coupler`) showed that strips which only ground their own line node change both modal capacitances by the same amount. The even mode has about a seventh of the odd mode's capacitance, so code 101 moved the equal split by well under the planned 4 GHz. We now join the two strips of one bit at one coupler end, one under each line, through their switches at a shared node. A joined pair switches line-to-line capacitance, which is where the odd mode is, and the hybrid bench reads 28.6 GHz at code 001 and 32.4 GHz at code 101.
 
 ## Floating strips left too little even-mode capacitance
 A floating strip still reaches ground through its substrate capacitance and its switch. Sized for a proportional change in both modes, the strips alone needed more even-mode capacitance than a homogeneous coupler has. The calculator now fits the line-to-line capacitance for the nominal equal split and accepts an even mode heavier than a homogeneous coupler's.
 
 ## One gate resistor per switch loaded the strips
-With a 500 ohm resistor on each switch gate, each channel saw the resistor to ground through its gate capacitance, and the hybrid lost 1.7 dB beyond the split. The two switches of a pair now share one gate node and one resistor. The pair is driven in antiphase by the odd mode, so the gate node is a virtual ground there.
+With a 500 ohm resistor on each switch gate, each channel saw the resistor to ground through its gate capacitance, and the hybrid lost 1.7 dB beyond the split (an ngspice run of the hybrid bench's circuit at code 000, 28.5 GHz). The two switches of a pair now share one gate node and one resistor. The pair is driven in antiphase by the odd mode, so the gate node is a virtual ground there.
 
 ## The switch model missed the junction load
-The calculator first took the switch as an on resistance and an off capacitance across it. The bank's own AC run (one range pair, odd and even drive, on and off) showed about 0.5 fF/um to ground as well, and the crossovers came out 0.6 GHz low. The calculator now uses the measured figures per width. Wider switches then cost more through their junctions than they save in resistance, so the strip branch Q is set to 4 (range) and 3 (fine), where the hybrid's loss is least (0.93 dB at typical).
+The calculator first took the switch as an on resistance and an off capacitance across it. An ngspice AC run of the bank alone at typical, 30 GHz (one range pair, odd and even drive, on and off) showed about 0.5 fF/um to ground as well, and the crossovers came out 0.6 GHz low. The calculator now uses the measured figures per width. Wider switches then cost more through their junctions than they save in resistance, so the strip branch Q is set to 4 (range) and 3 (fine), where the four-port's loss is least. The hybrid bench then reads 0.93 dB beyond the split.
 
 ## Cell-input imbalance above 1 dB
-The quad bench read 1.28 dB over 27 to 30 GHz at typical. Removing the output hybrid brought it below 0.3 dB, so the cause is the cells' reverse transmission. Each cell's output sees the other cell's wave through the output hybrid's finite isolation between its through and coupled ports (-18 dB), and passes it back to its input.
+The quad bench read 1.28 dB over 27 to 30 GHz. A copy of its deck without the output hybrid (50 ohm in its place) brought it below 0.3 dB, so the cause is the cells' reverse transmission. Each cell's output sees the other cell's wave through the output hybrid's finite isolation between its through and coupled ports (-18 dB in the calculator's four-port), and passes it back to its input.
 - Attempt 1: an input L-section sized for least S11 (280 pH, 90 fF). The imbalance rose to 2.0 dB in the high range, and the section was put back.
-- Attempt 2: coupler lines 1.2 times the L of equation (1), which the calculator shows raises the port isolation to about -24 dB at 28.5 GHz. The worst imbalance is now 0.80 dB (slow_cold) and the row is met.
+- Attempt 2: coupler lines 1.2 times the L of equation (1), which raises the port isolation to about -24 dB at 28.5 GHz in the calculator's four-port. The worst imbalance in the CI run (`signoff run signoff/arlbalanced.toml`) is now 0.80 dB at slow_cold, and the row is met.
 
 ## The function bench missed the second load
 The register loaded 101 but not 001. Load and code changed 150 ps before the clock edge, which was inside the setup of the mux and flip-flop, so code and load now change 0.5 ns ahead. The range gates also took over 2 ns to settle behind sg13g2_inv_2 gate drivers, and these are now sg13g2_inv_8. The tones put a ripple of about 0.1 V on the gate nodes, so the function bench checks their average over each window.
@@ -29,4 +29,4 @@ The register loaded 101 but not 001. Load and code changed 150 ps before the clo
 `set top_subckt 1` has no effect in this xschem, and the leaf netlists came out with `.subckt` commented out. The Makefile sets `top_is_subckt` instead.
 
 ## Cell gain budget short at 34 GHz
-The cell alone gives 11.95 dB at 34 GHz at typical against its 12.5 dB budget, and its current falls to 7.4 mA at slow, because the base current taken through iref grows as beta falls. Every driver row is still met (8.73 dB worst S21). The drawn core will add wiring to the cell, so the cell is to be revisited with it.
+In the CI run the cell-alone bench gives 11.95 dB at 34 GHz at typical against its 12.5 dB budget, and the cell current falls to 7.4 mA at slow, because the base current taken through iref grows as beta falls. Every driver row is still met (8.73 dB worst S21, slow). The drawn core will add wiring to the cell, so the cell is to be revisited with it.
