@@ -1,29 +1,37 @@
-cell-alone stability, match and gain, one arl_cell with its matching in 50 ohm
-.include spice/arl_match.spice
+cell-alone stability, match and gain, cell A of arl_core with its matching in 50 ohm
 .include spice/arl_return.spice
+.include spice/arl_core.spice
+.include spice/arl_match.spice
 
-* SUPPLY AND REFERENCE
+* SUPPLY, REFERENCE AND CODE
 vsup vdd 0 {vdd}
 iref 0 iref dc 0.3m
-xbias iref bias_a bias_b vdd 0 arl_bias
+vg2 gate2 0 dc 0
+vg1 gate1 0 dc 0
+vg0 gate0 0 dc {vdd}
 
-* CELL UNDER TEST
+* CELL A UNDER TEST
 v1 p1 0 dc 0 ac 1 portnum 1 z0 50
-xin_a p1 in_a 0 arl_match_in
-xcell_a in_a col_a bias_a gnd_a arl_cell
-xret_a gnd_a 0 arl_return
-xout_a col_a p2 feed_a 0 arl_match_out
+xmatch_in_a p1 base_a 0 arl_match_in
+xmatch_out_a col_a p2 feed_a 0 arl_match_out
 v2 p2 0 dc 0 ac 1 portnum 2 z0 50
 * Zero-volt ammeter on the collector feed
 vsense vdd feed_a dc 0
 
-* SECOND CELL, TERMINATED
-xin_b t1 in_b 0 arl_match_in
-xcell_b in_b col_b bias_b gnd_b arl_cell
-xret_b gnd_b 0 arl_return
-xout_b col_b t2 vdd 0 arl_match_out
+* CELL B, TERMINATED
+xmatch_in_b t1 base_b 0 arl_match_in
+xmatch_out_b col_b t2 vdd 0 arl_match_out
 rt1 t1 0 50
 rt2 t2 0 50
+
+* CORE
+* The strip nodes stand alone here, so each is tied down for the operating point.
+xcore base_a base_b col_a col_b iref
++ sa2_1 sa2_2 sa2_3 sa2_4 sa1_1 sa1_2 sa1_3 sa1_4 sa0_1 sa0_2 sa0_3 sa0_4
++ sb2_1 sb2_2 sb2_3 sb2_4 sb1_1 sb1_2 sb1_3 sb1_4 sb0_1 sb0_2 sb0_3 sb0_4
++ gate2 gate1 gate0 vdd gnd_a gnd_b 0 arl_core
+xreturn gnd_a gnd_b 0 arl_return
+.include benches/strip_ties.spice
 
 .control
 set num_threads=1
@@ -32,14 +40,14 @@ set num_threads=1
 op
 let ic_ma = 1e3*i(vsense)
 let emit = vector(8)
-let emit[0] = v(xcell_a.e1)
-let emit[1] = v(xcell_a.e2)
-let emit[2] = v(xcell_a.e3)
-let emit[3] = v(xcell_a.e4)
-let emit[4] = v(xcell_a.e5)
-let emit[5] = v(xcell_a.e6)
-let emit[6] = v(xcell_a.e7)
-let emit[7] = v(xcell_a.e8)
+let emit[0] = v(xcore.xcell_a.e1)
+let emit[1] = v(xcore.xcell_a.e2)
+let emit[2] = v(xcore.xcell_a.e3)
+let emit[3] = v(xcore.xcell_a.e4)
+let emit[4] = v(xcore.xcell_a.e5)
+let emit[5] = v(xcore.xcell_a.e6)
+let emit[6] = v(xcore.xcell_a.e7)
+let emit[7] = v(xcore.xcell_a.e8)
 let vce_min_v = v(col_a) - vecmax(emit)
 let v_iref = v(iref)
 print ic_ma

@@ -1,5 +1,8 @@
 hybrids with their switch banks and terminations, every code
 .include spice/arl_hybrid.spice
+.include spice/arl_return.spice
+.include spice/arl_core.spice
+.include spice/arl_match.spice
 
 * SUPPLY AND CODE
 vsup vdd 0 {vdd}
@@ -19,8 +22,6 @@ v2 i2 0 dc 0 ac 1 portnum 2 z0 50
 v3 i3 0 dc 0 ac 1 portnum 3 z0 50
 xhybrid_in i1 i2 i3 i4
 + a2_1 a2_2 a2_3 a2_4 a1_1 a1_2 a1_3 a1_4 a0_1 a0_2 a0_3 a0_4 0 arl_hybrid
-xbank_in a2_1 a2_2 a2_3 a2_4 a1_1 a1_2 a1_3 a1_4 a0_1 a0_2 a0_3 a0_4
-+ gate2 gate1 gate0 0 arl_swbank
 xterm_in i4 0 arl_term
 
 * OUTPUT HYBRID, PORTS 4 TO 6
@@ -29,9 +30,25 @@ v5 o2 0 dc 0 ac 1 portnum 5 z0 50
 v6 o3 0 dc 0 ac 1 portnum 6 z0 50
 xhybrid_out o1 o2 o3 o4
 + b2_1 b2_2 b2_3 b2_4 b1_1 b1_2 b1_3 b1_4 b0_1 b0_2 b0_3 b0_4 0 arl_hybrid
-xbank_out b2_1 b2_2 b2_3 b2_4 b1_1 b1_2 b1_3 b1_4 b0_1 b0_2 b0_3 b0_4
-+ gate2 gate1 gate0 0 arl_swbank
 xterm_out o4 0 arl_term
+
+* CORE, CELLS IDLE
+* Each hybrid takes its own bank of the core. The cells are biased and
+* terminated in 50 ohm through their matching.
+iref 0 iref dc 0.3m
+xcore base_a base_b col_a col_b iref
++ a2_1 a2_2 a2_3 a2_4 a1_1 a1_2 a1_3 a1_4 a0_1 a0_2 a0_3 a0_4
++ b2_1 b2_2 b2_3 b2_4 b1_1 b1_2 b1_3 b1_4 b0_1 b0_2 b0_3 b0_4
++ gate2 gate1 gate0 vdd gnd_a gnd_b 0 arl_core
+xreturn gnd_a gnd_b 0 arl_return
+xmatch_in_a t1 base_a 0 arl_match_in
+xmatch_in_b t2 base_b 0 arl_match_in
+xmatch_out_a col_a t3 vdd 0 arl_match_out
+xmatch_out_b col_b t4 vdd 0 arl_match_out
+rt1 t1 0 50
+rt2 t2 0 50
+rt3 t3 0 50
+rt4 t4 0 50
 
 .control
 set num_threads=1
@@ -41,8 +58,8 @@ set num_threads=1
 op
 let supply = v(vdd)
 set supply = "$&supply"
-set bank_in = xbank_in
-set bank_out = xbank_out
+set bank_in = xcore.xbank_in
+set bank_out = xcore.xbank_out
 set suffix = _ghz
 
 foreach code 000 001 010 011 100 101 110 111

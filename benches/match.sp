@@ -21,42 +21,19 @@ xmatch_in_b p3 base_b 0 arl_match_in
 xmatch_out_b col_b p4 vdd 0 arl_match_out
 v4 p4 0 dc 0 ac 1 portnum 4 z0 50
 
-* The strip nodes stand alone here, so each is tied down for the operating point.
+* CORE
 xcore base_a base_b col_a col_b iref
 + sa2_1 sa2_2 sa2_3 sa2_4 sa1_1 sa1_2 sa1_3 sa1_4 sa0_1 sa0_2 sa0_3 sa0_4
 + sb2_1 sb2_2 sb2_3 sb2_4 sb1_1 sb1_2 sb1_3 sb1_4 sb0_1 sb0_2 sb0_3 sb0_4
-+ gate2 gate1 gate0 vdd 0 arl_core
-.param tie = 10k
-ra21 sa2_1 0 {tie}
-ra22 sa2_2 0 {tie}
-ra23 sa2_3 0 {tie}
-ra24 sa2_4 0 {tie}
-ra11 sa1_1 0 {tie}
-ra12 sa1_2 0 {tie}
-ra13 sa1_3 0 {tie}
-ra14 sa1_4 0 {tie}
-ra01 sa0_1 0 {tie}
-ra02 sa0_2 0 {tie}
-ra03 sa0_3 0 {tie}
-ra04 sa0_4 0 {tie}
-rb21 sb2_1 0 {tie}
-rb22 sb2_2 0 {tie}
-rb23 sb2_3 0 {tie}
-rb24 sb2_4 0 {tie}
-rb11 sb1_1 0 {tie}
-rb12 sb1_2 0 {tie}
-rb13 sb1_3 0 {tie}
-rb14 sb1_4 0 {tie}
-rb01 sb0_1 0 {tie}
-rb02 sb0_2 0 {tie}
-rb03 sb0_3 0 {tie}
-rb04 sb0_4 0 {tie}
++ gate2 gate1 gate0 vdd gnd_a gnd_b 0 arl_core
+xreturn gnd_a gnd_b 0 arl_return
+.include benches/strip_ties.spice
 
 .control
 set num_threads=1
 op
-let cell_a_ma = 1e3*@r.xcore.xreturn_a.r1[i]
-let cell_b_ma = 1e3*@r.xcore.xreturn_b.r1[i]
+let cell_a_ma = 1e3*@r.xreturn.r_a[i]
+let cell_b_ma = 1e3*@r.xreturn.r_b[i]
 print cell_a_ma
 print cell_b_ma
 

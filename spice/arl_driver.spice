@@ -25,7 +25,10 @@ xmatch_in_b cpl_in base_b vss arl_match_in
 xcore base_a base_b col_a col_b iref
 + sin2_1 sin2_2 sin2_3 sin2_4 sin1_1 sin1_2 sin1_3 sin1_4 sin0_1 sin0_2 sin0_3 sin0_4
 + sout2_1 sout2_2 sout2_3 sout2_4 sout1_1 sout1_2 sout1_3 sout1_4 sout0_1 sout0_2 sout0_3 sout0_4
-+ gate2 gate1 gate0 vdd vss arl_core
++ gate2 gate1 gate0 vdd gnd_a gnd_b vss arl_core
+
+* EMITTER RETURNS
+xreturn gnd_a gnd_b vss arl_return
 
 * OUTPUT MATCHING
 xmatch_out_a col_a load_a vdd vss arl_match_out

@@ -1,9 +1,14 @@
-.subckt arl_return cell vss
-* Estimated ground return of one cell: emitter straps, via stack and the
-* bypass capacitors' plates to the core's ground. Capacitance-only extraction
-* can't see it. Grover's bar (equation 3 of the coupler calculator) gives
-* 7.8 pH for 20 um of 10 um by 0.5 um metal; the via stack brings it to about
-* 10 pH, and the metal stack in parallel to about 0.1 ohm.
-l1 cell m 10p
-r1 m vss 0.1
+.subckt arl_return gnd_a gnd_b vss
+* Emitter returns of both cells, from the core's gnd_a and gnd_b pins to the
+* ground outside it. Capacitance-only extraction sees neither the self nor
+* the mutual inductance, so they enter here.
+* Estimate before drawing, at the budget's ceiling: 15 pH a cell, 2 pH mutual.
+.param l_self = 15p
+.param l_mutual = 2p
+.param r_return = 0.1
+l_a gnd_a m_a {l_self}
+r_a m_a vss {r_return}
+l_b gnd_b m_b {l_self}
+r_b m_b vss {r_return}
+k_ab l_a l_b {l_mutual/l_self}
 .ends arl_return

@@ -31,6 +31,23 @@ def test_grover_bar_by_hand():
     assert coupler.bar_mutual(100e-6, 8e-6) == pytest.approx(45.95e-12, abs=0.01e-12)
 
 
+def test_staggered_filaments_by_hand():
+    # 100 um and 50 um, 10 um apart, the short one starting 25 um along:
+    # g(x) = x asinh(x/d) - sqrt(x^2 + d^2), g(75) = 127.772 um, g(25) = 14.255 um,
+    # M = 1e-7 * (2 g(75) - 2 g(25)) = 22.70 pH
+    assert coupler.filament_mutual(100e-6, 50e-6, 25e-6, 10e-6) == pytest.approx(22.70e-12, abs=0.01e-12)
+    # the same pair in the other order gives the same mutual
+    assert coupler.filament_mutual(50e-6, 100e-6, -25e-6, 10e-6) == pytest.approx(22.70e-12, abs=0.01e-12)
+
+
+def test_staggered_filaments_meet_the_equal_bars():
+    equal = coupler.filament_mutual(100e-6, 100e-6, 0, 8e-6)
+    assert equal == pytest.approx(coupler.bar_mutual(100e-6, 8e-6), rel=1e-9)
+    # end to end, 10 um between them and 8 um aside:
+    # 1e-7 * (g(110) - 2 g(60) + g(10)) = 1e-7 * (254.415 - 204.436 - 2.325) um
+    assert coupler.filament_mutual(50e-6, 50e-6, 60e-6, 8e-6) == pytest.approx(4.765e-12, abs=0.005e-12)
+
+
 def test_line_length_meets_equation_7(design):
     assert 2 * design.l_self - design.l_mutual == pytest.approx(design.line_l, rel=1e-6)
 

@@ -7,7 +7,8 @@ E {}
 C {iopin.sym} -200 40 0 0 {name=p1 lab=in}
 C {iopin.sym} -200 80 0 0 {name=p2 lab=out}
 C {iopin.sym} -200 120 0 0 {name=p3 lab=bias}
-C {iopin.sym} -200 160 0 0 {name=p4 lab=vss}
+C {iopin.sym} -200 160 0 0 {name=p4 lab=ret}
+C {iopin.sym} -200 200 0 0 {name=p5 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1
 model=cap_cmim
 w=25e-6
@@ -63,6 +64,9 @@ C {lab_pin.sym} 500 30 0 0 {name=l12 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 600 0 0 0 {name=C5 model=cparasitic C=15f spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=l13 sig_type=std_logic lab=out}
 C {lab_pin.sym} 600 30 0 0 {name=l14 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 700 0 0 0 {name=C6 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 700 -30 0 0 {name=l301 sig_type=std_logic lab=base}
+C {lab_pin.sym} 700 30 0 0 {name=l302 sig_type=std_logic lab=out}
 C {sg13g2_pr/rppd.sym} 200 300 0 0 {name=R11
 w=2.65e-6
 l=0.5e-6
@@ -93,7 +97,7 @@ b=0
 m=1
 }
 C {lab_pin.sym} 200 570 0 0 {name=l21 sig_type=std_logic lab=e1}
-C {lab_pin.sym} 200 630 0 0 {name=l22 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 200 630 0 0 {name=l22 sig_type=std_logic lab=ret}
 C {sg13g2_pr/cap_cmim.sym} 260 600 0 0 {name=C11
 model=cap_cmim
 w=30e-6
@@ -102,7 +106,7 @@ m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 260 570 0 0 {name=l23 sig_type=std_logic lab=e1}
-C {lab_pin.sym} 260 630 0 0 {name=l24 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 260 630 0 0 {name=l24 sig_type=std_logic lab=ret}
 C {sg13g2_pr/cap_cpara.sym} 320 600 0 0 {name=C21 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 320 570 0 0 {name=l25 sig_type=std_logic lab=e1}
 C {lab_pin.sym} 320 630 0 0 {name=l26 sig_type=std_logic lab=vss}
@@ -136,7 +140,7 @@ b=0
 m=1
 }
 C {lab_pin.sym} 400 570 0 0 {name=l33 sig_type=std_logic lab=e2}
-C {lab_pin.sym} 400 630 0 0 {name=l34 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 400 630 0 0 {name=l34 sig_type=std_logic lab=ret}
 C {sg13g2_pr/cap_cmim.sym} 460 600 0 0 {name=C12
 model=cap_cmim
 w=30e-6
@@ -145,7 +149,7 @@ m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 460 570 0 0 {name=l35 sig_type=std_logic lab=e2}
-C {lab_pin.sym} 460 630 0 0 {name=l36 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 460 630 0 0 {name=l36 sig_type=std_logic lab=ret}
 C {sg13g2_pr/cap_cpara.sym} 520 600 0 0 {name=C22 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 520 570 0 0 {name=l37 sig_type=std_logic lab=e2}
 C {lab_pin.sym} 520 630 0 0 {name=l38 sig_type=std_logic lab=vss}
@@ -179,7 +183,7 @@ b=0
 m=1
 }
 C {lab_pin.sym} 600 570 0 0 {name=l45 sig_type=std_logic lab=e3}
-C {lab_pin.sym} 600 630 0 0 {name=l46 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 600 630 0 0 {name=l46 sig_type=std_logic lab=ret}
 C {sg13g2_pr/cap_cmim.sym} 660 600 0 0 {name=C13
 model=cap_cmim
 w=30e-6
@@ -188,7 +192,7 @@ m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 660 570 0 0 {name=l47 sig_type=std_logic lab=e3}
-C {lab_pin.sym} 660 630 0 0 {name=l48 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 660 630 0 0 {name=l48 sig_type=std_logic lab=ret}
 C {sg13g2_pr/cap_cpara.sym} 720 600 0 0 {name=C23 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 720 570 0 0 {name=l49 sig_type=std_logic lab=e3}
 C {lab_pin.sym} 720 630 0 0 {name=l50 sig_type=std_logic lab=vss}
@@ -222,7 +226,7 @@ b=0
 m=1
 }
 C {lab_pin.sym} 800 570 0 0 {name=l57 sig_type=std_logic lab=e4}
-C {lab_pin.sym} 800 630 0 0 {name=l58 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 800 630 0 0 {name=l58 sig_type=std_logic lab=ret}
 C {sg13g2_pr/cap_cmim.sym} 860 600 0 0 {name=C14
 model=cap_cmim
 w=30e-6
@@ -231,7 +235,7 @@ m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 860 570 0 0 {name=l59 sig_type=std_logic lab=e4}
-C {lab_pin.sym} 860 630 0 0 {name=l60 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 860 630 0 0 {name=l60 sig_type=std_logic lab=ret}
 C {sg13g2_pr/cap_cpara.sym} 920 600 0 0 {name=C24 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 920 570 0 0 {name=l61 sig_type=std_logic lab=e4}
 C {lab_pin.sym} 920 630 0 0 {name=l62 sig_type=std_logic lab=vss}
@@ -265,7 +269,7 @@ b=0
 m=1
 }
 C {lab_pin.sym} 1000 570 0 0 {name=l69 sig_type=std_logic lab=e5}
-C {lab_pin.sym} 1000 630 0 0 {name=l70 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1000 630 0 0 {name=l70 sig_type=std_logic lab=ret}
 C {sg13g2_pr/cap_cmim.sym} 1060 600 0 0 {name=C15
 model=cap_cmim
 w=30e-6
@@ -274,7 +278,7 @@ m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 1060 570 0 0 {name=l71 sig_type=std_logic lab=e5}
-C {lab_pin.sym} 1060 630 0 0 {name=l72 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 630 0 0 {name=l72 sig_type=std_logic lab=ret}
 C {sg13g2_pr/cap_cpara.sym} 1120 600 0 0 {name=C25 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1120 570 0 0 {name=l73 sig_type=std_logic lab=e5}
 C {lab_pin.sym} 1120 630 0 0 {name=l74 sig_type=std_logic lab=vss}
@@ -308,7 +312,7 @@ b=0
 m=1
 }
 C {lab_pin.sym} 1200 570 0 0 {name=l81 sig_type=std_logic lab=e6}
-C {lab_pin.sym} 1200 630 0 0 {name=l82 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1200 630 0 0 {name=l82 sig_type=std_logic lab=ret}
 C {sg13g2_pr/cap_cmim.sym} 1260 600 0 0 {name=C16
 model=cap_cmim
 w=30e-6
@@ -317,7 +321,7 @@ m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 1260 570 0 0 {name=l83 sig_type=std_logic lab=e6}
-C {lab_pin.sym} 1260 630 0 0 {name=l84 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1260 630 0 0 {name=l84 sig_type=std_logic lab=ret}
 C {sg13g2_pr/cap_cpara.sym} 1320 600 0 0 {name=C26 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1320 570 0 0 {name=l85 sig_type=std_logic lab=e6}
 C {lab_pin.sym} 1320 630 0 0 {name=l86 sig_type=std_logic lab=vss}
@@ -351,7 +355,7 @@ b=0
 m=1
 }
 C {lab_pin.sym} 1400 570 0 0 {name=l93 sig_type=std_logic lab=e7}
-C {lab_pin.sym} 1400 630 0 0 {name=l94 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1400 630 0 0 {name=l94 sig_type=std_logic lab=ret}
 C {sg13g2_pr/cap_cmim.sym} 1460 600 0 0 {name=C17
 model=cap_cmim
 w=30e-6
@@ -360,7 +364,7 @@ m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 1460 570 0 0 {name=l95 sig_type=std_logic lab=e7}
-C {lab_pin.sym} 1460 630 0 0 {name=l96 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1460 630 0 0 {name=l96 sig_type=std_logic lab=ret}
 C {sg13g2_pr/cap_cpara.sym} 1520 600 0 0 {name=C27 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1520 570 0 0 {name=l97 sig_type=std_logic lab=e7}
 C {lab_pin.sym} 1520 630 0 0 {name=l98 sig_type=std_logic lab=vss}
@@ -394,7 +398,7 @@ b=0
 m=1
 }
 C {lab_pin.sym} 1600 570 0 0 {name=l105 sig_type=std_logic lab=e8}
-C {lab_pin.sym} 1600 630 0 0 {name=l106 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1600 630 0 0 {name=l106 sig_type=std_logic lab=ret}
 C {sg13g2_pr/cap_cmim.sym} 1660 600 0 0 {name=C18
 model=cap_cmim
 w=30e-6
@@ -403,7 +407,7 @@ m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 1660 570 0 0 {name=l107 sig_type=std_logic lab=e8}
-C {lab_pin.sym} 1660 630 0 0 {name=l108 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1660 630 0 0 {name=l108 sig_type=std_logic lab=ret}
 C {sg13g2_pr/cap_cpara.sym} 1720 600 0 0 {name=C28 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1720 570 0 0 {name=l109 sig_type=std_logic lab=e8}
 C {lab_pin.sym} 1720 630 0 0 {name=l110 sig_type=std_logic lab=vss}
@@ -414,3 +418,4 @@ T {R21-R28, rppd 2 um by 0.8 um (140 ohm): 150 mV at 1.125 mA} 0 440 0 0 0.3 0.3
 T {C11-C18, 30 um square MIM (1.36 pF each): emitter bypass, 4 ohm at 30 GHz} 0 480 0 0 0.3 0.3 {}
 T {C2, 40 um square MIM (2.4 pF): decouples the bias pin} 0 520 0 0 0.3 0.3 {}
 T {C4, C5, C21-C28: estimated wire loads} 0 560 0 0 0.3 0.3 {}
+T {C6: base-collector wiring, estimated from the floorplan at its 1 fF budget} 0 600 0 0 0.3 0.3 {}

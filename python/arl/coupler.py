@@ -92,6 +92,17 @@ def bar_mutual(length, distance):
         math.log(r + math.sqrt(1 + r * r)) - math.sqrt(1 + 1 / (r * r)) + 1 / r)
 
 
+def filament_mutual(length_1, length_2, offset, distance):
+    """Mutual inductance of two parallel filaments, the second starting
+    offset along the first (Grover's case of unequal, staggered filaments)."""
+    def term(x):
+        return x * math.asinh(x / distance) - math.hypot(x, distance)
+
+    return MU0 / (4 * math.pi) * (
+        term(offset + length_2) - term(offset + length_2 - length_1)
+        - term(offset) + term(offset - length_1))
+
+
 def plate_capacitance(length, thickness, gap):
     """Equation (5), facing side walls of two bars."""
     return EPS0 * EPS_OXIDE * length * thickness / gap

@@ -30,3 +30,9 @@ The register loaded 101 but not 001. Load and code changed 150 ps before the clo
 
 ## Cell gain budget short at 34 GHz
 In the CI run the cell-alone bench gives 11.95 dB at 34 GHz at typical against its 12.5 dB budget, and the cell current falls to 7.4 mA at slow, because the base current taken through iref grows as beta falls. Every driver row is still met (8.73 dB worst S21, slow). The drawn core will add wiring to the cell, so the cell is to be revisited with it.
+
+## The cell's return port shorted to ngspice ground
+arl_cell first took a port named gnd for its emitter returns. ngspice treats a node named gnd as its ground node 0, so every emitter went straight to ground and arl_return had no effect (the cell-alone bench at fast gave the same figures with 10 pH and 15 pH). The port is now named ret. The core's ports gnd_a and gnd_b keep their names, because only gnd alone is an alias.
+
+## Return mutual at its budget broke the low-range imbalance
+With the floorplan's estimates at their budget (1 fF base to collector in each cell, 1 fF between the bases, 0.3 fF from a collector to the other base, 15 pH a return and 2 pH between the returns), `signoff sim signoff/arlbalanced.toml quad --corner slow_cold` on the schematic read 1.015 dB of cell-input imbalance over 27 to 30 GHz. Taking the couplings out left 1.039 dB, while taking the mutual out gave 0.73 dB. The mutual alone is the cause: 1 pH gives 0.87 dB and 0.5 pH gives 0.80 dB at slow_cold. The 2 pH budget of the plan is too loose. The floorplan therefore keeps the two returns apart, and the mutual is taken from the drawn planes (below).
