@@ -5,11 +5,11 @@ VENV := .venv
 PY := $(VENV)/bin/python
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := arl_cell arl_bias arl_swbank arl_term
-CONFIG := signoff/arlbalanced.toml
+CONFIGS := signoff/arl_core.toml signoff/arlbalanced.toml
 
 .PHONY: all venv netlists test signoff clean
 
-all: venv netlists coupler ctrl
+all: venv netlists coupler ctrl layout
 
 # PYTHON ENVIRONMENT
 venv: $(VENV)/.done
@@ -36,12 +36,13 @@ include $(wildcard mk/*.mk)
 # signoff exits non-zero on SIGNOFF FAIL and ERROR, and zero on OPEN and PASS.
 test: all
 	PYTHONPATH=python $(PY) -m pytest -q tests
-	signoff run $(CONFIG)
+	$(PYTHON_EXE) layout/rules.py build/layout/arl_core.gds
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
 signoff: all
-	signoff run $(CONFIG)
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 clean:
 	rm -rf build

@@ -55,10 +55,10 @@ let gain_low_db = 20*log10(low_peak/source_peak)
 * GATE LEVELS IN EACH WINDOW, AVERAGED OVER THE TONES
 * Both ranges give some gain at either tone, so the gates show whether the
 * register took each code.
-meas tran high_gate2 avg v(xtop.xdriver.xcore.xbank_in.g2_13) from=3.0n to=5.0n
-meas tran high_gate0 avg v(xtop.xdriver.xcore.xbank_out.g0_13) from=3.0n to=5.0n
-meas tran low_gate2 avg v(xtop.xdriver.xcore.xbank_out.g2_13) from=7.5n to=9.5n
-meas tran low_gate0 avg v(xtop.xdriver.xcore.xbank_in.g0_13) from=7.5n to=9.5n
+meas tran high_gate2 avg v(xtop.xdriver.xcore.xbank_in_g2_13) from=3.0n to=5.0n
+meas tran high_gate0 avg v(xtop.xdriver.xcore.xbank_out_g0_13) from=3.0n to=5.0n
+meas tran low_gate2 avg v(xtop.xdriver.xcore.xbank_out_g2_13) from=7.5n to=9.5n
+meas tran low_gate0 avg v(xtop.xdriver.xcore.xbank_in_g0_13) from=7.5n to=9.5n
 let supply = v(vdd)[0]
 if high_gate2 > 0.1*supply
   echo "Error: gate2 at $&high_gate2 V while code 101 is loaded"

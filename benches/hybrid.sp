@@ -58,12 +58,20 @@ set num_threads=1
 op
 let supply = v(vdd)
 set supply = "$&supply"
-set bank_in = xcore.xbank_in
-set bank_out = xcore.xbank_out
 set suffix = _ghz
 
 foreach code 000 001 010 011 100 101 110 111
   .include benches/set_code.ctl
+  * The gate probes are written out here, since only the deck's own lines
+  * are mapped onto the extracted core's labelled nets.
+  let gates = vector(6)
+  let gates[0] = v(xcore.xbank_in.g2_13)
+  let gates[1] = v(xcore.xbank_in.g1_13)
+  let gates[2] = v(xcore.xbank_in.g0_13)
+  let gates[3] = v(xcore.xbank_out.g2_13)
+  let gates[4] = v(xcore.xbank_out.g1_13)
+  let gates[5] = v(xcore.xbank_out.g0_13)
+  .include benches/check_gates.ctl
 
   * CROSSOVER
   * meas on an sp plot crashes this ngspice, so the crossing is found by hand.

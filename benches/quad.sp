@@ -9,11 +9,19 @@ set num_threads=1
 op
 let supply = v(vdd)
 set supply = "$&supply"
-set bank_in = xdut.xcore.xbank_in
-set bank_out = xdut.xcore.xbank_out
 
 foreach code 001 101
   .include benches/set_code.ctl
+  * The gate probes are written out here, since only the deck's own lines
+  * are mapped onto the extracted core's labelled nets.
+  let gates = vector(6)
+  let gates[0] = v(xdut.xcore.xbank_in_g2_13)
+  let gates[1] = v(xdut.xcore.xbank_in_g1_13)
+  let gates[2] = v(xdut.xcore.xbank_in_g0_13)
+  let gates[3] = v(xdut.xcore.xbank_out_g2_13)
+  let gates[4] = v(xdut.xcore.xbank_out_g1_13)
+  let gates[5] = v(xdut.xcore.xbank_out_g0_13)
+  .include benches/check_gates.ctl
 
   if $code = 001
     ac lin 13 27e9 30e9

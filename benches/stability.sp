@@ -8,13 +8,21 @@ set num_threads=1
 op
 let supply = v(vdd)
 set supply = "$&supply"
-set bank_in = xdut.xcore.xbank_in
-set bank_out = xdut.xcore.xbank_out
 set k_least = 1e9
 set delta_most = 0
 
 foreach code 000 001 010 011 100 101 110 111
   .include benches/set_code.ctl
+  * The gate probes are written out here, since only the deck's own lines
+  * are mapped onto the extracted core's labelled nets.
+  let gates = vector(6)
+  let gates[0] = v(xdut.xcore.xbank_in_g2_13)
+  let gates[1] = v(xdut.xcore.xbank_in_g1_13)
+  let gates[2] = v(xdut.xcore.xbank_in_g0_13)
+  let gates[3] = v(xdut.xcore.xbank_out_g2_13)
+  let gates[4] = v(xdut.xcore.xbank_out_g1_13)
+  let gates[5] = v(xdut.xcore.xbank_out_g0_13)
+  .include benches/check_gates.ctl
 
   sp lin 237 1e9 60e9
   let delta = s_1_1*s_2_2 - s_1_2*s_2_1

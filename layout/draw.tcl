@@ -26,13 +26,19 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Every metal from metal$from to metal$to and the vias between them
+# Every metal from metal$from to metal$to and the vias between them. TopVia1
+# is held 0.45 um inside its metals, because TV1.d asks 0.42 um of TopMetal1
+# around it, more than Magic leaves around its cuts.
 proc stack {from to x1 y1 x2 y2} {
     for {set m $from} {$m <= $to} {incr m} {
         rect metal$m $x1 $y1 $x2 $y2
     }
     for {set m $from} {$m < $to} {incr m} {
-        rect via$m $x1 $y1 $x2 $y2
+        set inset [expr {$m == 5 ? 0.45 : 0}]
+        lassign [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
+            [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]] left bottom right top
+        rect via$m [expr {$left + $inset}] [expr {$bottom + $inset}] \
+            [expr {$right - $inset}] [expr {$top - $inset}]
     }
 }
 
@@ -51,10 +57,10 @@ proc pin {name layer x1 y1 x2 y2} {
 
 # DEVICES
 # Each device's origin goes to (x, y) of the frame. Orientations are Magic's
-# 0 180 h v; a mirrored frame swaps 0 with h and 180 with v.
+# (90 turns clockwise, h flips x); a mirrored frame adds an h flip after them.
 proc orient {o} {
     if {[lindex $::frame 2] > 0} {return $o}
-    return [dict get {0 h h 0 180 v v 180} $o]
+    return [dict get {0 h h 0 180 v v 180 90 90h 90h 90 270 270h 270h 270} $o]
 }
 
 proc place {cell inst x y {o 0}} {

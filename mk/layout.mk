@@ -20,4 +20,5 @@ rules: build/layout/arl_core.gds
 	$(PYTHON_EXE) layout/rules.py $<
 
 snapshot: build/layout/arl_core.gds
+	@mkdir -p doc/plots
 	$(PYTHON_EXE) layout/snapshot.py $< doc/plots/arl_core.png

@@ -10,13 +10,6 @@ xbias iref bias_a bias_b vdd vss arl_bias
 xcell_a in_a out_a bias_a gnd_a vss arl_cell
 xcell_b in_b out_b bias_b gnd_b vss arl_cell
 
-* COUPLING BETWEEN THE CELLS
-* Estimated from the floorplan before drawing, at the budget's ceiling. The
-* bases sit behind 1 pF DC blocks, so at the band the inputs stand for them.
-xcw_bases in_a in_b cparasitic C=1f
-xcw_ab out_a in_b cparasitic C=0.3f
-xcw_ba out_b in_a cparasitic C=0.3f
-
 * STRIP SWITCH BANKS
 xbank_in sin2_1 sin2_2 sin2_3 sin2_4 sin1_1 sin1_2 sin1_3 sin1_4 sin0_1 sin0_2 sin0_3 sin0_4
 + gate2 gate1 gate0 vss arl_swbank

@@ -62,35 +62,6 @@ C {lab_pin.sym} 600 -30 0 0 {name=l11 sig_type=std_logic lab=iref}
 C {lab_pin.sym} 600 30 0 0 {name=l12 sig_type=std_logic lab=bias_b}
 T {The cells' base current (about 50 uA) is taken from iref, so R1 is sized with it: Q1 carries about 0.25 mA and R1 drops about 210 mV.} 0 -200 0 0 0.3 0.3 {}
 T {A beta helper would need a second VBE above 1.14 V.} 0 -160 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 600 300 0 0 {name=CW1
-model=cparasitic
-C=5f
-spiceprefix=X
-}
-C {lab_pin.sym} 600 270 0 0 {name=lw1 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 600 330 0 0 {name=lw2 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 700 300 0 0 {name=CW2
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 700 270 0 0 {name=lw3 sig_type=std_logic lab=emit}
-C {lab_pin.sym} 700 330 0 0 {name=lw4 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 300 0 0 {name=CW3
-model=cparasitic
-C=10f
-spiceprefix=X
-}
-C {lab_pin.sym} 800 270 0 0 {name=lw5 sig_type=std_logic lab=bias_a}
-C {lab_pin.sym} 800 330 0 0 {name=lw6 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 900 300 0 0 {name=CW4
-model=cparasitic
-C=10f
-spiceprefix=X
-}
-C {lab_pin.sym} 900 270 0 0 {name=lw7 sig_type=std_logic lab=bias_b}
-C {lab_pin.sym} 900 330 0 0 {name=lw8 sig_type=std_logic lab=vss}
-T {Wire loads: the bias lines run to both cells across the core} 600 200 0 0 0.3 0.3 {}
 T {R1, rppd 1 um by 3 um (845 ohm): about 210 mV at 0.25 mA} 0 400 0 0 0.3 0.3 {}
 T {C1, 30 um square MIM (1.36 pF): holds the reference node at RF} 0 440 0 0 0.3 0.3 {}
 T {R4, R5, rppd 1 um square (330 ohm): keep the cells' bias lines apart at RF} 0 480 0 0 0.3 0.3 {}

@@ -58,15 +58,6 @@ spiceprefix=X
 }
 C {lab_pin.sym} 400 -30 0 0 {name=l9 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 400 30 0 0 {name=l10 sig_type=std_logic lab=base}
-C {sg13g2_pr/cap_cpara.sym} 500 0 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 500 -30 0 0 {name=l11 sig_type=std_logic lab=base}
-C {lab_pin.sym} 500 30 0 0 {name=l12 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 0 0 0 {name=C5 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 600 -30 0 0 {name=l13 sig_type=std_logic lab=out}
-C {lab_pin.sym} 600 30 0 0 {name=l14 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 700 0 0 0 {name=C6 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 700 -30 0 0 {name=l301 sig_type=std_logic lab=base}
-C {lab_pin.sym} 700 30 0 0 {name=l302 sig_type=std_logic lab=out}
 C {sg13g2_pr/rppd.sym} 200 300 0 0 {name=R11
 w=2.65e-6
 l=0.5e-6
@@ -107,9 +98,6 @@ spiceprefix=X
 }
 C {lab_pin.sym} 260 570 0 0 {name=l23 sig_type=std_logic lab=e1}
 C {lab_pin.sym} 260 630 0 0 {name=l24 sig_type=std_logic lab=ret}
-C {sg13g2_pr/cap_cpara.sym} 320 600 0 0 {name=C21 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 320 570 0 0 {name=l25 sig_type=std_logic lab=e1}
-C {lab_pin.sym} 320 630 0 0 {name=l26 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 400 300 0 0 {name=R12
 w=2.65e-6
 l=0.5e-6
@@ -150,9 +138,6 @@ spiceprefix=X
 }
 C {lab_pin.sym} 460 570 0 0 {name=l35 sig_type=std_logic lab=e2}
 C {lab_pin.sym} 460 630 0 0 {name=l36 sig_type=std_logic lab=ret}
-C {sg13g2_pr/cap_cpara.sym} 520 600 0 0 {name=C22 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 520 570 0 0 {name=l37 sig_type=std_logic lab=e2}
-C {lab_pin.sym} 520 630 0 0 {name=l38 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 600 300 0 0 {name=R13
 w=2.65e-6
 l=0.5e-6
@@ -193,9 +178,6 @@ spiceprefix=X
 }
 C {lab_pin.sym} 660 570 0 0 {name=l47 sig_type=std_logic lab=e3}
 C {lab_pin.sym} 660 630 0 0 {name=l48 sig_type=std_logic lab=ret}
-C {sg13g2_pr/cap_cpara.sym} 720 600 0 0 {name=C23 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 720 570 0 0 {name=l49 sig_type=std_logic lab=e3}
-C {lab_pin.sym} 720 630 0 0 {name=l50 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 800 300 0 0 {name=R14
 w=2.65e-6
 l=0.5e-6
@@ -236,9 +218,6 @@ spiceprefix=X
 }
 C {lab_pin.sym} 860 570 0 0 {name=l59 sig_type=std_logic lab=e4}
 C {lab_pin.sym} 860 630 0 0 {name=l60 sig_type=std_logic lab=ret}
-C {sg13g2_pr/cap_cpara.sym} 920 600 0 0 {name=C24 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 920 570 0 0 {name=l61 sig_type=std_logic lab=e4}
-C {lab_pin.sym} 920 630 0 0 {name=l62 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 1000 300 0 0 {name=R15
 w=2.65e-6
 l=0.5e-6
@@ -279,9 +258,6 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1060 570 0 0 {name=l71 sig_type=std_logic lab=e5}
 C {lab_pin.sym} 1060 630 0 0 {name=l72 sig_type=std_logic lab=ret}
-C {sg13g2_pr/cap_cpara.sym} 1120 600 0 0 {name=C25 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1120 570 0 0 {name=l73 sig_type=std_logic lab=e5}
-C {lab_pin.sym} 1120 630 0 0 {name=l74 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 1200 300 0 0 {name=R16
 w=2.65e-6
 l=0.5e-6
@@ -322,9 +298,6 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1260 570 0 0 {name=l83 sig_type=std_logic lab=e6}
 C {lab_pin.sym} 1260 630 0 0 {name=l84 sig_type=std_logic lab=ret}
-C {sg13g2_pr/cap_cpara.sym} 1320 600 0 0 {name=C26 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1320 570 0 0 {name=l85 sig_type=std_logic lab=e6}
-C {lab_pin.sym} 1320 630 0 0 {name=l86 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 1400 300 0 0 {name=R17
 w=2.65e-6
 l=0.5e-6
@@ -365,9 +338,6 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1460 570 0 0 {name=l95 sig_type=std_logic lab=e7}
 C {lab_pin.sym} 1460 630 0 0 {name=l96 sig_type=std_logic lab=ret}
-C {sg13g2_pr/cap_cpara.sym} 1520 600 0 0 {name=C27 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1520 570 0 0 {name=l97 sig_type=std_logic lab=e7}
-C {lab_pin.sym} 1520 630 0 0 {name=l98 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 1600 300 0 0 {name=R18
 w=2.65e-6
 l=0.5e-6
@@ -408,14 +378,9 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1660 570 0 0 {name=l107 sig_type=std_logic lab=e8}
 C {lab_pin.sym} 1660 630 0 0 {name=l108 sig_type=std_logic lab=ret}
-C {sg13g2_pr/cap_cpara.sym} 1720 600 0 0 {name=C28 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1720 570 0 0 {name=l109 sig_type=std_logic lab=e8}
-C {lab_pin.sym} 1720 630 0 0 {name=l110 sig_type=std_logic lab=vss}
 T {Each device has its own emitter resistor, so every HBT is ballasted on its own and draws its own area.} 0 -200 0 0 0.3 0.3 {}
 T {R1 is the low-band base load (about 200 ohm to the decoupled bias pin). R11-R18 and R2/C3 hold K above 1 at 15 to 25 GHz.} 0 -160 0 0 0.3 0.3 {}
 T {C1, 25 um square MIM (0.95 pF): DC block, 6 ohm at 27 GHz} 0 400 0 0 0.3 0.3 {}
 T {R21-R28, rppd 2 um by 0.8 um (140 ohm): 150 mV at 1.125 mA} 0 440 0 0 0.3 0.3 {}
 T {C11-C18, 30 um square MIM (1.36 pF each): emitter bypass, 4 ohm at 30 GHz} 0 480 0 0 0.3 0.3 {}
 T {C2, 40 um square MIM (2.4 pF): decouples the bias pin} 0 520 0 0 0.3 0.3 {}
-T {C4, C5, C21-C28: estimated wire loads} 0 560 0 0 0.3 0.3 {}
-T {C6: base-collector wiring, estimated from the floorplan at its 1 fF budget} 0 600 0 0 0.3 0.3 {}

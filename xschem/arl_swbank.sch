@@ -77,13 +77,6 @@ m=1
 }
 C {lab_pin.sym} 600 -30 0 0 {name=l11 sig_type=std_logic lab=j2_13}
 C {lab_pin.sym} 600 30 0 0 {name=l12 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 680 0 0 0 {name=CW2_13
-model=cparasitic
-C=4f
-spiceprefix=X
-}
-C {lab_pin.sym} 680 -30 0 0 {name=l13 sig_type=std_logic lab=j2_13}
-C {lab_pin.sym} 680 30 0 0 {name=l14 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M2_2
 l=0.13u
 w=23.2u
@@ -140,20 +133,6 @@ m=1
 }
 C {lab_pin.sym} 1400 -30 0 0 {name=l25 sig_type=std_logic lab=j2_24}
 C {lab_pin.sym} 1400 30 0 0 {name=l26 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1480 0 0 0 {name=CW2_24
-model=cparasitic
-C=4f
-spiceprefix=X
-}
-C {lab_pin.sym} 1480 -30 0 0 {name=l27 sig_type=std_logic lab=j2_24}
-C {lab_pin.sym} 1480 30 0 0 {name=l28 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 0 0 0 {name=CG2
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 1600 -30 0 0 {name=l29 sig_type=std_logic lab=gate2}
-C {lab_pin.sym} 1600 30 0 0 {name=l30 sig_type=std_logic lab=vss}
 T {fine set of weight 2: Q 3 on a 17 fF strip. Gate resistors of 2 kohm, one a pair, so the gate node is a virtual ground in the odd mode} 0 180 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M1_1
 l=0.13u
@@ -211,13 +190,6 @@ m=1
 }
 C {lab_pin.sym} 600 270 0 0 {name=l41 sig_type=std_logic lab=j1_13}
 C {lab_pin.sym} 600 330 0 0 {name=l42 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 680 300 0 0 {name=CW1_13
-model=cparasitic
-C=4f
-spiceprefix=X
-}
-C {lab_pin.sym} 680 270 0 0 {name=l43 sig_type=std_logic lab=j1_13}
-C {lab_pin.sym} 680 330 0 0 {name=l44 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=M1_2
 l=0.13u
 w=5.8u
@@ -274,20 +246,6 @@ m=1
 }
 C {lab_pin.sym} 1400 270 0 0 {name=l55 sig_type=std_logic lab=j1_24}
 C {lab_pin.sym} 1400 330 0 0 {name=l56 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1480 300 0 0 {name=CW1_24
-model=cparasitic
-C=4f
-spiceprefix=X
-}
-C {lab_pin.sym} 1480 270 0 0 {name=l57 sig_type=std_logic lab=j1_24}
-C {lab_pin.sym} 1480 330 0 0 {name=l58 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 300 0 0 {name=CG1
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 1600 270 0 0 {name=l59 sig_type=std_logic lab=gate1}
-C {lab_pin.sym} 1600 330 0 0 {name=l60 sig_type=std_logic lab=vss}
 T {fine set of weight 1: Q 3 on a 10 fF strip. Gate resistors of 2 kohm, one a pair, so the gate node is a virtual ground in the odd mode} 0 480 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M0_1
 l=0.13u
@@ -345,13 +303,6 @@ m=1
 }
 C {lab_pin.sym} 600 570 0 0 {name=l71 sig_type=std_logic lab=j0_13}
 C {lab_pin.sym} 600 630 0 0 {name=l72 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 680 600 0 0 {name=CW0_13
-model=cparasitic
-C=4f
-spiceprefix=X
-}
-C {lab_pin.sym} 680 570 0 0 {name=l73 sig_type=std_logic lab=j0_13}
-C {lab_pin.sym} 680 630 0 0 {name=l74 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=M0_2
 l=0.13u
 w=3.5u
@@ -408,17 +359,3 @@ m=1
 }
 C {lab_pin.sym} 1400 570 0 0 {name=l85 sig_type=std_logic lab=j0_24}
 C {lab_pin.sym} 1400 630 0 0 {name=l86 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1480 600 0 0 {name=CW0_24
-model=cparasitic
-C=4f
-spiceprefix=X
-}
-C {lab_pin.sym} 1480 570 0 0 {name=l87 sig_type=std_logic lab=j0_24}
-C {lab_pin.sym} 1480 630 0 0 {name=l88 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 600 0 0 {name=CG0
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 1600 570 0 0 {name=l89 sig_type=std_logic lab=gate0}
-C {lab_pin.sym} 1600 630 0 0 {name=l90 sig_type=std_logic lab=vss}

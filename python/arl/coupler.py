@@ -25,19 +25,23 @@ EPS_OXIDE = 4.1
 # Switch figures per width are from an AC run of one range pair of
 # arl_swbank (typical, 30 GHz), driven odd and even, on and off. The
 # switches' junctions and channel load each strip to ground as well.
+# The drawn bank adds its finger wiring across each open switch (0.17 fF/um
+# in the extraction) and more that the four-port does not hold, so the
+# across figure is fitted to the hybrid bench on the extracted core (code 101
+# crossing at 32.5 GHz, typical) in place of the schematic's 0.25 fF/um.
 RON_WIDTH = 614e-6  # ohm m
 ON_GROUND_PER_WIDTH = 0.54e-9  # F/m
 OFF_GROUND_PER_WIDTH = 0.38e-9
-OFF_ACROSS_PER_WIDTH = 0.25e-9
+OFF_ACROSS_PER_WIDTH = 1.0e-9
 SUB_RATIO = 0.3  # strip to substrate over strip to line, TopMetal1 under TopMetal2
 BUS_CAP = 2e-15  # strip to the switch
 SHARED_CAP = 4e-15  # shared node of two switches, to ground
 GROUND_PATH = 20e-12  # strip to switch
-# The strip branch Q sets each switch's width. A wider switch loads its strip
-# to ground through its junctions, which costs more in the even mode than its
-# lower resistance saves, so the hybrid's loss is least near these values.
-RANGE_Q = 4
-FINE_Q = 3
+# Switch widths as drawn in arl_swbank. They were sized for a strip branch Q
+# of about 4 (range) and 3 (fine) at 30 GHz, where the four-port's loss is
+# least: a wider switch loads its strip to ground through its junctions, which
+# costs more in the even mode than its lower resistance saves.
+SWITCH_WIDTH = {2: 23.2e-6, 1: 5.8e-6, 0: 3.5e-6}
 Q_FREQUENCY = 30e9
 LINE_Q = 15
 LINE_GROUND_MIN = 5e-15  # line to substrate beside the strips, each node
@@ -133,11 +137,15 @@ def line_length(l_target):
 class StripSet:
     bit: int
     strip: float  # strip to line, each line node
-    q: float  # strip branch Q at Q_FREQUENCY, which sets the switch width
 
     @property
     def width(self):
-        return RON_WIDTH * self.q * 2 * math.pi * Q_FREQUENCY * self.strip
+        return SWITCH_WIDTH[self.bit]
+
+    @property
+    def q(self):
+        """Strip branch Q at Q_FREQUENCY, strip capacitance against on-resistance."""
+        return self.width / (RON_WIDTH * 2 * math.pi * Q_FREQUENCY * self.strip)
 
 
 def series(a, b):
@@ -205,8 +213,7 @@ def design(f0, z0, k):
     c_odd = c / math.sqrt(mode_ratio)
     high = CODE_TABLE[0b101] / CODE_TABLE[NOMINAL_CODE]
     step = c_odd * (1 - 1 / high ** 2)
-    d.sets = [StripSet(2, 2.5 * step, RANGE_Q), StripSet(1, 0.3 * step, FINE_Q),
-              StripSet(0, 0.15 * step, FINE_Q)]
+    d.sets = [StripSet(2, 2.5 * step), StripSet(1, 0.3 * step), StripSet(0, 0.15 * step)]
 
     # The strips' share of the even mode can exceed the homogeneous value, so
     # the line to ground capacitance has a floor, and the line to line
@@ -414,10 +421,10 @@ def report(d):
     out.append(f"modal C per node at code {NOMINAL_CODE:03b}: even {even * 1e15:.1f} fF, odd {odd * 1e15:.1f} fF")
     out.append(f"line C per node: ground {d.line_ground * 1e15:.2f} fF, line to line {d.line_mutual * 1e15:.2f} fF")
     out.append("")
-    out.append("bit  strip_fF  switch_um  odd_change_fF  even_change_fF")
+    out.append("bit  strip_fF  switch_um  branch_Q  odd_change_fF  even_change_fF")
     for s in d.sets:
         on, off = set_capacitance(s, True), set_capacitance(s, False)
-        out.append(f"{s.bit:3d}  {s.strip * 1e15:8.2f}  {s.width * 1e6:9.1f}  "
+        out.append(f"{s.bit:3d}  {s.strip * 1e15:8.2f}  {s.width * 1e6:9.1f}  {s.q:8.2f}  "
                    f"{(on[1] - off[1]) * 1e15:13.2f}  {(on[0] - off[0]) * 1e15:14.2f}")
     out.append("")
     out.append("code  plan_GHz  even_GHz  odd_GHz  crossover_GHz")

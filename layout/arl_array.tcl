@@ -1,0 +1,371 @@
+# PLACEMENT GRID
+# Both halves are drawn by the same code, with dy measured away from the
+# centre line and s = 1 above it, -1 below it. The lower half is the upper one
+# mirrored with cells A and B exchanged, except for the risers and crossings.
+set ::arl_array_yc 64.0
+set ::arl_array_pitch 32.0
+
+proc arl_array_y {s dy} {
+    expr {$::arl_array_yc + $s*$dy}
+}
+
+proc arl_array_x {i} {
+    expr {18.0 + $::arl_array_pitch*$i}
+}
+
+proc arl_array_rect {layer s x1 d1 x2 d2} {
+    rect $layer $x1 [arl_array_y $s $d1] $x2 [arl_array_y $s $d2]
+}
+
+proc arl_array_stack {from to s x1 d1 x2 d2} {
+    stack $from $to $x1 [arl_array_y $s $d1] $x2 [arl_array_y $s $d2]
+}
+
+proc arl_array_erase {layer s x1 d1 x2 d2} {
+    area $x1 [arl_array_y $s $d1] $x2 [arl_array_y $s $d2]
+    erase $layer
+}
+
+proc arl_array_tag {name layer s x1 d1 x2 d2} {
+    tag $name $layer $x1 [arl_array_y $s $d1] $x2 [arl_array_y $s $d2]
+}
+
+proc arl_array_pin {name layer s x1 d1 x2 d2} {
+    pin $name $layer $x1 [arl_array_y $s $d1] $x2 [arl_array_y $s $d2]
+}
+
+proc arl_array_device {generator inst s x dy args} {
+    device $generator $inst $x [arl_array_y $s $dy] 0 {*}$args
+}
+
+# cap_cmim painted by hand, because the generator stops at 30 um
+proc arl_array_mim {s xc dyc w l} {
+    set hw [expr {$w/2.0}]
+    set hl [expr {$l/2.0}]
+    arl_array_rect mimcap $s [expr {$xc-$hw}] [expr {$dyc-$hl}] [expr {$xc+$hw}] [expr {$dyc+$hl}]
+    foreach layer {mimcc metal6} {
+        arl_array_rect $layer $s [expr {$xc-$hw+0.2}] [expr {$dyc-$hl+0.2}] \
+            [expr {$xc+$hw-0.2}] [expr {$dyc+$hl-0.2}]
+    }
+    arl_array_rect metal5 $s [expr {$xc-$hw-0.6}] [expr {$dyc-$hl-0.6}] \
+        [expr {$xc+$hw+0.6}] [expr {$dyc+$hl+0.6}]
+}
+
+# Contacts on the substrate ring of an npn13G2 turned 90 at (x, y), less the
+# y range gap on its right side. Magic puts cuts flush with the psc edge, so
+# psc is drawn 0.1 um inside the 0.5 um ring (Cnt.c, M1.c1).
+proc arl_array_ring {x y {gap {}}} {
+    set x1 [expr {$x-3.13}]
+    set x2 [expr {$x+3.58}]
+    set y1 [expr {$y-3.15}]
+    set y2 [expr {$y+3.15}]
+    set sides [list [list $x1 $y1 [expr {$x1+0.5}] $y2] \
+        [list $x1 $y1 $x2 [expr {$y1+0.5}]] [list $x1 [expr {$y2-0.5}] $x2 $y2]]
+    if {$gap eq ""} {
+        lappend sides [list [expr {$x2-0.5}] $y1 $x2 $y2]
+    } else {
+        lassign $gap g1 g2
+        lappend sides [list [expr {$x2-0.5}] $y1 $x2 $g1] [list [expr {$x2-0.5}] $g2 $x2 $y2]
+    }
+    foreach side $sides {
+        lassign $side a1 b1 a2 b2
+        rect psd $a1 $b1 $a2 $b2
+        rect psc [expr {$a1+0.1}] [expr {$b1+0.1}] [expr {$a2-0.1}] [expr {$b2-0.1}]
+        rect metal1 $a1 $b1 $a2 $b2
+    }
+}
+
+# Cell of column i in half s: the outer cell owns columns 0, 1, 6 and 7
+proc arl_array_cell {s i} {
+    set outer [expr {$i < 2 || $i > 5}]
+    if {($s > 0) == $outer} {return a}
+    return b
+}
+
+# VSS SHEETS
+# Bases run on Metal2 under a Metal3 vss sheet and collectors on TopMetal2
+# above it, which keeps both base to collector coupling and collector load
+# low. Holes must be cut before any stack paints Metal3 into the sheet.
+proc arl_array_sheets {} {
+    foreach s {1 -1} {
+        arl_array_rect metal3 $s 0 43.5 262 62.5
+        for {set i 0} {$i < 8} {incr i} {
+            set xc [arl_array_x $i]
+            arl_array_erase metal3 $s [expr {$xc+1.1}] 46.8 [expr {$xc+4.5}] 50.2
+        }
+        arl_array_erase metal3 $s 254.9 53.7 257.1 55.7
+    }
+    # no sheet under the collector risers, except where a base bus passes
+    arl_array_erase metal3 1 62 43.5 64 59.5
+    arl_array_erase metal3 -1 62 43.5 64 50
+    arl_array_erase metal3 -1 190 43.5 192 59.5
+    arl_array_erase metal3 1 190 43.5 192 50
+    # riser screens over the base lines, joined to both sheets
+    foreach x {66 194} {
+        rect metal3 [expr {$x+0.5}] [arl_array_y -1 62.5] [expr {$x+3}] [arl_array_y 1 62.5]
+    }
+    # centre line to the bias and the bias decoupling plate
+    arl_array_rect metal3 1 118 -3.5 280 -2.5
+}
+
+# UNIT COLUMN
+# The npn13G2 is turned 90, so its base faces left, its collector right and
+# its emitter line runs straight to the bypass MIM nearer the centre line.
+proc arl_array_column {s i} {
+    set xc [arl_array_x $i]
+    set cell [arl_array_cell $s $i]
+    set n [expr {$i + 1}]
+    set yq 48.5
+
+    place npn13G2 xcell_${cell}_q$n $xc [arl_array_y $s $yq] 90
+    arl_array_ring $xc [arl_array_y $s $yq]
+    arl_array_device rppd xcell_${cell}_r1$n $s [expr {$xc-7}] $yq w 2.65 l 0.5 bar 0
+    arl_array_device rppd xcell_${cell}_r2$n $s [expr {$xc+5}] 41.5 w 2 l 0.8 bar 0
+    arl_array_device cap_cmim xcell_${cell}_c1$n $s $xc 22 w 30 l 30
+
+    # emitter to bypass top plate and degeneration
+    arl_array_rect metal2 $s [expr {$xc-0.7}] 42.5 [expr {$xc+0.7}] $yq
+    arl_array_stack 2 6 $s [expr {$xc-2}] 39.5 [expr {$xc+2}] 43
+    arl_array_rect metal6 $s [expr {$xc-2}] 30 [expr {$xc+2}] 43
+    arl_array_rect metal2 $s [expr {$xc+1.9}] 41.95 [expr {$xc+4.5}] 42.33
+    arl_array_tag xcell_${cell}_e$n metal2 $s [expr {$xc-0.7}] 44 [expr {$xc+0.7}] 46
+
+    # degeneration return into the bypass bottom plate
+    arl_array_rect metal2 $s [expr {$xc+4.2}] 38.2 [expr {$xc+5.8}] 41.0
+    arl_array_stack 2 5 $s [expr {$xc+4.2}] 38.2 [expr {$xc+5.8}] 39.6
+    arl_array_rect metal5 $s [expr {$xc+4.2}] 37.0 [expr {$xc+5.8}] 39.6
+
+    # base through its resistor
+    arl_array_rect metal1 $s [expr {$xc-2.4}] [expr {$yq-0.4}] [expr {$xc-1.0}] [expr {$yq+0.4}]
+    arl_array_stack 1 2 $s [expr {$xc-2.4}] [expr {$yq-0.4}] [expr {$xc-1.5}] [expr {$yq+0.4}]
+    arl_array_rect metal2 $s [expr {$xc-5.9}] [expr {$yq-0.675}] [expr {$xc-1.7}] [expr {$yq-0.305}]
+    arl_array_tag xcell_${cell}_b$n metal2 $s [expr {$xc-4.5}] [expr {$yq-0.675}] [expr {$xc-3.0}] [expr {$yq-0.305}]
+
+    # collector up to TopMetal2
+    arl_array_rect metal1 $s [expr {$xc+1.0}] [expr {$yq-0.5}] [expr {$xc+2.6}] [expr {$yq+0.5}]
+    arl_array_stack 1 4 $s [expr {$xc+1.6}] [expr {$yq-0.5}] [expr {$xc+2.6}] [expr {$yq+0.5}]
+    arl_array_stack 4 7 $s [expr {$xc+1.6}] [expr {$yq-1.2}] [expr {$xc+4.0}] [expr {$yq+1.2}]
+
+    # guard rings to the vss sheet
+    arl_array_rect metal1 $s [expr {$xc-5.1}] [expr {$yq+0.8}] [expr {$xc-3.0}] [expr {$yq+1.2}]
+    arl_array_rect metal1 $s [expr {$xc+4.5}] 42.9 [expr {$xc+5.5}] 44.6
+    arl_array_stack 1 3 $s [expr {$xc+4.5}] 43.6 [expr {$xc+5.5}] 44.6
+    arl_array_stack 1 3 $s [expr {$xc-10.2}] [expr {$yq-0.5}] [expr {$xc-8.9}] [expr {$yq+0.5}]
+
+    # drops to the outer buses (the inner collector bus lies on the stacks)
+    set outer [expr {$i < 2 || $i > 5}]
+    if {$outer} {
+        arl_array_rect metal2 $s [expr {$xc-7.25}] [expr {$yq+0.3}] [expr {$xc-6.75}] 61.2
+        arl_array_rect metal7 $s [expr {$xc+1.6}] [expr {$yq-1.2}] [expr {$xc+4.0}] 62.2
+    } else {
+        arl_array_rect metal2 $s [expr {$xc-7.25}] [expr {$yq+0.3}] [expr {$xc-6.75}] 51.1
+    }
+}
+
+# BUSES
+# The inner cell's buses run along the device row and end at its riser, its
+# collector bus on the TopMetal2 of the collector stacks. The outer cell's
+# buses lie further out, beyond vss lines on Metal2 and TopMetal2, and run on
+# to the cell parts.
+proc arl_array_buses {s} {
+    if {$s > 0} {
+        lassign {74.75 196 83.6 192 70 199} base1 base2 coll1 coll2 shield1 shield2
+    } else {
+        lassign {67.5 171.25 61.5 182 60 187} base1 base2 coll1 coll2 shield1 shield2
+    }
+    arl_array_rect metal2 $s $base1 50.6 $base2 51.1
+    arl_array_rect metal7 $s $coll1 47.3 $coll2 49.7
+    arl_array_stack 2 3 $s $shield1 54.4 $shield2 55.0
+    arl_array_stack 3 7 $s $shield1 53.7 $shield2 55.7
+    arl_array_rect metal2 $s 10.75 60.7 280 61.2
+    arl_array_rect metal7 $s 19.6 59.7 258 62.2
+}
+
+# RISERS
+# Each cell's inner group joins its outer group at a column boundary where
+# the cells change over, cell A at x = 66 and cell B at 194. The collector
+# runs on Metal4 3 um from the base, which is screened by Metal3.
+proc arl_array_risers {} {
+    # cell A: outer buses above, inner buses below
+    rect metal4 62.5 [arl_array_y -1 48.5] 63.5 [arl_array_y 1 61]
+    arl_array_stack 4 7 1 61.5 59.7 64 62.2
+    arl_array_stack 4 7 -1 61.5 47.3 64 49.7
+    rect metal2 67.5 [arl_array_y -1 51.1] 68.0 [arl_array_y 1 61.2]
+    # cell B: inner buses above, outer buses below
+    rect metal4 190.5 [arl_array_y -1 61] 191.5 [arl_array_y 1 48.5]
+    arl_array_stack 4 7 1 189.5 47.3 192 49.7
+    arl_array_stack 4 7 -1 189.5 59.7 192 62.2
+    rect metal2 195.5 [arl_array_y -1 61.2] 196.0 [arl_array_y 1 51.1]
+
+    # vss lines between each riser and the other cell's devices
+    arl_array_stack 2 3 1 70.3 43.5 70.8 55.0
+    arl_array_stack 2 3 -1 59.6 43.5 60.1 55.0
+    arl_array_stack 2 3 1 198 43.5 198.5 55.0
+    arl_array_stack 2 3 -1 186.6 43.5 187.1 55.0
+}
+
+# EMITTER RETURNS
+# Each bypass bottom plate rises to TopMetal2 along its edge at the centre
+# line, and TopMetal2 planes carry the return to gnd_a and gnd_b. Where the
+# cells change over, cell A crosses on TopMetal2 and cell B on Metal5 below.
+# The planes stay under 30 um wide (Slt.c.TM2) and 5 um apart (TM2.bR).
+proc arl_array_returns {} {
+    set necks {66 194}
+    foreach s {1 -1} {
+        for {set i 0} {$i < 8} {incr i} {
+            set xc [arl_array_x $i]
+            set cell [arl_array_cell $s $i]
+            set x1 [expr {$xc-15.6}]
+            set x2 [expr {$xc+15.6}]
+            set t1 [expr {$xc-13}]
+            set t2 [expr {$xc+13}]
+            # clear the other cell's neck
+            foreach x $necks {
+                set gap [expr {$cell eq "a" ? 7 : 8.5}]
+                if {$cell eq "a"} {
+                    if {$x2 > $x-$gap && $x2 < $x+1} {set x2 [expr {$x-$gap}]}
+                    if {$x1 < $x+$gap && $x1 > $x-1} {set x1 [expr {$x+$gap}]}
+                }
+                if {$t2 > $x-$gap && $t2 < $x+1} {set t2 [expr {$x-$gap}]}
+                if {$t1 < $x+$gap && $t1 > $x-1} {set t1 [expr {$x+$gap}]}
+            }
+            arl_array_rect metal5 $s $x1 2 $x2 6.4
+            arl_array_stack 5 7 $s $t1 2.6 $t2 5.4
+            # merge plates of one cell
+            if {$i < 7 && [arl_array_cell $s [expr {$i+1}]] eq $cell} {
+                arl_array_rect metal5 $s [expr {$xc+15}] 2 [expr {$xc+17}] 37.6
+            }
+        }
+    }
+
+    # cell B crossings on Metal5
+    foreach x $necks {
+        rect metal5 [expr {$x-6}] [arl_array_y -1 2.4] [expr {$x+6}] [arl_array_y 1 2.4]
+    }
+
+    # TopMetal2 planes
+    arl_array_rect metal7 1 2 2.5 72 32.3
+    arl_array_rect metal7 1 188 2.5 258 32.3
+    arl_array_rect metal7 -1 60 2.5 200 32.3
+    arl_array_rect metal7 1 60 -2.5 72 2.5
+    arl_array_rect metal7 1 188 -2.5 200 2.5
+    arl_array_rect metal7 1 74 2.5 186 32.3
+    arl_array_rect metal7 -1 2 2.5 58 32.3
+    arl_array_rect metal7 -1 202 2.5 258 32.3
+
+    arl_array_pin gnd_a metal7 -1 127 2.5 133 8.5
+    arl_array_pin gnd_b metal7 1 127 2.5 133 8.5
+}
+
+# BIAS
+# iref leaves on Metal1 under the cell B riser, then on Metal2.
+proc arl_array_bias {} {
+    set yc $::arl_array_yc
+    place npn13G2 xbias_q1 130 $yc 90
+    arl_array_ring 130 $yc [list [expr {$yc-0.9}] [expr {$yc+0.9}]]
+    rect metal1 122.5 [expr {$yc+2.4}] 127.0 [expr {$yc+2.795}]
+    device rppd xbias_r1 122.5 $yc 0 w 1 l 3 bar 0
+
+    # base tied to collector
+    rect metal1 127.9 [expr {$yc-2.0}] 128.98 [expr {$yc+0.925}]
+    rect metal1 131.01 [expr {$yc-2.0}] 131.8 [expr {$yc+0.925}]
+    rect metal1 127.9 [expr {$yc-2.0}] 131.8 [expr {$yc-1.4}]
+
+    # emitter to degeneration, far end and guard ring to vss
+    rect metal2 129.3 [expr {$yc+0.5}] 130.7 [expr {$yc+2.2}]
+    rect metal2 122.07 [expr {$yc+1.78}] 130.7 [expr {$yc+2.2}]
+    rect metal2 122.07 [expr {$yc-3.5}] 122.93 [expr {$yc-1.78}]
+    rect metal1 122.0 [expr {$yc-3.6}] 123.0 [expr {$yc-2.7}]
+    stack 1 3 122.0 [expr {$yc-3.5}] 123.0 [expr {$yc-2.5}]
+
+    # iref line
+    rect metal1 131.01 [expr {$yc-0.4}] 198.5 [expr {$yc+0.4}]
+    stack 1 2 197.5 [expr {$yc-0.4}] 198.5 [expr {$yc+0.4}]
+    rect metal2 197.5 [expr {$yc-0.4}] 332 [expr {$yc+0.4}]
+    pin iref metal2 328 [expr {$yc-1}] 332 [expr {$yc+1}]
+    pin vdd metal2 328 [expr {$yc+3}] 332 [expr {$yc+5}]
+
+    # reference decoupling, top plate on iref
+    device cap_cmim xbias_c1 276.6 $yc 0 w 30 l 30
+    stack 2 6 257.4 [expr {$yc-1.2}] 259.9 [expr {$yc+1.2}]
+    rect metal6 257.4 [expr {$yc-1.2}] 262.5 [expr {$yc+1.2}]
+    stack 3 5 270 [expr {$yc-3.5}] 280 [expr {$yc-2.5}]
+
+    # output resistors to each cell's bias net
+    foreach s {1 -1} number {4 5} {
+        arl_array_device rppd xbias_r$number $s 296 12 w 1 l 1 bar 0
+        arl_array_rect metal2 $s 295.57 12.6 296.43 15
+        arl_array_stack 2 6 $s 295 14 297 16
+        arl_array_rect metal6 $s 295 14 297 20
+        arl_array_rect metal2 $s 295.57 0 296.43 11.4
+        arl_array_rect metal1 $s 292.3 11.5 294.9 12.5
+        arl_array_rect metal5 $s 292.0 11.2 293.5 12.8
+        arl_array_stack 1 5 $s 292.3 11.2 293.5 12.8
+    }
+}
+
+# CELL PARTS
+proc arl_array_parts {s} {
+    set cell [expr {$s > 0 ? "a" : "b"}]
+
+    # output pin on the collector bus
+    arl_array_pin out_$cell metal7 $s 252 59.7 258 64
+
+    # feedback resistor R2, out at its outer end
+    arl_array_device rppd xcell_${cell}_r2 $s 256 52 w 1 l 3.45 bar 0
+    arl_array_rect metal2 $s 255.4 53.7 256.6 55.2
+    arl_array_stack 2 4 $s 255.4 54.2 256.6 55.2
+    arl_array_rect metal4 $s 255.4 54.2 256.6 60.3
+    arl_array_stack 4 7 $s 255 59.7 257.4 62.2
+    arl_array_rect metal2 $s 255.57 49.8 272.7 50.3
+    arl_array_rect metal1 $s 253 51.5 254.95 52.5
+    arl_array_stack 1 3 $s 253 51.5 254 52.5
+
+    # feedback capacitor C3, fb on its top plate, base on its bottom plate
+    arl_array_device cap_cmim xcell_${cell}_c3 $s 279.6 51.6 w 10 l 10
+    arl_array_stack 2 6 $s 270.5 49 272.7 51
+    arl_array_rect metal6 $s 270.5 49 276 51
+    arl_array_rect metal5 $s 276 57 280 61.6
+    arl_array_stack 2 5 $s 276 60.3 280 61.6
+    arl_array_rect metal5 $s 276 43.5 285 46.2
+
+    # DC block C1, input on its top plate
+    arl_array_device cap_cmim xcell_${cell}_c1 $s 275.1 30.7 w 25 l 25
+    arl_array_rect metal6 $s 262.8 40 268.5 64
+    arl_array_pin in_$cell metal6 $s 262.8 61 268.5 64
+
+    # bias decoupling C2, bottom plate joined to the reference decoupling's
+    arl_array_mim $s 310 38.6 40 40
+    arl_array_rect metal5 $s 289.4 15 292.2 18.2
+
+    # base feed R1
+    arl_array_device rppd xcell_${cell}_r1 $s 287.3 50 w 0.983 l 0.5 bar 0
+    arl_array_rect metal2 $s 286.88 50.3 287.72 52.6
+    arl_array_stack 2 5 $s 286.7 51.6 287.9 52.8
+    arl_array_rect metal5 $s 285 51.6 287.9 52.8
+    arl_array_rect metal2 $s 286.88 45.5 287.72 49.7
+    arl_array_stack 2 6 $s 286.5 45 288.5 46.8
+    arl_array_rect metal6 $s 286.5 45 291 46.8
+    arl_array_rect metal1 $s 288.3 49.5 289.6 51
+    arl_array_rect metal5 $s 288.6 49.5 289.6 51
+    arl_array_stack 1 5 $s 288.6 49.5 289.6 51
+}
+
+# ARRAY
+proc arl_array {} {
+    arl_array_sheets
+    for {set i 0} {$i < 8} {incr i} {
+        arl_array_column 1 $i
+        arl_array_column -1 $i
+    }
+    arl_array_buses 1
+    arl_array_buses -1
+    arl_array_risers
+    arl_array_returns
+    arl_array_bias
+    arl_array_parts 1
+    arl_array_parts -1
+
+    arl_array_pin vss metal3 1 0 45 4 47
+    arl_array_pin vss metal3 -1 0 45 4 47
+}

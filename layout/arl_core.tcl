@@ -1,0 +1,62 @@
+# Run by make layout in an empty folder, where it writes arl_core.gds.
+set here [file dirname [file normalize [info script]]]
+source $here/draw.tcl
+source $here/arl_swbank.tcl
+source $here/arl_array.tcl
+
+# Magic's own npn13G2 gives GDS that the kit deck refuses, so the kit's cell
+# is read with its layers kept.
+gds readonly true
+gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+load arl_core -silent
+
+# FLOORPLAN
+# Input bank, array and output bank from left to right, 5 um apart. The
+# banks sit 8 um below the array, so iref and vdd on the array's right edge
+# clear the output bank, and the gate straps run below everything.
+set bank_width 25.43
+set array_x [expr {$bank_width + 5.0}]
+set array_width 332.0
+set out_x [expr {$array_x + $array_width + 5.0 + $bank_width}]
+set bank_y -8.0
+
+# BLOCKS
+frame 0 $bank_y
+arl_swbank sin xbank_in
+frame $array_x 0
+arl_array
+frame $out_x $bank_y -1
+arl_swbank sout xbank_out
+frame 0 0
+
+# GATE STRAPS
+# Each bank's gate line comes down on Metal3 from the bank's bottom edge to
+# its own Metal2 strap, passing over the straps above it.
+set gate_lines {2 14.35 1 15.35 0 16.35}
+set strap_y {2 -10.0 1 -11.0 0 -12.0}
+foreach {bit line} $gate_lines {
+    set y [dict get $strap_y $bit]
+    rect metal2 2.0 [expr {$y - 0.25}] [expr {$out_x - 2.0}] [expr {$y + 0.25}]
+    foreach x [list $line [expr {$out_x - $line}]] {
+        rect metal3 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$bank_y + 1.0}]
+        stack 2 3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    }
+    pin gate$bit metal2 2.0 [expr {$y - 0.25}] 6.0 [expr {$y + 0.25}]
+}
+
+# VSS
+# A Metal1 strap below the gate straps joins both banks' vss bars, and a
+# Metal3 strap joins the input bank's spine to the array's vss on its left.
+set vss_y -14.0
+rect metal1 0.25 [expr {$vss_y - 0.5}] [expr {$out_x - 0.25}] [expr {$vss_y + 0.5}]
+foreach x [list 1.0 [expr {$bank_width - 1.5}] [expr {$out_x - 1.0}] [expr {$out_x - $bank_width + 1.5}]] {
+    rect metal1 [expr {$x - 0.5}] $vss_y [expr {$x + 0.5}] [expr {$bank_y + 0.28}]
+}
+rect metal1 [expr {$bank_width - 0.4}] 17.0 [expr {$bank_width + 2.5}] 19.0
+stack 1 3 [expr {$bank_width + 1.0}] 17.0 [expr {$bank_width + 2.5}] 19.0
+rect metal3 [expr {$bank_width + 1.0}] 17.0 [expr {$array_x + 4.0}] 19.0
+pin vss metal1 [expr {$out_x / 2.0 - 2.0}] [expr {$vss_y - 0.5}] [expr {$out_x / 2.0 + 2.0}] [expr {$vss_y + 0.5}]
+
+gds write arl_core.gds
+puts "arl_core drawn"
+quit -noprompt
