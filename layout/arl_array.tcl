@@ -82,28 +82,56 @@ proc arl_array_cell {s i} {
     return b
 }
 
-# VSS SHEETS
-# Bases run on Metal2 under a Metal3 vss sheet and collectors on TopMetal2
-# above it, which keeps both base to collector coupling and collector load
-# low. Holes must be cut before any stack paints Metal3 into the sheet.
-proc arl_array_sheets {} {
+# VSS
+# Each half has a Metal3 strap along the device row, fed by the ring and
+# resistor guard stacks, and shield lines between the buses. No vss plate
+# lies over a long base line, because a plate costs far more capacitance than
+# shield lines at the side. The shields carry Metal2 as well, since in the
+# extraction only a shape on the base's own layer stops the fringe from a
+# collector edge.
+set ::arl_array_shields {50.4 54.9 59.9}   ;# inner, middle and outer shield (low edge)
+set ::arl_array_bases {52.4 57.4}          ;# inner and outer base bus (low edge)
+set ::arl_array_collector {61.5 64.0}      ;# outer collector bus
+
+# Shield line on Metal2 and Metal3, the Metal2 broken where a base line
+# crosses
+proc arl_array_shield {s x1 x2 y {gaps {}}} {
+    set top [expr {$y+0.5}]
+    arl_array_rect metal3 $s $x1 $y $x2 $top
+    set left $x1
+    foreach gap [concat [lsort -real $gaps] $x2] {
+        set right [expr {$gap == $x2 ? $x2 : $gap-0.65}]
+        if {$right - $left > 1.0} {
+            arl_array_stack 2 3 $s $left $y $right $top
+        }
+        set left [expr {$gap+0.65}]
+    }
+}
+
+proc arl_array_vss {} {
+    lassign $::arl_array_shields inner middle outer
     foreach s {1 -1} {
-        arl_array_rect metal3 $s 0 43.5 262 62.5
+        # strap and fingers up to the shields
+        arl_array_rect metal3 $s 0 43.5 262 46.0
         for {set i 0} {$i < 8} {incr i} {
             set xc [arl_array_x $i]
-            arl_array_erase metal3 $s [expr {$xc+1.1}] 46.8 [expr {$xc+4.5}] 50.2
+            set top [expr {($i < 2 || $i > 5 ? $outer : $middle) + 0.5}]
+            arl_array_rect metal3 $s [expr {$xc-10.2}] 45 [expr {$xc-8.9}] $top
         }
-        arl_array_erase metal3 $s 254.9 53.7 257.1 55.7
+
+        # outer shield, feedback resistor guard
+        set drops {}
+        foreach i {0 1 6 7} {lappend drops [expr {[arl_array_x $i]-7}]}
+        arl_array_shield $s 10 262 $outer $drops
+        arl_array_rect metal3 $s 253 45 254 52.5
     }
-    # no sheet under the collector risers, except where a base bus passes
-    arl_array_erase metal3 1 62 43.5 64 59.5
-    arl_array_erase metal3 -1 62 43.5 64 50
-    arl_array_erase metal3 -1 190 43.5 192 59.5
-    arl_array_erase metal3 1 190 43.5 192 50
-    # riser screens over the base lines, joined to both sheets
+
+    # no strap under the collector risers
     foreach x {66 194} {
-        rect metal3 [expr {$x+0.5}] [arl_array_y -1 62.5] [expr {$x+3}] [arl_array_y 1 62.5]
+        arl_array_erase metal3 1 [expr {$x-9.0}] 43.5 [expr {$x-7.0}] 46.0
+        arl_array_erase metal3 -1 [expr {$x-0.1}] 43.5 [expr {$x+1.9}] 46.0
     }
+
     # centre line to the bias and the bias decoupling plate
     arl_array_rect metal3 1 118 -3.5 280 -2.5
 }
@@ -146,62 +174,119 @@ proc arl_array_column {s i} {
     arl_array_stack 1 4 $s [expr {$xc+1.6}] [expr {$yq-0.5}] [expr {$xc+2.6}] [expr {$yq+0.5}]
     arl_array_stack 4 7 $s [expr {$xc+1.6}] [expr {$yq-1.2}] [expr {$xc+4.0}] [expr {$yq+1.2}]
 
-    # guard rings to the vss sheet
+    # guard rings to the vss strap
     arl_array_rect metal1 $s [expr {$xc-5.1}] [expr {$yq+0.8}] [expr {$xc-3.0}] [expr {$yq+1.2}]
     arl_array_rect metal1 $s [expr {$xc+4.5}] 42.9 [expr {$xc+5.5}] 44.6
     arl_array_stack 1 3 $s [expr {$xc+4.5}] 43.6 [expr {$xc+5.5}] 44.6
     arl_array_stack 1 3 $s [expr {$xc-10.2}] [expr {$yq-0.5}] [expr {$xc-8.9}] [expr {$yq+0.5}]
 
-    # drops to the outer buses (the inner collector bus lies on the stacks)
+    # screen over the base resistor and the base line into the device
+    arl_array_rect metal3 $s [expr {$xc-5.2}] 46.0 [expr {$xc-1.2}] 48.8
+
+    # drops to the buses (the inner collector bus lies on the stacks), the
+    # outer collector crossing the outer base over a vss patch
+    lassign $::arl_array_bases inner_base outer_base
+    set outer_shield [lindex $::arl_array_shields 2]
     set outer [expr {$i < 2 || $i > 5}]
     if {$outer} {
-        arl_array_rect metal2 $s [expr {$xc-7.25}] [expr {$yq+0.3}] [expr {$xc-6.75}] 61.2
-        arl_array_rect metal7 $s [expr {$xc+1.6}] [expr {$yq-1.2}] [expr {$xc+4.0}] 62.2
+        arl_array_rect metal2 $s [expr {$xc-7.25}] [expr {$yq+0.3}] [expr {$xc-6.75}] [expr {$outer_base+0.5}]
+        arl_array_rect metal7 $s [expr {$xc+1.6}] [expr {$yq-1.2}] [expr {$xc+4.0}] [lindex $::arl_array_collector 1]
+        arl_array_rect metal3 $s [expr {$xc+1.1}] [expr {$outer_base-0.5}] [expr {$xc+4.5}] [expr {$outer_shield+0.5}]
     } else {
-        arl_array_rect metal2 $s [expr {$xc-7.25}] [expr {$yq+0.3}] [expr {$xc-6.75}] 51.1
+        arl_array_rect metal2 $s [expr {$xc-7.25}] [expr {$yq+0.3}] [expr {$xc-6.75}] [expr {$inner_base+0.5}]
+        # the inner collector bus passes over the base resistor
+        arl_array_rect metal3 $s [expr {$xc-10.2}] 46.0 [expr {$xc-5.2}] [lindex $::arl_array_shields 0]
     }
 }
 
 # BUSES
 # The inner cell's buses run along the device row and end at its riser, its
 # collector bus on the TopMetal2 of the collector stacks. The outer cell's
-# buses lie further out, beyond vss lines on Metal2 and TopMetal2, and run on
-# to the cell parts.
+# buses lie further out and run on to the cell parts. From the device row
+# outwards: inner collector, shield, inner base, shield, outer base, shield,
+# outer collector.
 proc arl_array_buses {s} {
     if {$s > 0} {
-        lassign {74.75 196 83.6 192 70 199} base1 base2 coll1 coll2 shield1 shield2
+        lassign {74.75 192.2 83.6 187.5 70 199} base1 base2 coll1 coll2 shield1 shield2
     } else {
-        lassign {67.5 171.25 61.5 182 60 187} base1 base2 coll1 coll2 shield1 shield2
+        lassign {71.0 171.25 66.0 182 60 187} base1 base2 coll1 coll2 shield1 shield2
     }
-    arl_array_rect metal2 $s $base1 50.6 $base2 51.1
+    lassign $::arl_array_bases inner_base outer_base
+    lassign $::arl_array_shields inner middle
+    arl_array_rect metal2 $s $base1 $inner_base $base2 [expr {$inner_base+0.5}]
     arl_array_rect metal7 $s $coll1 47.3 $coll2 49.7
-    arl_array_stack 2 3 $s $shield1 54.4 $shield2 55.0
-    arl_array_stack 3 7 $s $shield1 53.7 $shield2 55.7
-    arl_array_rect metal2 $s 10.75 60.7 280 61.2
-    arl_array_rect metal7 $s 19.6 59.7 258 62.2
+    # gaps for the inner drops and the base riser
+    set drops {}
+    foreach i {2 3 4 5} {lappend drops [expr {[arl_array_x $i]-7}]}
+    lappend drops [expr {$s > 0 ? 191.95 : 71.25}]
+    arl_array_shield $s $shield1 $shield2 $inner $drops
+    arl_array_shield $s $shield1 $shield2 $middle
+    arl_array_rect metal2 $s 10.75 $outer_base 280 [expr {$outer_base+0.5}]
+    lassign $::arl_array_collector coll1 coll2
+    arl_array_rect metal7 $s 19.6 $coll1 258 $coll2
 }
 
 # RISERS
 # Each cell's inner group joins its outer group at a column boundary where
-# the cells change over, cell A at x = 66 and cell B at 194. The collector
-# runs on Metal4 3 um from the base, which is screened by Metal3.
+# the cells change over, cell A at x = 66 and cell B at 194. Collector on
+# Metal4, vss line on Metal2 and Metal3, and base on Metal2 run side by side
+# under the cell's own bypass plates in each half, and step across at the
+# centre line. The vss line leaves Metal2 short of the outer base bus. Cell A
+# steps under cell B's Metal5 crossing, where its base is screened by a Metal3
+# patch but its collector can only pass bare under Metal5.
+proc arl_array_riser {x0 upper lower} {
+    lassign $upper coll_up base_up shield_up
+    lassign $lower coll_down base_down shield_down
+    set upper_metal2 [expr {min($shield_up, [lindex $::arl_array_bases 1]-0.6)}]
+    set lower_metal2 [expr {min($shield_down, [lindex $::arl_array_bases 1]-0.6)}]
+
+    # collector
+    rect metal4 [expr {$x0-8.5}] [arl_array_y -1 1.5] [expr {$x0-7.5}] [arl_array_y 1 $coll_up]
+    rect metal4 [expr {$x0-8.5}] [arl_array_y -1 1.5] [expr {$x0+1.4}] [arl_array_y -1 2.5]
+    rect metal4 [expr {$x0+0.4}] [arl_array_y -1 $coll_down] [expr {$x0+1.4}] [arl_array_y -1 2.5]
+
+    # base
+    rect metal2 [expr {$x0-2.3}] [arl_array_y 1 1.75] [expr {$x0-1.8}] [arl_array_y 1 $base_up]
+    rect metal2 [expr {$x0-2.3}] [arl_array_y 1 1.75] [expr {$x0+5.5}] [arl_array_y 1 2.25]
+    rect metal2 [expr {$x0+5.0}] [arl_array_y -1 $base_down] [expr {$x0+5.5}] [arl_array_y 1 2.25]
+
+    # vss line between them, patch over the base step
+    rect metal3 [expr {$x0-5.25}] [arl_array_y -1 0.25] [expr {$x0-4.75}] [arl_array_y 1 $shield_up]
+    stack 2 3 [expr {$x0-5.25}] [arl_array_y -1 0.25] [expr {$x0-4.75}] [arl_array_y 1 $upper_metal2]
+    stack 2 3 [expr {$x0-5.25}] [arl_array_y -1 0.25] [expr {$x0+3.45}] [arl_array_y 1 0.25]
+    rect metal3 [expr {$x0+2.95}] [arl_array_y -1 $shield_down] [expr {$x0+3.45}] [arl_array_y 1 0.25]
+    stack 2 3 [expr {$x0+2.95}] [arl_array_y -1 $lower_metal2] [expr {$x0+3.45}] [arl_array_y 1 0.25]
+    rect metal3 [expr {$x0-5.25}] [arl_array_y 1 1.2] [expr {$x0+6.0}] [arl_array_y 1 2.8]
+}
+
 proc arl_array_risers {} {
+    lassign $::arl_array_bases inner_base outer_base
+    lassign $::arl_array_shields inner_shield middle_shield outer_shield
+    set inner_top [expr {$inner_base+0.5}]
+    set outer_top [expr {$outer_base+0.5}]
+    set outer_edge [expr {$outer_shield+0.5}]
+
     # cell A: outer buses above, inner buses below
-    rect metal4 62.5 [arl_array_y -1 48.5] 63.5 [arl_array_y 1 61]
-    arl_array_stack 4 7 1 61.5 59.7 64 62.2
-    arl_array_stack 4 7 -1 61.5 47.3 64 49.7
-    rect metal2 67.5 [arl_array_y -1 51.1] 68.0 [arl_array_y 1 61.2]
+    lassign $::arl_array_collector coll1 coll2
+    set coll_end [expr {($coll1+$coll2)/2}]
+    arl_array_riser 66 [list $coll_end $outer_top $outer_edge] [list 48.5 $inner_top [expr {$inner_shield+0.5}]]
+    arl_array_stack 4 7 1 57.0 $coll1 59.5 $coll2
+    arl_array_stack 4 7 -1 66.0 47.3 68.5 49.7
+    # patch where the collector crosses the outer base
+    arl_array_rect metal3 1 57.0 [expr {$outer_base-0.5}] 61.25 $outer_edge
+
     # cell B: inner buses above, outer buses below
-    rect metal4 190.5 [arl_array_y -1 61] 191.5 [arl_array_y 1 48.5]
-    arl_array_stack 4 7 1 189.5 47.3 192 49.7
-    arl_array_stack 4 7 -1 189.5 59.7 192 62.2
-    rect metal2 195.5 [arl_array_y -1 61.2] 196.0 [arl_array_y 1 51.1]
+    arl_array_riser 194 [list 48.5 $inner_top [expr {$inner_shield+0.5}]] [list $coll_end $outer_top $outer_edge]
+    arl_array_stack 4 7 1 185.0 47.3 187.5 49.7
+    arl_array_stack 4 7 -1 194.0 $coll1 196.5 $coll2
+    # patch where the collector crosses the outer base
+    arl_array_rect metal3 -1 194.0 [expr {$outer_base-0.5}] 197.45 $outer_edge
 
     # vss lines between each riser and the other cell's devices
-    arl_array_stack 2 3 1 70.3 43.5 70.8 55.0
-    arl_array_stack 2 3 -1 59.6 43.5 60.1 55.0
-    arl_array_stack 2 3 1 198 43.5 198.5 55.0
-    arl_array_stack 2 3 -1 186.6 43.5 187.1 55.0
+    arl_array_stack 2 3 1 70.3 43.5 70.8 [expr {$middle_shield+0.5}]
+    arl_array_stack 2 3 -1 59.6 43.5 60.1 [expr {$middle_shield+0.5}]
+    arl_array_stack 2 3 1 198 43.5 198.5 [expr {$middle_shield+0.5}]
+    arl_array_stack 2 3 -1 186.6 43.5 187.1 [expr {$middle_shield+0.5}]
 }
 
 # EMITTER RETURNS
@@ -279,9 +364,9 @@ proc arl_array_bias {} {
     stack 1 3 122.0 [expr {$yc-3.5}] 123.0 [expr {$yc-2.5}]
 
     # iref line
-    rect metal1 131.01 [expr {$yc-0.4}] 198.5 [expr {$yc+0.4}]
-    stack 1 2 197.5 [expr {$yc-0.4}] 198.5 [expr {$yc+0.4}]
-    rect metal2 197.5 [expr {$yc-0.4}] 332 [expr {$yc+0.4}]
+    rect metal1 131.01 [expr {$yc-0.4}] 203.0 [expr {$yc+0.4}]
+    stack 1 2 202.0 [expr {$yc-0.4}] 203.0 [expr {$yc+0.4}]
+    rect metal2 202.0 [expr {$yc-0.4}] 332 [expr {$yc+0.4}]
     pin iref metal2 328 [expr {$yc-1}] 332 [expr {$yc+1}]
     pin vdd metal2 328 [expr {$yc+3}] 332 [expr {$yc+5}]
 
@@ -307,6 +392,7 @@ proc arl_array_bias {} {
 # CELL PARTS
 proc arl_array_parts {s} {
     set cell [expr {$s > 0 ? "a" : "b"}]
+    lassign $::arl_array_bases inner_base outer_base
 
     # output pin on the collector bus
     arl_array_pin out_$cell metal7 $s 252 59.7 258 64
@@ -321,12 +407,15 @@ proc arl_array_parts {s} {
     arl_array_rect metal1 $s 253 51.5 254.95 52.5
     arl_array_stack 1 3 $s 253 51.5 254 52.5
 
+    # vss patch where the outer base bus passes under the R2 riser
+    arl_array_rect metal3 $s 254.9 [expr {$outer_base-0.5}] 257.1 [expr {[lindex $::arl_array_shields 2]+0.5}]
+
     # feedback capacitor C3, fb on its top plate, base on its bottom plate
     arl_array_device cap_cmim xcell_${cell}_c3 $s 279.6 51.6 w 10 l 10
     arl_array_stack 2 6 $s 270.5 49 272.7 51
     arl_array_rect metal6 $s 270.5 49 276 51
-    arl_array_rect metal5 $s 276 57 280 61.6
-    arl_array_stack 2 5 $s 276 60.3 280 61.6
+    arl_array_rect metal5 $s 276 57 280 [expr {$outer_base+1.3}]
+    arl_array_stack 2 5 $s 276 $outer_base 280 [expr {$outer_base+1.3}]
     arl_array_rect metal5 $s 276 43.5 285 46.2
 
     # DC block C1, input on its top plate
@@ -353,7 +442,7 @@ proc arl_array_parts {s} {
 
 # ARRAY
 proc arl_array {} {
-    arl_array_sheets
+    arl_array_vss
     for {set i 0} {$i < 8} {incr i} {
         arl_array_column 1 $i
         arl_array_column -1 $i
