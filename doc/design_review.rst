@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it, and again later with three more cases. The table keeps each finding with its failing case, severity, fix and the test or run that covers it. "Run" says whether that test or run has been carried out on the present design, and where. "CI" is ``signoff run signoff/arlbalanced.toml`` as ``.ci/run`` runs it, on the schematic with estimated wire loads; no figure here is from an extracted layout.
+The plan was reviewed before design work by working concrete cases through it, again with three more cases, and once more before the core was drawn (C1 to C6). The table keeps each finding with its failing case, severity, fix and the test or run that covers it. "Run" says whether that test or run has been carried out on the present design, and where. "CI" is ``signoff run signoff/arl_core.toml`` and ``signoff run signoff/arlbalanced.toml`` as ``.ci/run`` runs them. Their figures are from the extracted core, with arl_term and the kit gate inverters from their netlists. Figures marked "schematic" are from the runs before drawing.
 
 .. list-table::
    :header-rows: 1
@@ -36,31 +36,31 @@ The plan was reviewed before design work by working concrete cases through it, a
      - serious
      - Reference drop about 210 mV against 150 mV in the cells.
      - power bench prints each cell's current (typical, its row's only corner); cell-alone bench prints ic_ma at every corner
-     - yes, CI: 9.03 mA typical, 7.40 to 10.31 mA over corners
+     - yes, CI on the extracted core: 9.02 mA typical, 7.40 to 10.31 mA over corners
    * - R5
      - The slow corner cuts cell gain to about 8.5 dB and S21 to about 5.4 dB.
      - serious
      - Cell gain budget 12.5 dB typical and 10 dB slow at 34 GHz.
      - gain bench s21_high_db at slow; cell-alone S21 at every corner
-     - yes, CI: 8.73 dB at slow. The cell gives 11.95 dB at 34 GHz typical, 0.55 dB under its budget (doc/failures.md)
+     - yes, CI on the extracted core: 7.58 dB (28.5 GHz) and 7.78 dB (32.5 GHz) at slow. The cell alone gives 10.73 dB at 34 GHz typical, under its 12.5 dB budget (doc/failures.md)
    * - R6
      - An operating point can't clock a flip-flop, so S-parameter benches can't hold a code through the register.
      - serious
      - Static code through kit inverters in arl_driver; arl_ctrl only in arl_top. Every S-parameter deck prints its six gate levels and writes an error line when one is more than 10 % of vdd off its rail.
      - gain, stability, quad and hybrid benches; function bench compares with s21_high_db
-     - yes, CI: function 10.51 dB against s21_high_db 10.58 dB at typical
+     - yes, CI on the extracted core: function 9.44 dB (its lesser tone) against S21 of 9.49 and 9.57 dB at typical
    * - R7
      - The device's own slope makes the current spread 0.43 of the area spread, for a gain-difference sigma up to 0.42 dB.
      - moderate
      - 150 mV of degeneration, one resistor per device.
      - match bench, 30 samples, each cell's current
-     - yes, CI: 0.044 and 0.089 dB. The 300-sample run is not run yet
+     - yes, CI on the extracted core: 0.029 and 0.051 dB. The 300-sample run is not run yet
    * - R8
      - The MIM-bypassed emitter gives a negative base resistance below the band, and a cell's S11 exceeds 1 at 3 and 12 GHz.
      - moderate
      - About 200 ohm resistive base feed, series base resistors and an RC feedback.
      - cell-alone bench, with project rows on K and delta at every corner
-     - yes, CI: K at least 1.09
+     - yes, CI on the extracted core: K at least 1.196 (fast)
    * - R9
      - The function bench never loads the low range, so a register that can't load a 0 into bit 2 passes.
      - moderate
@@ -78,22 +78,58 @@ The plan was reviewed before design work by working concrete cases through it, a
      - moderate
      - No beta helper; the iref voltage is printed and stated.
      - cell-alone bench prints v_iref at every corner; power bench at typical
-     - yes, CI: 1.135 V at slow_cold
+     - yes, CI on the extracted core: 1.135 V at slow_cold
    * - S1
      - Grounding strips only adds ground capacitance. With k = 0.75 the even mode has a seventh of the odd mode's capacitance, so 001 to 101 moves the equal split by well under 1 GHz.
      - serious
      - The two same-bit strips at one coupler end are joined through their switches at a shared node, which switches line-to-line capacitance. Sized in the calculator's four-port from both modes.
      - hybrid bench crossovers; calculator crossover tests
-     - yes, CI: 28.63 to 32.41 GHz for 001 to 101 at typical
+     - yes, CI on the extracted core: 28.46 to 32.51 GHz for 001 to 101 at typical
    * - S2
      - Capacitance-only extraction leaves the emitter return ideal, while 10 pH would cost about 2.5 dB of gain.
      - serious
-     - ``arl_return`` (10 pH and 0.1 ohm, from about 20 um of 10 um wide metal and the via stack) sits in every cell's return in arl_core and in the cell-alone bench.
+     - ``arl_return`` sits between the core's gnd_a and gnd_b pins and vss in arl_driver and in every bench that holds the core. It now holds 8.34 pH and 8.49 pH with 0.17 pH mutual, from the drawn planes (``make returns``).
      - every bench that holds a cell
-     - yes, CI. The estimate is to be replaced by one from the drawn lengths
+     - yes, CI
    * - S3
      - Far below the band the hybrids hardly couple, so the driver's K stays large whatever the cells do, and the cell-alone deck gated nothing.
      - serious
-     - Project rows ``cell_rollett_k`` and ``cell_rollett_delta`` on the cell-alone bench at every corner.
+     - Project rows ``cell_rollett_k`` and ``cell_rollett_delta`` on the cell-alone bench at every corner, now the locked rows ``cell_k`` and ``cell_delta`` of ``signoff/arl_core.toml``.
      - cell-alone bench in CI
-     - yes, CI, on the schematic. On the extracted core once it is drawn (pending)
+     - yes, CI on the extracted core: K 1.196, delta 0.861 (fast)
+   * - C1
+     - The cell alone read K = 1.09 at fast, and 2 fF more of base-to-collector wiring would take it below 1.
+     - serious
+     - Couplings estimated before drawing and put in as cparasitic at their budget (1 fF base to collector). No base and collector on adjacent layers, vss shields where they pass. Drawn: 0.82 and 0.85 fF.
+     - cell_alone at fast with the estimates, then the locked cell_k and cell_delta rows on the extracted core
+     - yes: schematic with estimates K 1.139 (fast); CI on the extracted core K 1.196 (fast)
+   * - C2
+     - Capacitance between the two cells' bases turns into cell-input imbalance, and 2 to 4 fF would use up the 0.2 dB margin at slow_cold.
+     - serious
+     - Common centroid AABBBBAA over BBAAAABB, each cell's buses on its own side with vss shields between the cells. Drawn: 0.000 fF between the base sides, 0.055 fF from a collector to the other base.
+     - quad at slow_cold with the estimates, then the imbalance rows on the extracted core
+     - yes: schematic with estimates 1.015 dB at slow_cold, which traced to the return mutual (C3, doc/failures.md); CI on the extracted core 0.51 and 0.66 dB worst
+   * - C3
+     - Interleaved emitter returns exceed 10 pH and couple, and no bench sees it.
+     - serious
+     - Wide TopMetal2 return planes with the pins at the array centre, necks across the centre line where the two cells' currents run opposite. Self and mutual from the drawn planes by ``make returns`` (bar self inductance and the staggered-filament mutual of the coupler calculator) into one two-cell arl_return with a K element in arl_driver.
+     - ``test_staggered_filaments_by_hand``; gain, quad, stability and cell_alone at slow, slow_cold and fast with the two-cell return
+     - yes: with 15 pH and 2 pH the imbalance failed (1.015 dB, schematic); with the drawn 8.34/8.49 pH and 0.17 pH every row is met in CI
+   * - C4
+     - Decks that probe unlabelled inner nets fail to run under a layout fault.
+     - serious
+     - Text labels in the core's top cell on the twelve gate and joined nodes of each bank and the sixteen emitters. The decks probe those labelled names.
+     - fault_layout (a DC block drawn too small, so the input is open), caught by s21_low
+     - yes, CI: caught. Tried once by hand at slow and fast: s21_low_db moved from 7.58 to -39.8 dB (slow) and every probe resolved
+   * - C5
+     - Magic writes rppd without EXTBlock, so the kit deck and LVS do not see the resistors.
+     - serious
+     - ``make layout`` adds EXTBlock around every rppd in a KLayout step (``layout/extblock.py``).
+     - drc and lvs of ``signoff/arl_core.toml``
+     - yes, CI: DRC clean, LVS matches 127 devices with all 63 rppd
+   * - C6
+     - The two hybrid stretch rows came from one netlist with two copies of one bank.
+     - moderate
+     - The hybrid bench takes each hybrid's bank from the extracted core.
+     - hybrid bench
+     - yes, CI. The two banks are drawn by one procedure, mirrored, and their extractions give the same loss (1.10 dB at slow), so the rows still read alike

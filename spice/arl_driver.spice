@@ -1,5 +1,4 @@
 .include spice/arl_return.spice
-.include spice/arl_core.spice
 .include spice/arl_hybrid.spice
 .include spice/arl_match.spice
 

@@ -14,8 +14,10 @@ LIMITS = ROOT / "signoff" / "arlbalanced.limits.toml"
 CENTRES = {"low": 28.5e9, "high": 32.5e9}
 SWEEP = (1e9, 60e9, 237)  # 0.25 GHz steps, so both centres fall on a point
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
-LEAVES = ["arl_cell", "arl_bias", "arl_swbank", "arl_term"]
-DRIVER_FILES = [f"build/xschem/{leaf}.spice" for leaf in LEAVES] + [
+# The driver takes the extracted core; the hybrid alone takes the bank's schematic.
+DRIVER_FILES = [
+    "build/extracted/arl_core.spice",
+    "build/xschem/arl_term.spice",
     "spice/ind_q15.spice",
     "spice/arl_driver.spice",
 ]

@@ -29,10 +29,25 @@ The register loaded 101 but not 001. Load and code changed 150 ps before the clo
 `set top_subckt 1` has no effect in this xschem, and the leaf netlists came out with `.subckt` commented out. The Makefile sets `top_is_subckt` instead.
 
 ## Cell gain budget short at 34 GHz
-In the CI run the cell-alone bench gives 11.95 dB at 34 GHz at typical against its 12.5 dB budget, and the cell current falls to 7.4 mA at slow, because the base current taken through iref grows as beta falls. Every driver row is still met (8.73 dB worst S21, slow). The drawn core will add wiring to the cell, so the cell is to be revisited with it.
+On the schematic the cell-alone bench gave 11.95 dB at 34 GHz at typical against its 12.5 dB budget, and the cell current falls to 7.4 mA at slow, because the base current taken through iref grows as beta falls. On the extracted core (`signoff sim signoff/arl_core.toml cell_alone`, with the matching of the next entries) it gives 10.73 dB at typical and 8.92 dB at slow, so the budget is missed by more. Every driver row is still met, because the matching was tuned with the hybrids around the cells rather than for the cell alone.
 
 ## The cell's return port shorted to ngspice ground
 arl_cell first took a port named gnd for its emitter returns. ngspice treats a node named gnd as its ground node 0, so every emitter went straight to ground and arl_return had no effect (the cell-alone bench at fast gave the same figures with 10 pH and 15 pH). The port is now named ret. The core's ports gnd_a and gnd_b keep their names, because only gnd alone is an alias.
 
 ## Return mutual at its budget broke the low-range imbalance
-With the floorplan's estimates at their budget (1 fF base to collector in each cell, 1 fF between the bases, 0.3 fF from a collector to the other base, 15 pH a return and 2 pH between the returns), `signoff sim signoff/arlbalanced.toml quad --corner slow_cold` on the schematic read 1.015 dB of cell-input imbalance over 27 to 30 GHz. Taking the couplings out left 1.039 dB, while taking the mutual out gave 0.73 dB. The mutual alone is the cause: 1 pH gives 0.87 dB and 0.5 pH gives 0.80 dB at slow_cold. The 2 pH budget of the plan is too loose. The floorplan therefore keeps the two returns apart, and the mutual is taken from the drawn planes (below).
+With the floorplan's estimates at their budget (1 fF base to collector in each cell, 1 fF between the bases, 0.3 fF from a collector to the other base, 15 pH a return and 2 pH between the returns), `signoff sim signoff/arlbalanced.toml quad --corner slow_cold` on the schematic read 1.015 dB of cell-input imbalance over 27 to 30 GHz. Taking the couplings out left 1.039 dB, while taking the mutual out gave 0.73 dB. The mutual alone is the cause: 1 pH gives 0.87 dB and 0.5 pH gives 0.80 dB at slow_cold. The 2 pH budget of the plan is too loose. The drawn returns cross the centre line at two necks where the two cells' currents run in opposite directions, and `make returns` gives 0.17 pH of mutual (8.34 pH and 8.49 pH self) from the drawn planes, which is what arl_return now holds.
+
+## Wire loads refused by LVS
+The first LVS of the drawn core failed with "the schematic holds ideal elements", naming the kit cparasitic wire loads of arl_cell, arl_bias and arl_swbank. A drawn block's wiring comes from its extraction, so the estimated wire loads and the pre-drawing coupling estimates were taken out of the three leaves and out of arl_core. The runs made with the estimates are the ones in the entry on the return mutual above. arl_term stays schematic and keeps its wire load.
+
+## Gate probes through the driver were not mapped
+On the extracted core, a deck's probe of an inner core net through the driver (`v(xdut.xcore.xbank_in.g2_13)`) stayed as written and found no vector, so every gate check read 0 to 5 V and voided the run. A probe written on a core instance in the deck itself (`v(xcore.xcell_a.e1)` in the cell-alone bench) was mapped. The decks now probe the labelled names of the extracted core directly (`v(xdut.xcore.xbank_in_g2_13)`), and the gate probes moved out of the shared control file into each deck. Those names exist only in the extracted netlist, so a run with `--schematic` voids these benches.
+
+## Drawn bank moved the high-range crossover
+The first hybrid bench on the extracted core put the equal split of code 101 at 31.67 GHz (typical) and 31.56 GHz (slow), below the project's 32 GHz row. The drawn bank adds its finger wiring across each open switch (0.17 fF per um of width in the extraction, about 3.9 fF on a range switch) and loads the strip nodes. The calculator now takes the drawn switch widths as given, and its across figure is fitted to the hybrid bench on the extracted core: 0.42 fF/um gave 31.92 GHz, 0.6 fF/um 32.20 GHz and 1.0 fF/um 32.51 GHz at typical, which is kept. The strips grew to 58.2, 18.4 and 10.9 fF, and the hybrid's loss beyond the split rose from 0.93 to 1.05 dB.
+
+## Drawn wiring cost gain and quadrature
+The first extraction loaded each cell with about 107 fF of base wiring and 68 fF of collector wiring against the 10 fF and 15 fF the matching was designed with. The cell alone lost about 2.5 dB at 32 to 34 GHz and its S11 rose from -9.1 to -5.9 dB (typical), and the driver at slow read 5.78 dB at 32.5 GHz, 5.70 dB in the function bench and 1.11 dB of high-range imbalance.
+- Attempt 1, the crossover fix above. Typical then read 9.72 and 9.03 deg of phase error and 1.74 dB of high-range imbalance, and S21 at slow fell to 5.54 dB, because the larger cell reflections meet the hybrids' imperfections.
+- Attempt 2, matching tuned on the extracted core. A scratch grid (not kept in the project) ran the whole driver in ngspice over the input series inductor, input shunt MIM, collector feed, DC block and trim at all four corners, and scored each point by its worst margin over the gain and quadrature rows. With 240 pH, 8 um, 150 pH, 12 um and 1.2 um, `signoff sim signoff/arlbalanced.toml gain quad stability hybrid power function --corner typical,slow,slow_cold,fast` met every row (7.22 dB worst S21, 6.18 deg, 0.81 dB).
+- Attempt 3, at the cause: the Metal3 vss sheet over the base buses was replaced by side shields and the buses were reordered, which cut the base side to 82 fF and the collector to 56 fF with the couplings still in budget (0.85 fF base to own collector, 0.055 fF collector to the other base). The matching was tuned again by the same grid to 220 pH, 8 um, 165 pH, 12 um and 1.2 um. The same `signoff sim` run then gave, as worst over the four corners, 7.58 dB S21 (slow), 0.92 dB spread, 5.46 deg and 0.66 dB.
