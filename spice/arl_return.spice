@@ -9,6 +9,8 @@
 * it). Device paths run from 34 um (middle columns) to 165 um (end columns),
 * with the current split equally over a cell's eight devices. The necks carry
 * the two cells' currents in opposite directions, so the mutual nearly cancels.
+* The TopVia strips from each plate to its plane (26 um wide, about 3 um
+* high) add about 0.05 pH a cell in parallel and are left out.
 * The series resistance is the earlier estimate for the metal stack.
 .param l_a = 8.34p
 .param l_b = 8.49p
