@@ -36,7 +36,7 @@ include $(wildcard mk/*.mk)
 # signoff exits non-zero on SIGNOFF FAIL and ERROR, and zero on OPEN and PASS.
 test: all
 	PYTHONPATH=python $(PY) -m pytest -q tests
-	$(PYTHON_EXE) layout/rules.py build/layout/arl_core.gds
+	$(MAKE) --no-print-directory rules
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending

@@ -33,10 +33,10 @@ proc stack {from to x1 y1 x2 y2} {
     for {set m $from} {$m <= $to} {incr m} {
         rect metal$m $x1 $y1 $x2 $y2
     }
+    lassign [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
+        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]] left bottom right top
     for {set m $from} {$m < $to} {incr m} {
         set inset [expr {$m == 5 ? 0.45 : 0}]
-        lassign [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
-            [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]] left bottom right top
         rect via$m [expr {$left + $inset}] [expr {$bottom + $inset}] \
             [expr {$right - $inset}] [expr {$top - $inset}]
     }

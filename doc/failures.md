@@ -44,7 +44,7 @@ The first LVS of the drawn core failed with "the schematic holds ideal elements"
 On the extracted core, a deck's probe of an inner core net through the driver (`v(xdut.xcore.xbank_in.g2_13)`) stayed as written and found no vector, so every gate check read 0 to 5 V and voided the run. A probe written on a core instance in the deck itself (`v(xcore.xcell_a.e1)` in the cell-alone bench) was mapped. The decks now probe the labelled names of the extracted core directly (`v(xdut.xcore.xbank_in_g2_13)`), and the gate probes moved out of the shared control file into each deck. Those names exist only in the extracted netlist, so a run with `--schematic` voids these benches.
 
 ## Drawn bank moved the high-range crossover
-The first hybrid bench on the extracted core put the equal split of code 101 at 31.67 GHz (typical) and 31.56 GHz (slow), below the project's 32 GHz row. The drawn bank adds its finger wiring across each open switch (0.17 fF per um of width in the extraction, about 3.9 fF on a range switch) and loads the strip nodes. The calculator now takes the drawn switch widths as given, and its across figure is fitted to the hybrid bench on the extracted core: 0.42 fF/um gave 31.92 GHz, 0.6 fF/um 32.20 GHz and 1.0 fF/um 32.51 GHz at typical, which is kept. The strips grew to 58.2, 18.4 and 10.9 fF, and the hybrid's loss beyond the split rose from 0.93 to 1.05 dB.
+The first hybrid bench on the extracted core put the equal split of code 101 at 31.67 GHz (typical) and 31.56 GHz (slow), below the project's 32 GHz row. The drawn bank adds its finger wiring across each open switch (0.17 fF per um of width in the extraction, about 3.9 fF on a range switch) and loads the strip nodes. The calculator's across figure is fitted to the hybrid bench on the extracted core. With the switch widths still taken from the strip branch Q, 0.42 fF/um gave 31.92 GHz and 0.6 fF/um 32.20 GHz at typical. The calculator now takes the drawn switch widths as given, and with them 0.95 fF/um gave 32.46 GHz and 1.0 fF/um 32.51 GHz, which is kept. The strips grew to 58.2, 18.4 and 10.9 fF, and the hybrid's loss beyond the split rose from 0.93 to 1.05 dB.
 
 ## Drawn wiring cost gain and quadrature
 The first extraction loaded each cell with about 107 fF of base wiring and 68 fF of collector wiring against the 10 fF and 15 fF the matching was designed with. The cell alone lost about 2.5 dB at 32 to 34 GHz and its S11 rose from -9.1 to -5.9 dB (typical), and the driver at slow read 5.78 dB at 32.5 GHz, 5.70 dB in the function bench and 1.11 dB of high-range imbalance.
