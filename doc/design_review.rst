@@ -66,7 +66,7 @@ The plan was reviewed before design work by working concrete cases through it, a
      - moderate
      - Reset, load 101 and measure 32.5 GHz, then load 001 and measure 28.5 GHz, in whole 2 ns windows. The bench also checks the gate levels in each window, because the other range still gives gain at either tone.
      - function bench at every corner; the planted logic fault
-     - bench yes, CI. The planted fault is not written yet (pending)
+     - bench yes, CI. The planted fault_logic (the register resets to 101, so bit 2 is held at 1 after reset) is caught in CI by the logic_bench row with 18 failed checks. The function bench was not run with that patch
    * - R10
      - Bad inputs to the daily commands pass, and a Touchstone file cut at a line end loads without error.
      - moderate
@@ -133,3 +133,33 @@ The plan was reviewed before design work by working concrete cases through it, a
      - The hybrid bench takes each hybrid's bank from the extracted core.
      - hybrid bench
      - yes, CI. The two banks are drawn by one procedure, mirrored, and their extractions give the same loss (1.10 dB at slow), so the rows still read alike
+
+Planted faults
+--------------
+
+Each fault is a patch that the faults check of ``signoff run signoff/arlbalanced.toml`` applies to a copy of the project, then reruns the named row at every corner. The figures are from the run of the present design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 40 14 28
+
+   * - Fault
+     - Slip
+     - Row
+     - Figure under the fault
+   * - fault_circuit
+     - The output hybrid is wired with its through and coupled ports swapped.
+     - s21_low
+     - -14.74 to -11.73 dB over the four corners
+   * - fault_layout
+     - A DC block is drawn too small for its input strap, so the cell input is open.
+     - s21_low
+     - -39.83 to -35.45 dB
+   * - fault_circuit_model
+     - Cell B's input L-section is instantiated with its ports swapped in arl_driver. The model figure that moves is model.gain_error_db, because the model cells are fitted from cell A and its matching.
+     - model_gain
+     - model.gain_error_db 1.33 to 1.48 dB, against 0.26 to 0.44 dB without the patch
+   * - fault_logic
+     - The register resets to 101, so bit 2 is held at 1 after reset.
+     - logic_bench
+     - 18 failed checks

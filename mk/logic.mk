@@ -26,3 +26,11 @@ build/ctrl/arl_ctrl.v: rtl/arl_ctrl.sv mk/logic.mk
 
 build/ctrl/arl_ctrl.spice: build/ctrl/arl_ctrl.v python/arl/gates.py $(CTRL_CELLS) | venv
 	PYTHONPATH=python $(PY) -m arl.gates --cells $(CTRL_CELLS) $< $@
+
+# LOGIC BENCH AND STOCK FLOW
+.PHONY: logic flow
+logic:
+	bash tests/logic/run.sh
+
+flow:
+	bash flow/run.sh

@@ -3,6 +3,7 @@ import os
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -12,7 +13,9 @@ from arl import touchstone
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "arlbalanced.limits.toml"
 CENTRES = {"low": 28.5e9, "high": 32.5e9}
+RANGES = {"low": (27e9, 30e9), "high": (31e9, 34e9)}
 SWEEP = (1e9, 60e9, 237)  # 0.25 GHz steps, so both centres fall on a point
+CELL_SWEEP = (27e9, 34e9, 29)  # both ranges, 0.25 GHz steps
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 # The driver takes the extracted core; the hybrid alone takes the bank's schematic.
 DRIVER_FILES = [
@@ -23,6 +26,10 @@ DRIVER_FILES = [
 ]
 HYBRID_FILES = ["build/xschem/arl_swbank.spice", "spice/ind_q15.spice", "spice/arl_hybrid.spice"]
 STRIPS = [f"s{bit}_{line}" for bit in (2, 1, 0) for line in (1, 2, 3, 4)]
+GATES = [(side, bit) for side in ("in", "out") for bit in (2, 1, 0)]
+# Node voltages of the cell-input run, in the order of its data columns
+CELL_NODES = ["xdut.base_a", "xdut.base_b", "xdut.iso_in", "xdut.iso_out", "rf_in", "rf_out"]
+SOURCE_Z = 50.0
 
 
 class InputError(Exception):
@@ -34,10 +41,16 @@ def parse_args(argv):
     parser = argparse.ArgumentParser(
         prog="sparams", description="S-parameters of arl_driver and its hybrids"
     )
-    parser.add_argument("--range", default="low")
-    parser.add_argument("--code", default="001")
-    parser.add_argument("--corner", default="typical")
-    parser.add_argument("--out", type=Path)
+    parser.add_argument("--range")
+    parser.add_argument("--code")
+    parser.add_argument("--corner")
+    parser.add_argument("--out", type=Path, help="folder of a single set")
+    parser.add_argument(
+        "--set", action="append", default=[], metavar="RANGE:CODE:CORNER",
+        help="one set of several, each written to its own folder under --under",
+    )
+    parser.add_argument("--under", type=Path, default=ROOT / "build" / "sparams")
+    parser.add_argument("--jobs", type=int, default=1, help="sets simulated at once")
     parser.add_argument("--dry-run", action="store_true", help="write the decks, run nothing")
     return parser.parse_args(argv)
 
@@ -70,6 +83,35 @@ def load_corner(name, limits=LIMITS):
     raise InputError(f"unknown CORNER {name!r}, the corners are: {', '.join(names)}")
 
 
+def set_name(band, code, corner):
+    return f"{band}_{code}_{corner}"
+
+
+def parse_set(text):
+    parts = text.split(":")
+    if len(parts) != 3:
+        raise InputError(f"a set is RANGE:CODE:CORNER, not {text!r}")
+    return tuple(parts)
+
+
+def requested_sets(args):
+    single = (args.range, args.code, args.corner)
+    if args.set:
+        if any(value is not None for value in single) or args.out:
+            raise InputError("--set takes no --range, --code, --corner or --out")
+        sets = [parse_set(text) for text in args.set]
+    else:
+        sets = [(args.range or "low", args.code or "001", args.corner or "typical")]
+    if len(set(sets)) != len(sets):
+        raise InputError("a set is given twice")
+    if args.jobs < 1:
+        raise InputError(f"--jobs must be at least 1, not {args.jobs}")
+    for band, code, corner in sets:
+        check_code(band, code)
+        load_corner(corner)
+    return sets
+
+
 def pdk():
     root = os.environ.get("PDK_ROOT")
     if not root:
@@ -98,15 +140,13 @@ def preamble(title, corner, files):
     return lines
 
 
-def control(data, vectors):
+def control_start():
     osdi = pdk() / "libs.tech" / "ngspice" / "osdi"
-    start, stop, points = SWEEP
+    return ["", ".control", *(f"pre_osdi {osdi / name}" for name in OSDI), "set num_threads=1"]
+
+
+def control_end(data, vectors):
     return [
-        "",
-        ".control",
-        *(f"pre_osdi {osdi / name}" for name in OSDI),
-        "set num_threads=1",
-        f"sp lin {points} {start / 1e9:g}g {stop / 1e9:g}g",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
@@ -117,14 +157,21 @@ def control(data, vectors):
     ]
 
 
+def control(data, vectors):
+    start, stop, points = SWEEP
+    return [
+        *control_start(),
+        f"sp lin {points} {start / 1e9:g}g {stop / 1e9:g}g",
+        *control_end(data, vectors),
+    ]
+
+
 def vectors(ports):
     return [f"S_{row}_{column}" for row in range(1, ports + 1) for column in range(1, ports + 1)]
 
 
-def driver_deck(corner, code, data):
-    title = f"arl_driver S-parameters, code {code}, corner {corner['name']}"
-    lines = preamble(title, corner, DRIVER_FILES)
-    lines += [
+def driver_supply(code):
+    lines = [
         "* SUPPLY AND BIAS",
         "vsupply vdd 0 dc {vdd}",
         "vground vss 0 dc 0",
@@ -135,6 +182,28 @@ def driver_deck(corner, code, data):
     for bit, value in zip((2, 1, 0), code):
         level = "{vdd}" if value == "1" else "0"
         lines += [f"vcode{bit} code{bit}_drive 0 dc {level}", f"rcode{bit} code{bit}_drive code{bit} 1k"]
+    return lines
+
+
+def gate_check(corner, code):
+    """An operating point and an error line for a gate more than 10 % of vdd off its rail."""
+    lines = ["op"]
+    for side, bit in GATES:
+        net = f"xbank_{side}_g{bit}_13"  # labelled in the extracted core
+        wanted = 0.0 if code[2 - bit] == "1" else corner["vdd"]
+        lines += [
+            f"let off_rail = abs(v(xdut.xcore.{net}) - {wanted:g})",
+            f"if off_rail > {0.1 * corner['vdd']:g}",
+            f'  echo "Error: gate {net} is $&off_rail V from its rail at code {code}"',
+            "end",
+        ]
+    return lines
+
+
+def driver_deck(corner, code, data):
+    title = f"arl_driver S-parameters, code {code}, corner {corner['name']}"
+    lines = preamble(title, corner, DRIVER_FILES)
+    lines += driver_supply(code)
     lines += [
         "",
         "* PORTS",
@@ -143,7 +212,37 @@ def driver_deck(corner, code, data):
         "",
         "xdut rf_in rf_out iref code2 code1 code0 vdd vss arl_driver",
     ]
-    return "\n".join(lines + control(data, vectors(2)))
+    start, stop, points = SWEEP
+    lines += [
+        *control_start(),
+        *gate_check(corner, code),
+        f"sp lin {points} {start / 1e9:g}g {stop / 1e9:g}g",
+        *control_end(data, vectors(2)),
+    ]
+    return "\n".join(lines)
+
+
+def cell_deck(corner, code, data):
+    title = f"arl_driver cell inputs and isolated ports, code {code}, corner {corner['name']}"
+    lines = preamble(title, corner, DRIVER_FILES)
+    lines += driver_supply(code)
+    lines += [
+        "",
+        "* SOURCE AND LOAD",
+        "vsource source 0 dc 0 ac 1",
+        f"rsource source rf_in {SOURCE_Z:g}",
+        f"rload rf_out 0 {SOURCE_Z:g}",
+        "",
+        "xdut rf_in rf_out iref code2 code1 code0 vdd vss arl_driver",
+    ]
+    start, stop, points = CELL_SWEEP
+    lines += [
+        *control_start(),
+        *gate_check(corner, code),
+        f"ac lin {points} {start / 1e9:g}g {stop / 1e9:g}g",
+        *control_end(data, [f"v({node})" for node in CELL_NODES]),
+    ]
+    return "\n".join(lines)
 
 
 def hybrid_deck(corner, code, name, data):
@@ -176,16 +275,57 @@ def run(deck, log):
         raise RuntimeError(f"ngspice failed on {deck.name} ({detail}), see {log}")
 
 
-def read_data(path, ports):
+def read_columns(path, columns, points):
+    """Frequency and complex columns of a wrdata file with one scale column."""
     if not path.exists():
         raise RuntimeError(f"ngspice wrote no {path}")
     table = np.loadtxt(path, skiprows=1, ndmin=2)
-    expected = 1 + 2 * ports * ports
-    if table.shape[1] != expected or len(table) != SWEEP[2]:
-        raise RuntimeError(f"{path}: {table.shape} table, expected ({SWEEP[2]}, {expected})")
-    frequencies = table[:, 0]
-    values = table[:, 1::2] + 1j * table[:, 2::2]
+    expected = 1 + 2 * columns
+    if table.shape[1] != expected or len(table) != points:
+        raise RuntimeError(f"{path}: {table.shape} table, expected ({points}, {expected})")
+    return table[:, 0], table[:, 1::2] + 1j * table[:, 2::2]
+
+
+def read_data(path, ports):
+    frequencies, values = read_columns(path, ports * ports, SWEEP[2])
     return frequencies, values.reshape(len(frequencies), ports, ports)
+
+
+def write_cell_inputs(path, frequencies, values):
+    header = "freq_ghz," + ",".join(
+        f"{node}_{part}" for node in CELL_NODES for part in ("re", "im")
+    )
+    rows = [header]
+    for frequency, row in zip(frequencies, values):
+        parts = [f"{frequency / 1e9:.6g}"]
+        parts += [f"{part:.12g}" for value in row for part in (value.real, value.imag)]
+        rows.append(",".join(parts))
+    path.write_text("\n".join(rows) + "\n")
+
+
+def read_cell_inputs(path):
+    """Frequencies in Hz and the complex node voltages of a cell-input file, by node."""
+    path = Path(path)
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise ValueError(f"{path}: empty")
+    wanted = ["freq_ghz"] + [f"{node}_{part}" for node in CELL_NODES for part in ("re", "im")]
+    if lines[0].split(",") != wanted:
+        raise ValueError(f"{path}: header is not {','.join(wanted)}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split(",")
+        if len(fields) != len(wanted):
+            raise ValueError(f"{path}:{number}: expected rows of {len(wanted)} numbers")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise ValueError(f"{path}:{number}: unreadable line ({error})") from None
+    if len(rows) < 2:
+        raise ValueError(f"{path}: fewer than two frequencies")
+    table = np.array(rows)
+    values = table[:, 1::2] + 1j * table[:, 2::2]
+    return table[:, 0] * 1e9, {node: values[:, index] for index, node in enumerate(CELL_NODES)}
 
 
 def at(network, frequency):
@@ -196,7 +336,42 @@ def at(network, frequency):
 
 
 # FIGURES
-def figures(out, centre):
+def stability(network):
+    """Rollett K from scikit-rf, and the Edwards-Sinsky mu, which scikit-rf 2.3 does not provide.
+
+    mu is the distance from the centre of the Smith chart to the nearest
+    unstable load, and mu > 1 alone means unconditional stability.
+    """
+    s = network.s
+    s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
+    delta = s11 * s22 - s12 * s21
+    mu = (1 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21))
+    return network.stability, mu
+
+
+def cell_balance(nodes):
+    """Phase error from 90 degrees and amplitude imbalance of the two cell bases, as the quad bench."""
+    ratio = nodes["xdut.base_b"] / nodes["xdut.base_a"]
+    phase = np.degrees(np.angle(ratio))
+    return np.abs(np.abs(phase) - 90.0), np.abs(touchstone.db(ratio))
+
+
+def termination_shares(nodes):
+    """Power in the input termination over the available input power, and in the output
+    termination over the output power, in dB, both terminations taken at 50 ohm."""
+    available = 1.0 / (8 * SOURCE_Z)
+    input_share = np.abs(nodes["xdut.iso_in"]) ** 2 / (2 * SOURCE_Z) / available
+    output_share = np.abs(nodes["xdut.iso_out"]) ** 2 / np.abs(nodes["rf_out"]) ** 2
+    return 10 * np.log10(input_share), 10 * np.log10(output_share)
+
+
+def in_range(frequencies, band):
+    low, high = RANGES[band]
+    return (frequencies >= low - 1.0) & (frequencies <= high + 1.0)
+
+
+def figures(out, band):
+    centre = CENTRES[band]
     lines = [f"centre_ghz = {centre / 1e9:g}"]
     driver = at(touchstone.read(out / "driver.s2p"), centre)
     lines += [
@@ -212,42 +387,83 @@ def figures(out, centre):
             f"{name}.phase_s31_s21_deg = {phase:.2f}",
             f"{name}.s11_db = {touchstone.db(hybrid[0, 0]):.3f}",
         ]
+    frequencies, nodes = read_cell_inputs(out / "cell_inputs.csv")
+    inside = in_range(frequencies, band)
+    phase_error, imbalance = cell_balance(nodes)
+    lines += [
+        f"cells.phase_error_{band}_deg = {np.max(phase_error[inside]):.2f}",
+        f"cells.imbalance_{band}_db = {np.max(imbalance[inside]):.3f}",
+    ]
     return lines
+
+
+# ONE SET
+def write_decks(corner, code, out):
+    out.mkdir(parents=True, exist_ok=True)
+    decks = {
+        "driver": (driver_deck(corner, code, out / "driver.txt"), 2),
+        "hybrid_in": (hybrid_deck(corner, code, "hybrid_in", out / "hybrid_in.txt"), 4),
+        "hybrid_out": (hybrid_deck(corner, code, "hybrid_out", out / "hybrid_out.txt"), 4),
+        "cell_inputs": (cell_deck(corner, code, out / "cell_inputs.txt"), None),
+    }
+    for name, (text, _) in decks.items():
+        (out / f"{name}.sp").write_text(text)
+    return decks
+
+
+def simulate(band, code, corner, out, decks):
+    comment = f"arl_driver {band} range, code {code}, corner {corner['name']}"
+    for name, (_, ports) in decks.items():
+        run(out / f"{name}.sp", out / f"{name}.log")
+        if ports is None:
+            frequencies, values = read_columns(out / f"{name}.txt", len(CELL_NODES), CELL_SWEEP[2])
+            write_cell_inputs(out / "cell_inputs.csv", frequencies, values)
+            continue
+        frequencies, s = read_data(out / f"{name}.txt", ports)
+        header = [f"{name}, {comment}", "ngspice sp analysis, python/arl/sparams.py"]
+        touchstone.write(out / f"{name}.s{ports}p", frequencies, s, header)
+    return figures(out, band)
+
+
+def check_netlists():
+    files = [ROOT / name for name in sorted(set(DRIVER_FILES + HYBRID_FILES))]
+    missing = [str(path.relative_to(ROOT)) for path in files if not path.exists()]
+    if missing:
+        raise InputError(f"missing netlists: {', '.join(missing)}")
 
 
 def main(argv=None):
     args = parse_args(argv)
     try:
-        check_code(args.range, args.code)
-        corner = load_corner(args.corner)
-        out = (args.out or ROOT / "build" / "sparams" / f"{args.range}_{args.code}_{args.corner}").resolve()
-        out.mkdir(parents=True, exist_ok=True)
-
-        decks = {
-            "driver": (driver_deck(corner, args.code, out / "driver.txt"), 2),
-            "hybrid_in": (hybrid_deck(corner, args.code, "hybrid_in", out / "hybrid_in.txt"), 4),
-            "hybrid_out": (hybrid_deck(corner, args.code, "hybrid_out", out / "hybrid_out.txt"), 4),
-        }
-        for name, (text, _) in decks.items():
-            (out / f"{name}.sp").write_text(text)
+        sets = requested_sets(args)
+        work = []
+        for band, code, name in sets:
+            corner = load_corner(name)
+            if args.set:
+                out = (args.under / set_name(band, code, name)).resolve()
+            else:
+                out = (args.out or args.under / set_name(band, code, name)).resolve()
+            work.append((band, code, corner, out, write_decks(corner, code, out)))
         if args.dry_run:
-            print(f"decks written to {out}")
+            for *_, out, _ in work:
+                print(f"decks written to {out}")
             return 0
+        check_netlists()
 
-        files = [ROOT / name for name in sorted(set(DRIVER_FILES + HYBRID_FILES))]
-        missing = [str(path.relative_to(ROOT)) for path in files if not path.exists()]
-        if missing:
-            raise InputError(f"missing netlists: {', '.join(missing)}")
-
-        comment = f"arl_driver {args.range} range, code {args.code}, corner {args.corner}"
-        for name, (_, ports) in decks.items():
-            run(out / f"{name}.sp", out / f"{name}.log")
-            frequencies, s = read_data(out / f"{name}.txt", ports)
-            header = [f"{name}, {comment}", "ngspice sp analysis"]
-            touchstone.write(out / f"{name}.s{ports}p", frequencies, s, header)
-
-        for line in figures(out, CENTRES[args.range]):
-            print(line)
+        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            futures = [pool.submit(simulate, *item) for item in work]
+        failures = []
+        for (band, code, corner, out, _), future in zip(work, futures):
+            prefix = f"{set_name(band, code, corner['name'])}: " if len(work) > 1 else ""
+            try:
+                lines = future.result()
+            except (RuntimeError, ValueError, OSError) as error:
+                failures.append(f"{prefix}{error}")
+                continue
+            for line in lines:
+                print(prefix + line)
+        if failures:
+            raise RuntimeError("; ".join(failures))
     except (InputError, RuntimeError, ValueError, OSError) as error:
         print(f"sparams: {error}", file=sys.stderr)
         return 1

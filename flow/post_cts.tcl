@@ -1,0 +1,8 @@
+# TIMING REPAIR ON THE BUILT TREE
+# SDC_FILE is unset in this step, so the constraints come from ARL_SDC.
+set ::clock_tree_built 1
+source $::env(ARL_SDC)
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
+check_placement -verbose

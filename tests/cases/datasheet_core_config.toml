@@ -1,0 +1,1 @@
+include = "signoff/arl_core.limits.toml"

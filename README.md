@@ -15,7 +15,7 @@ ArlBalanced-driver is a balanced driver amplifier for the transmit chain of a 5G
 
 ## Results
 
-The core (both cells, the bias and both switch banks) is drawn in Magic and extracted with capacitance only. Every figure below is from `signoff run signoff/arlbalanced.toml` and `signoff run signoff/arl_core.toml` as run by `.ci/run`, on the extracted core, with arl_term, the matching, the hybrids and the kit gate inverters from their netlists. Worst is the worst over the four corners (typical, slow, slow_cold, fast) unless a corner is named.
+The core (both cells, the bias and both switch banks) is drawn in Magic and extracted with capacitance only. Every figure below is from `signoff run signoff/arlbalanced.toml` and `signoff run signoff/arl_core.toml` as run by `.ci/run`. The circuit rows are on the extracted core, with arl_term, the matching, the hybrids and the kit gate inverters from their netlists. The rows marked model come from the Verilog-A model driver, fitted at each corner from the extracted core, and the register's rows from its RTL in Icarus and from the kit's OpenROAD flow. Worst is the worst over the four corners (typical, slow, slow_cold, fast) unless a corner is named. The [datasheet](doc/datasheet.md) (`make datasheet`) holds every row with its source and run, the main curves and the code table.
 
 | row | limit | worst | at |
 |---|---|---|---|
@@ -35,13 +35,20 @@ The core (both cells, the bias and both switch banks) is drawn in Magic and extr
 | Rollett delta, 1 to 60 GHz, all codes | below 1 | 0.85 | fast |
 | supply power, idle | at most 30 mW | 21.96 mW | typical |
 | tone gain after the register loads each code | at least 6 dB | 9.44 dB typical, 7.53 dB worst | slow |
+| model centre gain against the transistors (model) | at most 0.7 dB | 0.44 dB | slow |
+| register testbench and reset test, failed checks (RTL, Icarus) | 0 | 0 | no corner |
+| register outputs unknown after reset (RTL, Icarus) | 0 | 0 | no corner |
+| register setup slack, 5 % derate (routed, OpenROAD) | at least 0 ns | 5.10 ns | slow and fast Liberty |
+| register hold slack, 5 % derate (routed, OpenROAD) | at least 0 ns | 0.12 ns | slow and fast Liberty |
+| register route violations (routed, OpenROAD) | 0 | 0 | no corner |
+| output P1dB from the model (stretch, model) | at least 2 dBm | 4.44 dBm | slow |
 | one core cell alone, Rollett K, 1 to 60 GHz | above 1 | 1.196 | fast |
 | one core cell alone, Rollett delta, 1 to 60 GHz | below 1 | 0.861 | fast |
 | hybrid loss beyond the split (stretch) | at most 2 dB | 1.10 dB | slow |
 | hybrid equal split at code 001 | 28 to 29 GHz | 28.31 to 28.74 GHz | all corners |
 | hybrid equal split at code 101 | 32 to 33 GHz | 32.26 to 32.73 GHz | all corners |
 
-The core passes DRC with the kit deck and matches its schematic in LVS (127 devices, 63 of them rppd, and 36 ports), and `signoff run signoff/arl_core.toml` ends in SIGNOFF PASS. The driver's configuration ends in SIGNOFF OPEN: the behavioural model, the logic bench and the flow of the code register are not built yet, so their rows stand in `signoff/pending` with the datasheet and the model and logic faults. The two planted faults that exist (an output hybrid wired with its through and coupled ports swapped, and a DC block drawn too small for its input strap) are each caught by the S21 row.
+The core passes DRC with the kit deck and matches its schematic in LVS (127 devices, 63 of them rppd, and 36 ports). Both configurations end in SIGNOFF PASS, and `signoff/pending` is empty. The four planted faults are each caught: an output hybrid wired with its through and coupled ports swapped (S21 row), a DC block drawn too small for its input strap (S21 row), cell B's input matching instantiated with its ports swapped, which the model fitted from cell A does not see (model row), and a register that resets to 101 (logic row).
 
 The reference pin sits at 1.05 V at typical and 1.14 V at slow_cold, which is the compliance the 0.3 mA reference source must meet. The last two rows are the project's own. Three more crossings of process, passives, supply and temperature were run once outside CI on the extracted core (`doc/crossings.md`).
 
@@ -58,11 +65,11 @@ make sparams     # low range, nominal code 001, typical: Touchstone files in bui
 make test        # builds everything, runs pytest and the whole sign-off
 ```
 
-`make sparams` simulates the driver on the extracted core (`make extract` runs the sign-off's own extraction), while the hybrids' own files take the bank's schematic. `make sparams RANGE=high CODE=101 CORNER=slow` picks another range, code and corner; the corners are those of `signoff/arlbalanced.limits.toml`. `make layout` draws the core and writes `build/layout/arl_core.gds`, `make rules` measures latch-up (LU.b) and the wide-metal spacing rules on it with the project's own script, and `make returns` prints the emitter-return inductances that `spice/arl_return.spice` holds. `make coupler F0=28.5e9 Z0=50 K=0.75` prints the coupler's L and C, bar inductances and capacitances, the centre check, the modal centres and crossover of every code, and writes `build/coupler/arl_coupler.spice`. `make ctrl` synthesises the code register to kit standard cells and writes it as SPICE.
+`make sparams` simulates the driver on the extracted core (`make extract` runs the sign-off's own extraction), while the hybrids' own files take the bank's schematic. `make sparams RANGE=high CODE=101 CORNER=slow` picks another range, code and corner; the corners are those of `signoff/arlbalanced.limits.toml`. `make layout` draws the core and writes `build/layout/arl_core.gds`, `make rules` measures latch-up (LU.b) and the wide-metal spacing rules on it with the project's own script, and `make returns` prints the emitter-return inductances that `spice/arl_return.spice` holds. `make coupler F0=28.5e9 Z0=50 K=0.75` prints the coupler's L and C, bar inductances and capacitances, the centre check, the modal centres and crossover of every code, and writes `build/coupler/arl_coupler.spice`. `make ctrl` synthesises the code register to kit standard cells and writes it as SPICE. `make model` compiles the Verilog-A cell model with OpenVAF, `make model-sweep` runs the model over all eight codes at the four corners (`doc/model_sweep.md`), `make logic` runs the register's testbench and reset test, and `make flow` takes the register through the kit's OpenROAD flow. `make datasheet` (after `make test`) simulates the curves and writes `doc/datasheet.md` and its plots.
 
 ## Tools
 
-The project needs these tools on the machine: `signoff` (the sign-off command), ngspice, xschem, Magic, netgen, Yosys with read_slang, GNU make, Python 3.11 with venv, a Python with the klayout module at `$PYTHON_EXE`, and the ihp-sg13g2 kit under `$PDK_ROOT`. Python packages (numpy, scikit-rf, pytest, matplotlib) come from PyPI into `.venv` through `requirements.txt`.
+The project needs these tools on the machine: `signoff` (the sign-off command), ngspice, xschem, Magic, netgen, Yosys with read_slang, OpenVAF, Icarus Verilog, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, KLayout, GNU make, Python 3.11 with venv and PyYAML (for the flow scripts), a Python with the klayout module at `$PYTHON_EXE`, and the ihp-sg13g2 kit under `$PDK_ROOT`. `.ci/run` installs Icarus Verilog and PyYAML from apt when they are missing. Python packages (numpy, scikit-rf, pytest, matplotlib, pillow) come from PyPI into `.venv` through `requirements.txt`.
 
 `signoff run signoff/arl_core.toml` (the drawn core: DRC, LVS, extraction and the cell-alone rows) and `signoff run signoff/arlbalanced.toml` (every row of the specification) judge the design against the locked limits. The last line of each is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
 
@@ -74,9 +81,11 @@ The project needs these tools on the machine: `signoff` (the sign-off command), 
 | `layout/` | Magic scripts of the core, the EXTBlock step, the rule script and the snapshot |
 | `spice/` | upper levels: arl_core, arl_hybrid, arl_match, arl_driver, arl_top, ind_q15, arl_return |
 | `rtl/` | arl_ctrl, the code register |
-| `python/arl/` | coupler calculator, emitter-return inductance, Touchstone reader, `make sparams`, Verilog-to-SPICE converter |
+| `model/` | arl_cell, the Verilog-A cell model |
+| `flow/` | the register's OpenROAD flow configuration, constraints and run script |
+| `python/arl/` | coupler calculator, emitter-return inductance, Touchstone reader, `make sparams`, Verilog-to-SPICE converter, model fits and bench (`model/`), flow report reader, datasheet |
 | `benches/` | ngspice decks judged by the sign-off |
 | `signoff/` | configuration, locked limits, pending list |
-| `doc/` | design review, design failures, cell-alone notes, corner crossings |
+| `doc/` | datasheet, design review, design failures, model, model sweep, code register, cell-alone notes, corner crossings |
 | `design/` | configuration for the once-only crossings outside CI |
-| `tests/` | pytest; `tests/cases/` holds inputs the project writes, `tests/faults/` the planted faults |
+| `tests/` | pytest; `tests/logic/` the register's testbenches, `tests/cases/` inputs the project writes, `tests/faults/` the planted faults |

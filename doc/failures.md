@@ -51,3 +51,9 @@ The first extraction loaded each cell with about 107 fF of base wiring and 68 fF
 - Attempt 1, the crossover fix above. Typical then read 9.72 and 9.03 deg of phase error and 1.74 dB of high-range imbalance, and S21 at slow fell to 5.54 dB, because the larger cell reflections meet the hybrids' imperfections.
 - Attempt 2, matching tuned on the extracted core. A scratch grid (not kept in the project) ran the whole driver in ngspice over the input series inductor, input shunt MIM, collector feed, DC block and trim at all four corners, and scored each point by its worst margin over the gain and quadrature rows. With 240 pH, 8 um, 150 pH, 12 um and 1.2 um, `signoff sim signoff/arlbalanced.toml gain quad stability hybrid power function --corner typical,slow,slow_cold,fast` met every row (7.22 dB worst S21, 6.18 deg, 0.81 dB).
 - Attempt 3, at the cause: the Metal3 vss sheet over the base buses was replaced by side shields and the buses were reordered, which cut the base side to 82 fF and the collector to 56 fF with the couplings still in budget (0.85 fF base to own collector, 0.055 fF collector to the other base). The matching was tuned again by the same grid to 220 pH, 8 um, 165 pH, 12 um and 1.2 um. The same `signoff sim` run then gave, as worst over the four corners, 7.58 dB S21 (slow), 0.92 dB spread, 5.46 deg and 0.66 dB.
+
+## Model read low with port resistances from |S11| and |S22|
+The first fit took each model cell's port resistances from the magnitudes of S11 and S22 of the cell with its matching. At typical the model driver then read 0.54 dB (001) and 0.82 dB (101) below the transistor driver on the extracted core, above the 0.7 dB of the model_gain row. The cell's port reactance and its reverse transmission, which the model leaves out, had been folded into the resistances. The fit now takes the real part of each port admittance, and the bench reads 0.37 dB at typical and 0.44 dB at slow, its worst corner (`signoff sim` of the model bench at the four corners). The model's limits are listed in doc/model.md.
+
+## Cubic term carried across the ranges
+g3 was first fitted at 32.5 GHz and used at both codes. At 28.5 GHz that put the model cell's 1 dB point about 4 dB above the extracted cell's own, because the cell's gain and its compression both differ between the ranges. The model bench now sweeps the cell at each code's own centre, and the model cell's 1 dB point lies within 0.8 dB of the extracted cell's at every code and corner (`make model-sweep`).
