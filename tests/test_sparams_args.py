@@ -147,11 +147,12 @@ def test_gate_levels_checked_against_the_code(capsys, tmp_path):
     assert status == 0
     for name in ("driver", "cell_inputs"):
         deck = (tmp_path / f"{name}.sp").read_text()
-        assert "let off_rail = abs(v(xdut.xcore.xbank_in_g2_13) - 0)" in deck
-        assert "let off_rail = abs(v(xdut.xcore.xbank_out_g1_13) - 1.2)" in deck
-        assert "let off_rail = abs(v(xdut.xcore.xbank_out_g0_13) - 0)" in deck
-        assert deck.count("if off_rail > 0.12") == 6
-        assert deck.index("\nop\n") < deck.index("lin ")
+        assert "set bit2 = 1\nset bit1 = 0\nset bit0 = 1\n" in deck
+        assert "let gates[0] = v(xdut.xcore.xbank_in_g2_13)" in deck
+        assert "let gates[4] = v(xdut.xcore.xbank_out_g1_13)" in deck
+        assert "let gates[5] = v(xdut.xcore.xbank_out_g0_13)" in deck
+        assert f".include {sparams.CHECK_GATES}" in deck
+        assert deck.index("\nop\n") < deck.index("check_gates.ctl") < deck.index("lin ")
 
 
 # CELL INPUTS

@@ -26,7 +26,9 @@ DRIVER_FILES = [
 ]
 HYBRID_FILES = ["build/xschem/arl_swbank.spice", "spice/ind_q15.spice", "spice/arl_hybrid.spice"]
 STRIPS = [f"s{bit}_{line}" for bit in (2, 1, 0) for line in (1, 2, 3, 4)]
-GATES = [(side, bit) for side in ("in", "out") for bit in (2, 1, 0)]
+# Labelled in the extracted core, in the order of benches/check_gates.ctl
+GATE_NODES = [f"xdut.xcore.xbank_{side}_g{bit}_13" for side in ("in", "out") for bit in (2, 1, 0)]
+CHECK_GATES = ROOT / "benches" / "check_gates.ctl"
 # Node voltages of the cell-input run, in the order of its data columns
 CELL_NODES = ["xdut.base_a", "xdut.base_b", "xdut.iso_in", "xdut.iso_out", "rf_in", "rf_out"]
 SOURCE_Z = 50.0
@@ -185,19 +187,13 @@ def driver_supply(code):
     return lines
 
 
-def gate_check(corner, code):
-    """An operating point and an error line for a gate more than 10 % of vdd off its rail."""
-    lines = ["op"]
-    for side, bit in GATES:
-        net = f"xbank_{side}_g{bit}_13"  # labelled in the extracted core
-        wanted = 0.0 if code[2 - bit] == "1" else corner["vdd"]
-        lines += [
-            f"let off_rail = abs(v(xdut.xcore.{net}) - {wanted:g})",
-            f"if off_rail > {0.1 * corner['vdd']:g}",
-            f'  echo "Error: gate {net} is $&off_rail V from its rail at code {code}"',
-            "end",
-        ]
-    return lines
+def gate_check(code):
+    """An operating point, then the benches' own comparison of the six gates with the code's rails."""
+    lines = ["op", "let supply = v(vdd)", 'set supply = "$&supply"', f'set code = "{code}"']
+    lines += [f"set bit{bit} = {digit}" for bit, digit in zip((2, 1, 0), code)]
+    lines += [f"let gates = vector({len(GATE_NODES)})"]
+    lines += [f"let gates[{index}] = v({node})" for index, node in enumerate(GATE_NODES)]
+    return lines + [f".include {CHECK_GATES}"]
 
 
 def driver_deck(corner, code, data):
@@ -215,7 +211,7 @@ def driver_deck(corner, code, data):
     start, stop, points = SWEEP
     lines += [
         *control_start(),
-        *gate_check(corner, code),
+        *gate_check(code),
         f"sp lin {points} {start / 1e9:g}g {stop / 1e9:g}g",
         *control_end(data, vectors(2)),
     ]
@@ -238,7 +234,7 @@ def cell_deck(corner, code, data):
     start, stop, points = CELL_SWEEP
     lines += [
         *control_start(),
-        *gate_check(corner, code),
+        *gate_check(code),
         f"ac lin {points} {start / 1e9:g}g {stop / 1e9:g}g",
         *control_end(data, [f"v({node})" for node in CELL_NODES]),
     ]

@@ -1,11 +1,12 @@
 import os
 from pathlib import Path
 
+from arl.sparams import OSDI as KIT_OSDI
+from arl.sparams import gate_check
+
 ROOT = Path(__file__).resolve().parents[3]
-KIT_OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 MODEL_OSDI = ROOT / "build" / "model" / "arl_cell.osdi"
 STRIPS = [f"s{bit}_{line}" for bit in (2, 1, 0) for line in (1, 2, 3, 4)]
-GATE_NODES = [f"xdut.xcore.xbank_{bank}_g{bit}_13" for bank in ("in", "out") for bit in (2, 1, 0)]
 
 
 class SetupError(Exception):
@@ -164,10 +165,8 @@ def transistor_driver(header, netlist, code, frequencies, data):
         "vout rf_out 0 dc 0 ac 1 portnum 2 z0 50",
         "xdut rf_in rf_out iref code2 code1 code0 vdd 0 arl_driver",
     ]
-    commands = ["op", f"let gates = vector({len(GATE_NODES)})"]
-    commands += [f"let gates[{index}] = v({node})" for index, node in enumerate(GATE_NODES)]
-    commands += [
-        "echo gate_levels $&gates",
+    commands = [
+        *gate_check(code),
         f"sp lin {sweep(frequencies)}",
         f"wrdata {data} S_1_1 S_2_1 S_1_2 S_2_2",
     ]

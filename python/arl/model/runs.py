@@ -1,10 +1,9 @@
-import re
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+from arl import sparams
 from arl.model import decks
 from arl.model.fit import (
     FitError, Staircase, fit_cell, fit_cubic, fit_ports, fit_switch, compression_point, power_dbm, read_complex,
@@ -45,26 +44,16 @@ def pick(sweep, values, frequency):
     return values[index]
 
 
-def supply(header):
-    match = re.search(r"^\.param\s+vdd\s*=\s*([0-9.eE+-]+)", Path(header).read_text(), re.MULTILINE)
-    if not match:
-        raise SimulationError(f"{header} sets no vdd")
-    return float(match.group(1))
-
-
 # NGSPICE
 def run_deck(text, folder, name):
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(text)
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
-    output = log.read_text()
-    errors = [line for line in output.splitlines() if line.lstrip().lower().startswith("error")]
-    if result.returncode != 0 or errors:
-        detail = errors[0].strip() if errors else f"exit status {result.returncode}"
-        raise SimulationError(f"ngspice failed on {deck.name} ({detail}), see {log}")
-    return output
+    try:
+        sparams.run(deck, log)
+    except RuntimeError as error:
+        raise SimulationError(str(error)) from error
+    return log.read_text()
 
 
 @dataclass
@@ -133,14 +122,8 @@ def transistor_gain(setup, code, sweep):
     data = setup.folder / f"transistor_{code}.txt"
     log = run_deck(decks.transistor_driver(setup.header, setup.netlist, code, sweep, data), setup.folder,
                    f"transistor_{code}")
-    levels = re.search(r"^gate_levels\s+(.*)$", log, re.MULTILINE)
-    if not levels:
+    if f"gate_{code} levels" not in log:
         raise SimulationError(f"transistor_{code}.log holds no gate levels")
-    measured = np.array([float(value) for value in levels.group(1).split()])
-    vdd = supply(setup.header)
-    wanted = np.array([0.0 if digit == "1" else vdd for digit in code] * 2)
-    if len(measured) != 6 or np.max(np.abs(measured - wanted)) > 0.1 * vdd:
-        raise SimulationError(f"code {code}: gate levels {measured} are not the code's rails")
     frequencies, s = read_complex(data, 4, rows=sweep[2])
     return frequencies, s
 
