@@ -1,0 +1,4 @@
+# EMITTER RETURNS
+.PHONY: returns
+returns: venv
+	PYTHONPATH=python $(PY) -m arl.returns
