@@ -384,3 +384,7 @@ T {C1, 25 um square MIM (0.95 pF): DC block, 6 ohm at 27 GHz} 0 400 0 0 0.3 0.3 
 T {R21-R28, rppd 2 um by 0.8 um (140 ohm): 150 mV at 1.125 mA} 0 440 0 0 0.3 0.3 {}
 T {C11-C18, 30 um square MIM (1.36 pF each): emitter bypass, 4 ohm at 30 GHz} 0 480 0 0 0.3 0.3 {}
 T {C2, 40 um square MIM (2.4 pF): decouples the bias pin} 0 520 0 0 0.3 0.3 {}
+T {R1, rppd 0.983 um by 0.5 um (202 ohm): base feed from the bias pin, the resistive base load of at most 200 ohm from 1 to 15 GHz} 0 560 0 0 0.3 0.3 {}
+T {R11-R18, rppd 2.65 um by 0.5 um (75 ohm each): series base resistor of each device, damps the bypassed emitter's negative input resistance at 15 to 25 GHz} 0 600 0 0 0.3 0.3 {}
+T {R2, rppd 1 um by 3.45 um (956 ohm), with C3: shunt feedback, trims gain and K below the band and lets the band through} 0 640 0 0 0.3 0.3 {}
+T {C3, 10 um square MIM (152 fF): DC block of the feedback, 37 ohm at 28.5 GHz, small beside R2} 0 680 0 0 0.3 0.3 {}
