@@ -1,54 +1,17 @@
 hybrids with their switch banks and terminations, every code
-.include spice/arl_hybrid.spice
-.include spice/arl_return.spice
-.include spice/arl_core.spice
-.include spice/arl_match.spice
-
-* SUPPLY AND CODE
-vsup vdd 0 {vdd}
-vc2 c2 0 dc 0
-vc1 c1 0 dc 0
-vc0 c0 0 dc 0
-rc2 c2 code2 1k
-rc1 c1 code1 1k
-rc0 c0 code0 1k
-xinv2 gate2 code2 vdd 0 sg13g2_inv_8
-xinv1 gate1 code1 vdd 0 sg13g2_inv_8
-xinv0 gate0 code0 vdd 0 sg13g2_inv_8
+.include benches/hybrid_fixture.spice
 
 * INPUT HYBRID, PORTS 1 TO 3
 v1 i1 0 dc 0 ac 1 portnum 1 z0 50
 v2 i2 0 dc 0 ac 1 portnum 2 z0 50
 v3 i3 0 dc 0 ac 1 portnum 3 z0 50
-xhybrid_in i1 i2 i3 i4
-+ a2_1 a2_2 a2_3 a2_4 a1_1 a1_2 a1_3 a1_4 a0_1 a0_2 a0_3 a0_4 0 arl_hybrid
 xterm_in i4 0 arl_term
 
 * OUTPUT HYBRID, PORTS 4 TO 6
 v4 o1 0 dc 0 ac 1 portnum 4 z0 50
 v5 o2 0 dc 0 ac 1 portnum 5 z0 50
 v6 o3 0 dc 0 ac 1 portnum 6 z0 50
-xhybrid_out o1 o2 o3 o4
-+ b2_1 b2_2 b2_3 b2_4 b1_1 b1_2 b1_3 b1_4 b0_1 b0_2 b0_3 b0_4 0 arl_hybrid
 xterm_out o4 0 arl_term
-
-* CORE, CELLS IDLE
-* Each hybrid takes its own bank of the core. The cells are biased and
-* terminated in 50 ohm through their matching.
-iref 0 iref dc 0.3m
-xcore base_a base_b col_a col_b iref
-+ a2_1 a2_2 a2_3 a2_4 a1_1 a1_2 a1_3 a1_4 a0_1 a0_2 a0_3 a0_4
-+ b2_1 b2_2 b2_3 b2_4 b1_1 b1_2 b1_3 b1_4 b0_1 b0_2 b0_3 b0_4
-+ gate2 gate1 gate0 vdd gnd_a gnd_b 0 arl_core
-xreturn gnd_a gnd_b 0 arl_return
-xmatch_in_a t1 base_a 0 arl_match_in
-xmatch_in_b t2 base_b 0 arl_match_in
-xmatch_out_a col_a t3 vdd 0 arl_match_out
-xmatch_out_b col_b t4 vdd 0 arl_match_out
-rt1 t1 0 50
-rt2 t2 0 50
-rt3 t3 0 50
-rt4 t4 0 50
 
 .control
 set num_threads=1

@@ -39,21 +39,21 @@ def test_defaults_write_four_decks(capsys, tmp_path):
     status, captured = run(capsys, "--out", str(tmp_path))
     assert status == 0, captured.err
     decks = sorted(path.name for path in tmp_path.glob("*.sp"))
-    assert decks == ["cell_inputs.sp", "driver.sp", "hybrid_in.sp", "hybrid_out.sp"]
+    assert decks == ["cell_inputs.sp", "driver.sp", "hybrids.sp"]
     driver = (tmp_path / "driver.sp").read_text()
     assert "cornerMOSlv.lib mos_tt" in driver
     assert "cornerHBT.lib hbt_typ" in driver
     assert ".temp 27\n" in driver
     assert ".param vdd=1.2\n" in driver
-    assert "vcode0 code0_drive 0 dc {vdd}" in driver
-    assert "vcode2 code2_drive 0 dc 0\n" in driver
+    assert 'set code = "001"' in driver
+    assert "benches/driver_fixture.spice" in driver
 
 
 def test_slow_high_code_101(capsys, tmp_path):
     argv = ["--range", "high", "--code", "101", "--corner", "slow", "--out", str(tmp_path)]
     status, captured = run(capsys, *argv)
     assert status == 0, captured.err
-    for name in ("driver", "hybrid_in", "hybrid_out"):
+    for name in ("driver", "hybrids", "cell_inputs"):
         deck = (tmp_path / f"{name}.sp").read_text()
         assert deck.splitlines()[0].startswith("arl_")
         for section in ("mos_ss", "hbt_wcs", "res_wcs", "cap_wcs"):
@@ -64,18 +64,16 @@ def test_slow_high_code_101(capsys, tmp_path):
         assert "psp103.osdi" in deck
 
     driver = (tmp_path / "driver.sp").read_text()
-    assert "vcode2 code2_drive 0 dc {vdd}" in driver
-    assert "vcode1 code1_drive 0 dc 0\n" in driver
-    assert "vcode0 code0_drive 0 dc {vdd}" in driver
-    assert "iiref vdd iref dc 0.3m" in driver
-    assert "xdut rf_in rf_out iref code2 code1 code0 vdd vss arl_driver" in driver
+    assert 'set code = "101"' in driver
+    assert "benches/set_code.ctl" in driver and "benches/check_gates.ctl" in driver
+    assert "xdut" not in driver.split(".control")[0], "the driver comes from the benches' fixture"
 
-    hybrid = (tmp_path / "hybrid_out.sp").read_text()
-    assert "vgate2 gate2_drive 0 dc 0\n" in hybrid
-    assert "vgate1 gate1_drive 0 dc {vdd}" in hybrid
-    assert "vgate0 gate0_drive 0 dc 0\n" in hybrid
-    assert "portnum=4 z0=50" in hybrid
-    assert "S_4_4" in hybrid
+    hybrids = (tmp_path / "hybrids.sp").read_text()
+    assert "benches/hybrid_fixture.spice" in hybrids
+    assert 'set code = "101"' in hybrids
+    assert "let gates[0] = v(xcore.xbank_in_g2_13)" in hybrids
+    assert "vp8 o4 0 dc 0 ac 1 portnum=8 z0=50" in hybrids
+    assert "S_8_8" in hybrids
 
 
 def test_fast_corner_sections(capsys, tmp_path):
@@ -110,7 +108,7 @@ def test_sets_write_decks_in_their_own_folders(capsys, tmp_path):
     assert status == 0, captured.err
     for name in ("low_001_typical", "high_101_slow_cold"):
         decks = sorted(path.name for path in (tmp_path / name).glob("*.sp"))
-        assert decks == ["cell_inputs.sp", "driver.sp", "hybrid_in.sp", "hybrid_out.sp"]
+        assert decks == ["cell_inputs.sp", "driver.sp", "hybrids.sp"]
     assert ".temp -40\n" in (tmp_path / "high_101_slow_cold" / "cell_inputs.sp").read_text()
 
 
@@ -145,14 +143,15 @@ def test_cell_input_deck(capsys, tmp_path):
 def test_gate_levels_checked_against_the_code(capsys, tmp_path):
     status, _ = run(capsys, "--range", "high", "--code", "101", "--out", str(tmp_path))
     assert status == 0
-    for name in ("driver", "cell_inputs"):
+    for name in ("driver", "cell_inputs", "hybrids"):
         deck = (tmp_path / f"{name}.sp").read_text()
-        assert "set bit2 = 1\nset bit1 = 0\nset bit0 = 1\n" in deck
-        assert "let gates[0] = v(xdut.xcore.xbank_in_g2_13)" in deck
-        assert "let gates[4] = v(xdut.xcore.xbank_out_g1_13)" in deck
-        assert "let gates[5] = v(xdut.xcore.xbank_out_g0_13)" in deck
+        prefix = "" if name == "hybrids" else "xdut."
+        assert 'set code = "101"' in deck
+        assert f"let gates[0] = v({prefix}xcore.xbank_in_g2_13)" in deck
+        assert f"let gates[4] = v({prefix}xcore.xbank_out_g1_13)" in deck
+        assert f"let gates[5] = v({prefix}xcore.xbank_out_g0_13)" in deck
         assert f".include {sparams.CHECK_GATES}" in deck
-        assert deck.index("\nop\n") < deck.index("check_gates.ctl") < deck.index("lin ")
+        assert deck.index("\nop\n") < deck.index("set_code.ctl") < deck.index("check_gates.ctl") < deck.index("lin ")
 
 
 # CELL INPUTS

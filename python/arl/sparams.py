@@ -17,17 +17,22 @@ RANGES = {"low": (27e9, 30e9), "high": (31e9, 34e9)}
 SWEEP = (1e9, 60e9, 237)  # 0.25 GHz steps, so both centres fall on a point
 CELL_SWEEP = (27e9, 34e9, 29)  # both ranges, 0.25 GHz steps
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
-# The driver takes the extracted core; the hybrid alone takes the bank's schematic.
-DRIVER_FILES = [
+# Every deck takes the extracted core and builds its circuit from the benches'
+# own fixtures, so the reference and the wiring model are the benches'.
+NETLISTS = [
     "build/extracted/arl_core.spice",
     "build/xschem/arl_term.spice",
     "spice/ind_q15.spice",
-    "spice/arl_driver.spice",
 ]
-HYBRID_FILES = ["build/xschem/arl_swbank.spice", "spice/ind_q15.spice", "spice/arl_hybrid.spice"]
+DRIVER_FIXTURE = ROOT / "benches" / "driver_fixture.spice"
+HYBRID_FIXTURE = ROOT / "benches" / "hybrid_fixture.spice"
+SET_CODE = ROOT / "benches" / "set_code.ctl"
+# Port order of each hybrid's Touchstone file, as in arl_hybrid
+HYBRID_PORTS = "p1 input, p2 through, p3 coupled, p4 isolated"
 STRIPS = [f"s{bit}_{line}" for bit in (2, 1, 0) for line in (1, 2, 3, 4)]
 # Labelled in the extracted core, in the order of benches/check_gates.ctl
 GATE_NODES = [f"xdut.xcore.xbank_{side}_g{bit}_13" for side in ("in", "out") for bit in (2, 1, 0)]
+HYBRID_GATE_NODES = [node.removeprefix("xdut.") for node in GATE_NODES]
 CHECK_GATES = ROOT / "benches" / "check_gates.ctl"
 # Node voltages of the cell-input run, in the order of its data columns
 CELL_NODES = ["xdut.base_a", "xdut.base_b", "xdut.iso_in", "xdut.iso_out", "rf_in", "rf_out"]
@@ -159,54 +164,27 @@ def control_end(data, vectors):
     ]
 
 
-def control(data, vectors):
-    start, stop, points = SWEEP
-    return [
-        *control_start(),
-        f"sp lin {points} {start / 1e9:g}g {stop / 1e9:g}g",
-        *control_end(data, vectors),
-    ]
-
-
 def vectors(ports):
     return [f"S_{row}_{column}" for row in range(1, ports + 1) for column in range(1, ports + 1)]
 
 
-def driver_supply(code):
-    lines = [
-        "* SUPPLY AND BIAS",
-        "vsupply vdd 0 dc {vdd}",
-        "vground vss 0 dc 0",
-        "iiref vdd iref dc 0.3m",
-        "",
-        "* CODE",
-    ]
-    for bit, value in zip((2, 1, 0), code):
-        level = "{vdd}" if value == "1" else "0"
-        lines += [f"vcode{bit} code{bit}_drive 0 dc {level}", f"rcode{bit} code{bit}_drive code{bit} 1k"]
-    return lines
-
-
-def gate_check(code):
-    """An operating point, then the benches' own comparison of the six gates with the code's rails."""
+def gate_check(code, nodes=GATE_NODES):
+    """The benches' own code setting and comparison of the six gates with the code's rails."""
     lines = ["op", "let supply = v(vdd)", 'set supply = "$&supply"', f'set code = "{code}"']
-    lines += [f"set bit{bit} = {digit}" for bit, digit in zip((2, 1, 0), code)]
-    lines += [f"let gates = vector({len(GATE_NODES)})"]
-    lines += [f"let gates[{index}] = v({node})" for index, node in enumerate(GATE_NODES)]
+    lines += [f".include {SET_CODE}", f"let gates = vector({len(nodes)})"]
+    lines += [f"let gates[{index}] = v({node})" for index, node in enumerate(nodes)]
     return lines + [f".include {CHECK_GATES}"]
 
 
 def driver_deck(corner, code, data):
     title = f"arl_driver S-parameters, code {code}, corner {corner['name']}"
-    lines = preamble(title, corner, DRIVER_FILES)
-    lines += driver_supply(code)
+    lines = preamble(title, corner, NETLISTS)
     lines += [
+        f".include {DRIVER_FIXTURE}",
         "",
         "* PORTS",
         "vin rf_in 0 dc 0 ac 1 portnum=1 z0=50",
         "vout rf_out 0 dc 0 ac 1 portnum=2 z0=50",
-        "",
-        "xdut rf_in rf_out iref code2 code1 code0 vdd vss arl_driver",
     ]
     start, stop, points = SWEEP
     lines += [
@@ -220,16 +198,14 @@ def driver_deck(corner, code, data):
 
 def cell_deck(corner, code, data):
     title = f"arl_driver cell inputs and isolated ports, code {code}, corner {corner['name']}"
-    lines = preamble(title, corner, DRIVER_FILES)
-    lines += driver_supply(code)
+    lines = preamble(title, corner, NETLISTS)
     lines += [
+        f".include {DRIVER_FIXTURE}",
         "",
         "* SOURCE AND LOAD",
         "vsource source 0 dc 0 ac 1",
         f"rsource source rf_in {SOURCE_Z:g}",
         f"rload rf_out 0 {SOURCE_Z:g}",
-        "",
-        "xdut rf_in rf_out iref code2 code1 code0 vdd vss arl_driver",
     ]
     start, stop, points = CELL_SWEEP
     lines += [
@@ -241,22 +217,22 @@ def cell_deck(corner, code, data):
     return "\n".join(lines)
 
 
-def hybrid_deck(corner, code, name, data):
-    title = f"arl_hybrid S-parameters ({name}), code {code}, corner {corner['name']}"
-    lines = preamble(title, corner, HYBRID_FILES)
-    lines += ["vground vss 0 dc 0", "", "* STRIP GATES"]
-    # A code bit of 1 leaves its strips floating, so the gate takes the inverted bit.
-    for bit, value in zip((2, 1, 0), code):
-        level = "0" if value == "1" else "{vdd}"
-        lines += [f"vgate{bit} gate{bit}_drive 0 dc {level}", f"rgate{bit} gate{bit}_drive gate{bit} 1k"]
-    lines += ["", "* PORTS"]
-    lines += [f"vp{port} p{port} 0 dc 0 ac 1 portnum={port} z0=50" for port in (1, 2, 3, 4)]
+def hybrid_deck(corner, code, data):
+    """Both hybrids on their own banks of the extracted core, ports 1 to 4 the
+    input hybrid's and 5 to 8 the output hybrid's."""
+    title = f"arl_hybrid S-parameters on the core's banks, code {code}, corner {corner['name']}"
+    lines = preamble(title, corner, NETLISTS)
+    lines += [f".include {HYBRID_FIXTURE}", "", "* PORTS"]
+    nodes = [f"i{port}" for port in (1, 2, 3, 4)] + [f"o{port}" for port in (1, 2, 3, 4)]
+    lines += [f"vp{index} {node} 0 dc 0 ac 1 portnum={index} z0=50" for index, node in enumerate(nodes, 1)]
+    start, stop, points = SWEEP
     lines += [
-        "",
-        f"xhybrid p1 p2 p3 p4 {' '.join(STRIPS)} vss arl_hybrid",
-        f"xbank {' '.join(STRIPS)} gate2 gate1 gate0 vss arl_swbank",
+        *control_start(),
+        *gate_check(code, HYBRID_GATE_NODES),
+        f"sp lin {points} {start / 1e9:g}g {stop / 1e9:g}g",
+        *control_end(data, vectors(8)),
     ]
-    return "\n".join(lines + control(data, vectors(4)))
+    return "\n".join(lines)
 
 
 # SIMULATION
@@ -398,8 +374,7 @@ def write_decks(corner, code, out):
     out.mkdir(parents=True, exist_ok=True)
     decks = {
         "driver": (driver_deck(corner, code, out / "driver.txt"), 2),
-        "hybrid_in": (hybrid_deck(corner, code, "hybrid_in", out / "hybrid_in.txt"), 4),
-        "hybrid_out": (hybrid_deck(corner, code, "hybrid_out", out / "hybrid_out.txt"), 4),
+        "hybrids": (hybrid_deck(corner, code, out / "hybrids.txt"), 8),
         "cell_inputs": (cell_deck(corner, code, out / "cell_inputs.txt"), None),
     }
     for name, (text, _) in decks.items():
@@ -408,7 +383,7 @@ def write_decks(corner, code, out):
 
 
 def simulate(band, code, corner, out, decks):
-    comment = f"arl_driver {band} range, code {code}, corner {corner['name']}"
+    comment = f"{band} range, code {code}, corner {corner['name']}"
     for name, (_, ports) in decks.items():
         run(out / f"{name}.sp", out / f"{name}.log")
         if ports is None:
@@ -416,13 +391,24 @@ def simulate(band, code, corner, out, decks):
             write_cell_inputs(out / "cell_inputs.csv", frequencies, values)
             continue
         frequencies, s = read_data(out / f"{name}.txt", ports)
-        header = [f"{name}, {comment}", "ngspice sp analysis, python/arl/sparams.py"]
-        touchstone.write(out / f"{name}.s{ports}p", frequencies, s, header)
+        if ports == 2:
+            header = [f"arl_driver, {comment}", "ngspice sp analysis, python/arl/sparams.py"]
+            touchstone.write(out / "driver.s2p", frequencies, s, header)
+            continue
+        for hybrid, bank, first in (("hybrid_in", "input", 0), ("hybrid_out", "output", 4)):
+            header = [
+                f"{hybrid}, arl_hybrid on the {bank} bank of the extracted core, {comment}",
+                f"ports: {HYBRID_PORTS}",
+                "ngspice sp analysis, python/arl/sparams.py",
+            ]
+            block = s[:, first:first + 4, first:first + 4]
+            touchstone.write(out / f"{hybrid}.s4p", frequencies, block, header)
     return figures(out, band)
 
 
 def check_netlists():
-    files = [ROOT / name for name in sorted(set(DRIVER_FILES + HYBRID_FILES))]
+    files = [ROOT / name for name in NETLISTS]
+    files += [ROOT / "spice" / name for name in ("arl_driver.spice", "arl_hybrid.spice", "arl_match.spice")]
     missing = [str(path.relative_to(ROOT)) for path in files if not path.exists()]
     if missing:
         raise InputError(f"missing netlists: {', '.join(missing)}")
@@ -458,6 +444,7 @@ def main(argv=None):
                 continue
             for line in lines:
                 print(prefix + line)
+            print(f"{prefix}wrote {out}")
         if failures:
             raise RuntimeError("; ".join(failures))
     except (InputError, RuntimeError, ValueError, OSError) as error:

@@ -2,7 +2,7 @@ import os
 from pathlib import Path
 
 from arl.sparams import OSDI as KIT_OSDI
-from arl.sparams import gate_check
+from arl.sparams import DRIVER_FIXTURE, gate_check
 
 ROOT = Path(__file__).resolve().parents[3]
 MODEL_OSDI = ROOT / "build" / "model" / "arl_cell.osdi"
@@ -153,17 +153,11 @@ def bank_ac(header, netlist, frequencies, data):
 # TRANSISTOR DRIVER
 def transistor_driver(header, netlist, code, frequencies, data):
     cells = kit() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
-    includes = [header, cells, netlist, ROOT / "spice/arl_driver.spice"]
-    body = ["* SUPPLY, REFERENCE AND CODE", "vsup vdd 0 {vdd}", "iref 0 iref dc 0.3m"]
-    for bit, digit in zip((2, 1, 0), code):
-        level = "{vdd}" if digit == "1" else "0"
-        body += [f"vcode{bit} code{bit}_drive 0 dc {level}", f"rcode{bit} code{bit}_drive code{bit} 1k"]
-    body += [
-        "",
+    includes = [header, cells, netlist, DRIVER_FIXTURE]
+    body = [
         "* PORTS",
         "vin rf_in 0 dc 0 ac 1 portnum 1 z0 50",
         "vout rf_out 0 dc 0 ac 1 portnum 2 z0 50",
-        "xdut rf_in rf_out iref code2 code1 code0 vdd 0 arl_driver",
     ]
     commands = [
         *gate_check(code),
