@@ -5,3 +5,8 @@ datasheet: venv netlists coupler extract model-curves
 	sets="$$(PYTHONPATH=python $(PY) -m arl.datasheet --list-sets)" && \
 	    PYTHONPATH=python $(PY) -m arl.sparams --jobs 2 $$sets
 	PYTHONPATH=python $(PY) -m arl.datasheet
+
+# Common return inductance, typical, for the datasheet's integration rules
+.PHONY: common-return
+common-return: venv netlists coupler extract
+	PYTHONPATH=python $(PY) -m arl.common_return --jobs 2

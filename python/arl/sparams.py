@@ -176,11 +176,11 @@ def gate_check(code, nodes=GATE_NODES):
     return lines + [f".include {CHECK_GATES}"]
 
 
-def driver_deck(corner, code, data):
+def driver_deck(corner, code, data, fixture=DRIVER_FIXTURE):
     title = f"arl_driver S-parameters, code {code}, corner {corner['name']}"
     lines = preamble(title, corner, NETLISTS)
     lines += [
-        f".include {DRIVER_FIXTURE}",
+        f".include {fixture}",
         "",
         "* PORTS",
         "vin rf_in 0 dc 0 ac 1 portnum=1 z0=50",
@@ -196,11 +196,11 @@ def driver_deck(corner, code, data):
     return "\n".join(lines)
 
 
-def cell_deck(corner, code, data):
+def cell_deck(corner, code, data, fixture=DRIVER_FIXTURE):
     title = f"arl_driver cell inputs and isolated ports, code {code}, corner {corner['name']}"
     lines = preamble(title, corner, NETLISTS)
     lines += [
-        f".include {DRIVER_FIXTURE}",
+        f".include {fixture}",
         "",
         "* SOURCE AND LOAD",
         "vsource source 0 dc 0 ac 1",
