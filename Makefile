@@ -9,7 +9,7 @@ CONFIGS := signoff/arl_core.toml signoff/arlbalanced.toml
 
 .PHONY: all venv netlists test signoff clean
 
-all: venv netlists coupler ctrl model layout
+all: venv netlists build/coupler/arl_coupler.spice ctrl model layout
 
 # PYTHON ENVIRONMENT
 venv: $(VENV)/.done

@@ -11,8 +11,8 @@ build/model/arl_cell.osdi: model/arl_cell.va
 
 # DATASHEET CURVES AND SWEEP, OUTSIDE CI
 # Both run their own decks at the corners on the extracted core.
-model-curves: venv netlists coupler extract model
+model-curves: venv netlists build/coupler/arl_coupler.spice extract model
 	PYTHONPATH=python $(PY) -m arl.model.curves
 
-model-sweep: venv netlists coupler extract model
+model-sweep: venv netlists build/coupler/arl_coupler.spice extract model
 	PYTHONPATH=python $(PY) -m arl.model.sweep

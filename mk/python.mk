@@ -4,7 +4,7 @@ CODE ?= 001
 CORNER ?= typical
 
 .PHONY: sparams extract
-sparams: venv netlists coupler extract
+sparams: venv netlists build/coupler/arl_coupler.spice extract
 	PYTHONPATH=python $(PY) -m arl.sparams --range $(RANGE) --code $(CODE) --corner $(CORNER)
 
 # The sign-off's own extraction, the netlist that its checks simulate

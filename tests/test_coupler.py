@@ -1,8 +1,13 @@
 import math
+import re
+import subprocess
+from pathlib import Path
 
 import pytest
 
 from arl import coupler
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 @pytest.fixture(scope="module")
@@ -17,7 +22,7 @@ def test_example_l_and_c():
     assert c == pytest.approx(69.8e-15, abs=0.05e-15)
 
 
-def test_centre_check_returns_f0():
+def test_equation_9_inverts_equations_1_and_2():
     l, c = coupler.coupler_lc(28.5e9, 50, 0.75)
     assert coupler.centre_frequency(l, c, 0.75) == pytest.approx(28.5e9, rel=1e-9)
     l, c = coupler.coupler_lc(33e9, 35, 0.8)
@@ -48,21 +53,40 @@ def test_staggered_filaments_meet_the_equal_bars():
     assert coupler.filament_mutual(50e-6, 50e-6, 60e-6, 8e-6) == pytest.approx(4.765e-12, abs=0.005e-12)
 
 
-def test_line_length_meets_equation_7(design):
-    assert 2 * design.l_self - design.l_mutual == pytest.approx(design.line_l, rel=1e-6)
+def test_drawn_lines_hold_the_netlisted_values(design):
+    circuit = design.circuit()
+    lines = coupler.size_lines(circuit.values["la"], circuit.values["cm13"] + circuit.values["cm24"])
+    assert lines.inductance == pytest.approx(design.line_l, rel=1e-6)
+    assert lines.capacitance == pytest.approx(2 * design.line_mutual, rel=1e-6)
+    assert lines.width >= coupler.LINE_WIDTH_MIN and lines.gap >= coupler.LINE_GAP
+
+
+def test_small_capacitance_widens_the_gap():
+    narrow = coupler.drawn_lines(300e-6, coupler.LINE_WIDTH_MIN)
+    lines = coupler.size_lines(narrow.inductance + 20e-12, narrow.capacitance)
+    assert lines.width == coupler.LINE_WIDTH_MIN and lines.gap > coupler.LINE_GAP
+    assert lines.inductance == pytest.approx(narrow.inductance + 20e-12, rel=1e-6)
+    assert lines.capacitance == pytest.approx(narrow.capacitance, rel=1e-6)
 
 
 # CODE PLAN
+def test_plan_at_the_default_f0():
+    plan = [coupler.planned(28.5e9, code) / 1e9 for code in range(8)]
+    assert plan == pytest.approx([28.0, 28.5, 29.0, 29.5, 32.0, 32.5, 33.0, 33.5], abs=1e-9)
+
+
 def test_fitted_codes_split_at_their_plan(design):
+    circuit = design.circuit()
     for code in (0b000, 0b001, 0b011, 0b101):
-        assert coupler.crossover(design, code) == pytest.approx(coupler.CODE_TABLE[code], abs=0.05e9)
+        assert coupler.crossover(circuit, code) == pytest.approx(coupler.planned(28.5e9, code), abs=0.05e9)
 
 
 def test_all_codes_rise_and_stay_near_the_plan(design):
-    crossings = [coupler.crossover(design, code) for code in range(8)]
+    circuit = design.circuit()
+    crossings = [coupler.crossover(circuit, code) for code in range(8)]
     assert all(b > a for a, b in zip(crossings, crossings[1:]))
     for code, frequency in enumerate(crossings):
-        assert abs(frequency - coupler.CODE_TABLE[code]) < 1e9, f"code {code:03b}"
+        assert abs(frequency - coupler.planned(28.5e9, code)) < 1e9, f"code {code:03b}"
 
 
 def test_range_step_is_not_a_binary_weight(design):
@@ -77,8 +101,9 @@ def test_floating_set_tunes_the_odd_mode(design):
     # (1 - k) / (1 + k) of a homogeneous coupler.
     ratio = (1 - design.k) / (1 + design.k)
     for s in design.sets:
-        on = coupler.set_capacitance(s, True)
-        off = coupler.set_capacitance(s, False)
+        width = coupler.SWITCH_WIDTH[s.bit]
+        on = coupler.set_capacitance(s.strip, s.sub, width, True)
+        off = coupler.set_capacitance(s.strip, s.sub, width, False)
         odd_change = on[1] - off[1]
         even_change = on[0] - off[0]
         assert odd_change > 0
@@ -86,9 +111,132 @@ def test_floating_set_tunes_the_odd_mode(design):
 
 
 def test_netlist_has_twelve_strip_sets(design):
-    text = coupler.netlist(design)
+    text = coupler.netlist(design.circuit())
     assert text.count("xpath") == 12
     assert ".subckt arl_coupler p1 p2 p3 p4" in text
+
+
+def test_netlist_reads_back(design):
+    circuit = design.circuit()
+    back = coupler.read_netlist(coupler.netlist(circuit))
+    assert (back.f0, back.z0) == (circuit.f0, circuit.z0)
+    assert back.values.keys() == circuit.values.keys()
+    for name, value in circuit.values.items():
+        assert back.values[name] == pytest.approx(value, rel=1e-6), name
+
+
+# SPLIT CHECK AND REPORT
+def netlist_values(text):
+    values = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][0] in "lrck":
+            values[words[0]] = float(words[-1])
+        elif words and words[0].startswith("xpath"):
+            values[words[0]] = float(words[-1].split("=")[1])
+    return values
+
+
+def number(pattern, text):
+    match = re.search(pattern, text, re.MULTILINE)
+    assert match, pattern
+    return [float(group) for group in match.groups()]
+
+
+@pytest.fixture(scope="module")
+def default_run(design, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("coupler")
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(coupler, "design", lambda f0, z0, k: design)
+        status = coupler.main(["--f0", "28.5e9", "--z0", "50", "--k", "0.75",
+                               "--out", str(folder / "arl_coupler.spice"),
+                               "--report", str(folder / "arl_coupler.txt")])
+    return status, (folder / "arl_coupler.spice").read_text(), (folder / "arl_coupler.txt").read_text()
+
+
+def test_default_coupler_passes_its_check(default_run):
+    status, text, report = default_run
+    assert status == 0
+    split = coupler.check_split(coupler.read_netlist(text))
+    assert split == pytest.approx(28.5e9, rel=0.01)
+    assert number(r"equal split at code 001 in the netlisted four-port: (\S+) GHz", report)[0] == \
+        pytest.approx(split / 1e9, abs=0.0005)
+    assert report.rstrip().endswith("arl_coupler.spice")
+
+
+def test_report_holds_the_netlisted_values(default_run):
+    _, text, report = default_run
+    v = netlist_values(text)
+    k = v["kab"]
+    assert number(r"2 Lp - M = (\S+) pH \(la, lb\)", report)[0] == pytest.approx(v["la"] * 1e12, abs=0.05)
+    plate, fringe, line_to_line = number(
+        r"Cpar = (\S+) fF, Cfring = (\S+) fF, line to line = (\S+) fF \(cm13 \+ cm24\)", report)
+    assert line_to_line == pytest.approx((v["cm13"] + v["cm24"]) * 1e15, abs=0.005)
+    assert plate + fringe == pytest.approx(line_to_line, abs=0.01)
+    assert number(r"line to ground: (\S+) fF", report)[0] == pytest.approx(v["cg1"] * 1e15, abs=0.005)
+
+    strips = {"even": 0.0, "odd": 0.0}
+    for bit in coupler.BITS:
+        width = coupler.SWITCH_WIDTH[bit]
+        even, odd = coupler.set_capacitance(v[f"cs{bit}_1"], v[f"csub{bit}_1"], width, not (0b001 >> bit) & 1)
+        strips["even"] += even
+        strips["odd"] += odd
+    lines = {"even": v["cg1"], "odd": v["cg1"] + 2 * v["cm13"]}
+    ratio = {"even": math.sqrt((1 + k) / (1 - k)), "odd": math.sqrt((1 - k) / (1 + k))}
+    for mode in ("even", "odd"):
+        row = number(rf"^{mode}\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)$", report)
+        node = lines[mode] + strips[mode]
+        total = node * ratio[mode]
+        expected = [lines[mode] * 1e15, strips[mode] * 1e15, node * 1e15, total * 1e15]
+        assert row[:4] == pytest.approx(expected, abs=0.005), mode
+        assert row[4] == pytest.approx((2 - k) / (2 * math.pi * math.sqrt(2 * v["la"] * total)) / 1e9, abs=0.005)
+
+
+def test_missized_capacitance_fails_the_check(design, monkeypatch, capsys, tmp_path):
+    written = coupler.netlist
+
+    def missized(circuit):
+        circuit.values["cm13"] *= 1.15
+        circuit.values["cm24"] *= 1.15
+        return written(circuit)
+
+    monkeypatch.setattr(coupler, "design", lambda f0, z0, k: design)
+    monkeypatch.setattr(coupler, "netlist", missized)
+    out = tmp_path / "arl_coupler.spice"
+    assert coupler.main(["--f0", "28.5e9", "--z0", "50", "--k", "0.75", "--out", str(out)]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("make coupler: error: the netlisted coupler splits equally at")
+    assert "% from F0 = 28.500 GHz (limit 1 %)" in error
+    assert not out.exists()
+
+
+def test_split_check_reads_the_circuit(design):
+    circuit = design.circuit()
+    circuit.values["cm13"] *= 1.15
+    circuit.values["cm24"] *= 1.15
+    with pytest.raises(ValueError, match=r"% from F0 = 28.500 GHz \(limit 1 %\)"):
+        coupler.check_split(circuit)
+
+
+def test_other_f0_sizes_a_coupler(tmp_path):
+    out = tmp_path / "arl_coupler_f30e9.spice"
+    assert coupler.main(["--f0", "30e9", "--z0", "50", "--k", "0.75", "--out", str(out),
+                         "--report", str(tmp_path / "report.txt")]) == 0
+    circuit = coupler.read_netlist(out.read_text())
+    assert coupler.check_split(circuit) == pytest.approx(30e9, rel=0.01)
+    assert coupler.crossover(circuit, 0b101) == pytest.approx(coupler.planned(30e9, 0b101), rel=0.01)
+
+
+def test_other_values_leave_the_default_netlist():
+    default = ROOT / "build/coupler/arl_coupler.spice"
+    if not default.is_file():
+        subprocess.run(["make", "-C", str(ROOT), "build/coupler/arl_coupler.spice"], check=True)
+    before = default.read_bytes(), default.stat().st_mtime_ns
+    run = subprocess.run(["make", "-C", str(ROOT), "--no-print-directory", "coupler", "K=0.9"],
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    assert "wrote build/coupler/arl_coupler_f28.5e9_z50_k0.9.spice" in run.stdout
+    assert (default.read_bytes(), default.stat().st_mtime_ns) == before
 
 
 # BAD INPUTS

@@ -1,5 +1,6 @@
 import argparse
 import math
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -9,11 +10,19 @@ import numpy as np
 MU0 = 4e-7 * math.pi
 EPS0 = 8.8541878128e-12
 
+DEFAULT_F0 = 28.5e9
+DEFAULT_Z0 = 50.0
+DEFAULT_K = 0.75
+
 # LINE GEOMETRY
-# TopMetal2 lines over TopMetal1 strips, side by side at the kit's minimum gap.
-LINE_WIDTH = 6e-6
+# TopMetal2 lines over TopMetal1 strips, side by side at the kit's minimum
+# gap (TM2.b). The length and width are sized from the netlisted L and
+# line-to-line C.
 LINE_THICKNESS = 3e-6
 LINE_GAP = 2e-6
+LINE_GAP_MAX = 30e-6
+LINE_WIDTH_MIN = 6e-6
+LINE_WIDTH_MAX = 60e-6
 EPS_OXIDE = 4.1
 
 # STRIP SETS AND SWITCHES
@@ -42,23 +51,33 @@ GROUND_PATH = 20e-12  # strip to switch
 # least: a wider switch loads its strip to ground through its junctions, which
 # costs more in the even mode than its lower resistance saves.
 SWITCH_WIDTH = {2: 23.2e-6, 1: 5.8e-6, 0: 3.5e-6}
+BITS = (2, 1, 0)
+NODES = (1, 2, 3, 4)
+STRIP_NAMES = {(bit, node): (f"cs{bit}_{node}", f"csub{bit}_{node}", f"xpath{bit}_{node}")
+               for bit in BITS for node in NODES}
 Q_FREQUENCY = 30e9
 LINE_Q = 15
 LINE_GROUND_MIN = 5e-15  # line to substrate beside the strips, each node
 # The strips and switches load the even mode well beyond a homogeneous
-# coupler's, and longer lines than equation (1) gives restore the isolation
+# coupler's, and a line L above that of equation (1) restores the isolation
 # between the through and coupled ports (about -24 dB instead of -18 dB at
 # 28.5 GHz in the four-port below). The cells' reflections reach each other
 # through that isolation.
 LINE_SCALE = 1.2
 
 # CODE PLAN
-# A code bit of 1 leaves its strips floating.
+# A code bit of 1 leaves its strips floating. Each code's equal split is
+# planned as a ratio of F0, 0.5 GHz steps and a 32 GHz high range at 28.5 GHz.
 NOMINAL_CODE = 0b001
-CODE_TABLE = {
-    0b000: 28.0e9, 0b001: 28.5e9, 0b010: 29.0e9, 0b011: 29.5e9,
-    0b100: 32.0e9, 0b101: 32.5e9, 0b110: 33.0e9, 0b111: 33.5e9,
+CODE_PLAN = {
+    0b000: 28.0 / 28.5, 0b001: 1.0, 0b010: 29.0 / 28.5, 0b011: 29.5 / 28.5,
+    0b100: 32.0 / 28.5, 0b101: 32.5 / 28.5, 0b110: 33.0 / 28.5, 0b111: 33.5 / 28.5,
 }
+SPLIT_TOLERANCE = 0.01  # nominal equal split from F0, relative
+
+
+def planned(f0, code):
+    return f0 * CODE_PLAN[code]
 
 
 def coupler_lc(f0, z0, k):
@@ -118,52 +137,6 @@ def fringe_capacitance(length, thickness, gap):
     return 2 * math.pi * EPS0 * EPS_OXIDE * length / math.log(1 + a + math.sqrt(a * (a + 2)))
 
 
-def line_length(l_target):
-    """Bar length for which equation (7), 2 Lp - M, gives the coupler's L."""
-    pitch = LINE_WIDTH + LINE_GAP
-    low, high = 1e-6, 5e-3
-    for _ in range(100):
-        middle = 0.5 * (low + high)
-        value = 2 * bar_self(middle, LINE_WIDTH, LINE_THICKNESS) - bar_mutual(middle, pitch)
-        if value < l_target:
-            low = middle
-        else:
-            high = middle
-    return 0.5 * (low + high)
-
-
-# STRIP SETS
-@dataclass
-class StripSet:
-    bit: int
-    strip: float  # strip to line, each line node
-
-    @property
-    def width(self):
-        return SWITCH_WIDTH[self.bit]
-
-    @property
-    def q(self):
-        """Strip branch Q at Q_FREQUENCY, strip capacitance against on-resistance."""
-        return self.width / (RON_WIDTH * 2 * math.pi * Q_FREQUENCY * self.strip)
-
-
-def series(a, b):
-    return a * b / (a + b)
-
-
-def set_capacitance(s, grounded):
-    """Capacitance that one strip set adds at its line node, (even, odd)."""
-    sub = SUB_RATIO * s.strip + BUS_CAP
-    shared = SHARED_CAP / 2
-    if grounded:
-        ground = sub + ON_GROUND_PER_WIDTH * s.width
-        return series(s.strip, ground + shared), s.strip
-    ground = sub + OFF_GROUND_PER_WIDTH * s.width
-    across = OFF_ACROSS_PER_WIDTH * s.width
-    return series(s.strip, ground + series(across, shared)), series(s.strip, ground + across)
-
-
 def bisect(function, low, high):
     f_low = function(low)
     if f_low * function(high) > 0:
@@ -178,6 +151,225 @@ def bisect(function, low, high):
     return 0.5 * (low + high)
 
 
+# DRAWN LINES
+@dataclass
+class Lines:
+    length: float
+    width: float
+    gap: float
+    l_self: float
+    l_mutual: float
+    c_plate: float
+    c_fringe: float
+
+    @property
+    def inductance(self):
+        """Equation (7)."""
+        return 2 * self.l_self - self.l_mutual
+
+    @property
+    def capacitance(self):
+        """Equation (8), line to line over the whole length."""
+        return self.c_plate + self.c_fringe
+
+
+def drawn_lines(length, width, gap=LINE_GAP):
+    return Lines(length, width, gap,
+                 bar_self(length, width, LINE_THICKNESS), bar_mutual(length, width + gap),
+                 plate_capacitance(length, LINE_THICKNESS, gap),
+                 fringe_capacitance(length, LINE_THICKNESS, gap))
+
+
+def size_lines(inductance, capacitance):
+    """Length, width and gap of the line pair whose equations (7) and (8) give
+    the netlisted L and line-to-line C.
+
+    Equations (5) and (6) do not depend on the width, so at a given gap the
+    capacitance sets the length, and the width then sets 2 Lp - M, which falls
+    as the lines widen. A capacitance too small for the L at the narrowest
+    width widens the gap instead, which lengthens the lines.
+    """
+    def at_gap(gap, width):
+        length = capacitance / drawn_lines(1.0, width, gap).capacitance
+        return drawn_lines(length, width, gap)
+
+    def wide_excess(width):
+        return at_gap(LINE_GAP, width).inductance - inductance
+
+    def gap_excess(gap):
+        return at_gap(gap, LINE_WIDTH_MIN).inductance - inductance
+
+    if wide_excess(LINE_WIDTH_MAX) > 0:
+        raise ValueError(f"lines of {capacitance * 1e15:.1f} fF give more than "
+                         f"{inductance * 1e12:.1f} pH at {LINE_WIDTH_MAX * 1e6:g} um wide")
+    if wide_excess(LINE_WIDTH_MIN) >= 0:
+        return at_gap(LINE_GAP, bisect(wide_excess, LINE_WIDTH_MIN, LINE_WIDTH_MAX))
+    if gap_excess(LINE_GAP_MAX) < 0:
+        raise ValueError(f"lines of {capacitance * 1e15:.1f} fF give less than "
+                         f"{inductance * 1e12:.1f} pH at {LINE_GAP_MAX * 1e6:g} um apart")
+    return at_gap(bisect(gap_excess, LINE_GAP, LINE_GAP_MAX), LINE_WIDTH_MIN)
+
+
+# STRIP SETS
+@dataclass
+class StripSet:
+    bit: int
+    strip: float  # strip to line, each line node
+
+    @property
+    def sub(self):
+        return SUB_RATIO * self.strip + BUS_CAP
+
+
+def series(a, b):
+    return a * b / (a + b)
+
+
+def branch_q(strip, width):
+    """Strip branch Q at Q_FREQUENCY, strip capacitance against on-resistance."""
+    return width / (RON_WIDTH * 2 * math.pi * Q_FREQUENCY * strip)
+
+
+def set_capacitance(strip, sub, width, grounded):
+    """Capacitance that one strip set adds at its line node, (even, odd)."""
+    shared = SHARED_CAP / 2
+    if grounded:
+        ground = sub + ON_GROUND_PER_WIDTH * width
+        return series(strip, ground + shared), strip
+    ground = sub + OFF_GROUND_PER_WIDTH * width
+    across = OFF_ACROSS_PER_WIDTH * width
+    return series(strip, ground + series(across, shared)), series(strip, ground + across)
+
+
+def grounded(code, bit):
+    return not (code >> bit) & 1
+
+
+# NETLISTED CIRCUIT
+@dataclass
+class Circuit:
+    f0: float
+    z0: float
+    values: dict  # element name: value, as in the netlist
+
+    def strip(self, bit, node):
+        strip, sub, _ = STRIP_NAMES[bit, node]
+        return self.values[strip], self.values[sub]
+
+    def strips(self, code, node=1):
+        """Even and odd capacitance that the strip sets add at one line node."""
+        even = odd = 0.0
+        for bit in BITS:
+            strip, sub = self.strip(bit, node)
+            e, o = set_capacitance(strip, sub, SWITCH_WIDTH[bit], grounded(code, bit))
+            even += e
+            odd += o
+        return even, odd
+
+    def modal_capacitance(self, code, node=1):
+        """Even and odd capacitance at one line node, lines and strips."""
+        partner = {1: 3, 2: 4, 3: 1, 4: 2}[node]
+        mutual = self.values[f"cm{min(node, partner)}{max(node, partner)}"]
+        ground = self.values[f"cg{node}"]
+        even, odd = self.strips(code, node)
+        return ground + even, ground + 2 * mutual + odd
+
+
+def line_resistance(inductance):
+    return 2 * math.pi * Q_FREQUENCY * inductance / LINE_Q
+
+
+# FOUR-PORT
+def four_port(circuit, code, f):
+    """S-matrix of the lumped coupler with its strip sets and switches, ports p1..p4."""
+    v = circuit.values
+    w = 2 * math.pi * f
+    nodes = 4 + 12 + 12 + 6  # line nodes, strips, switch pins, shared nodes
+    y = np.zeros((nodes, nodes), complex)
+
+    def branch(a, b, admittance):
+        y[a, a] += admittance
+        if b is not None:
+            y[b, b] += admittance
+            y[a, b] -= admittance
+            y[b, a] -= admittance
+
+    mutual = v["kab"] * math.sqrt(v["la"] * v["lb"])
+    z_lines = 1j * w * np.array([[v["la"], mutual], [mutual, v["lb"]]]) + np.diag([v["ra"], v["rb"]])
+    y_lines = np.linalg.inv(z_lines)
+    incidence = np.zeros((nodes, 2))
+    incidence[0, 0], incidence[1, 0] = 1, -1
+    incidence[2, 1], incidence[3, 1] = 1, -1
+    y += incidence @ y_lines @ incidence.T
+    for node in range(4):
+        branch(node, None, 1j * w * v[f"cg{node + 1}"])
+    branch(0, 2, 1j * w * v["cm13"])
+    branch(1, 3, 1j * w * v["cm24"])
+
+    for index, bit in enumerate(BITS):
+        width = SWITCH_WIDTH[bit]
+        if grounded(code, bit):
+            ground = ON_GROUND_PER_WIDTH * width
+            across = 1 / (RON_WIDTH / width)
+        else:
+            ground = OFF_GROUND_PER_WIDTH * width
+            across = 1j * w * OFF_ACROSS_PER_WIDTH * width
+        for end, pair in enumerate(((0, 2), (1, 3))):
+            mid = 28 + 2 * index + end
+            branch(mid, None, 1j * w * SHARED_CAP)
+            for node in pair:
+                strip_node = 4 + 4 * index + node
+                pin = 16 + 4 * index + node
+                strip_name, sub_name, path_name = STRIP_NAMES[bit, node + 1]
+                strip, sub, path = v[strip_name], v[sub_name], v[path_name]
+                branch(node, strip_node, 1j * w * strip)
+                branch(strip_node, None, 1j * w * sub)
+                branch(strip_node, pin, 1 / (1j * w * path + line_resistance(path)))
+                branch(pin, None, 1j * w * ground)
+                branch(pin, mid, across)
+
+    # Reduce to the four ports.
+    a, b = slice(0, 4), slice(4, nodes)
+    y_ports = y[a, a] - y[a, b] @ np.linalg.solve(y[b, b], y[b, a])
+    unit = np.eye(4)
+    return (unit - circuit.z0 * y_ports) @ np.linalg.inv(unit + circuit.z0 * y_ports)
+
+
+def split(circuit, code, f):
+    s = four_port(circuit, code, f)
+    return abs(s[1, 0]) - abs(s[2, 0])
+
+
+def crossover(circuit, code):
+    """Frequency of equal split between the through and coupled ports."""
+    def imbalance(f):
+        return split(circuit, code, f)
+
+    low, high = 0.5 * circuit.f0, 1.75 * circuit.f0
+    grid = np.linspace(low, high, 141)
+    values = [imbalance(f) for f in grid]
+    centre = planned(circuit.f0, code)
+    roots = [bisect(imbalance, grid[i], grid[i + 1])
+             for i in range(len(grid) - 1) if values[i] * values[i + 1] <= 0]
+    if not roots:
+        raise ValueError(f"code {code:03b}: no crossover between {low / 1e9:.2f} and {high / 1e9:.2f} GHz")
+    return min(roots, key=lambda f: abs(f - centre))
+
+
+def check_split(circuit):
+    """Equal split of the nominal code, which must lie within SPLIT_TOLERANCE of F0."""
+    try:
+        frequency = crossover(circuit, NOMINAL_CODE)
+    except ValueError as error:
+        raise ValueError(f"the netlisted coupler has no equal split: {error}") from None
+    if abs(frequency / circuit.f0 - 1) > SPLIT_TOLERANCE:
+        raise ValueError(
+            f"the netlisted coupler splits equally at {frequency / 1e9:.3f} GHz at code "
+            f"{NOMINAL_CODE:03b}, {100 * (frequency / circuit.f0 - 1):+.2f} % from F0 = "
+            f"{circuit.f0 / 1e9:.3f} GHz (limit {100 * SPLIT_TOLERANCE:g} %)")
+    return frequency
+
+
 # COUPLER DESIGN
 @dataclass
 class Design:
@@ -186,32 +378,36 @@ class Design:
     k: float
     l: float
     c: float
-    length: float
-    l_self: float
-    l_mutual: float
-    c_plate: float
-    c_fringe: float
-    line_l: float = 0.0
+    line_l: float
     line_ground: float = 0.0
     line_mutual: float = 0.0
     sets: list = None
 
+    def circuit(self):
+        v = {"la": self.line_l, "lb": self.line_l, "kab": self.k}
+        v["ra"] = v["rb"] = line_resistance(self.line_l)
+        for node in NODES:
+            v[f"cg{node}"] = self.line_ground
+        v["cm13"] = v["cm24"] = self.line_mutual
+        for s in self.sets:
+            for node in NODES:
+                strip_name, sub_name, path_name = STRIP_NAMES[s.bit, node]
+                v[strip_name] = s.strip
+                v[sub_name] = s.sub
+                v[path_name] = GROUND_PATH
+        return Circuit(self.f0, self.z0, v)
+
 
 def design(f0, z0, k):
     l, c = coupler_lc(f0, z0, k)
-    length = line_length(LINE_SCALE * l)
-    pitch = LINE_WIDTH + LINE_GAP
-    d = Design(f0, z0, k, l, c, length,
-               bar_self(length, LINE_WIDTH, LINE_THICKNESS), bar_mutual(length, pitch),
-               plate_capacitance(length, LINE_THICKNESS, LINE_GAP),
-               fringe_capacitance(length, LINE_THICKNESS, LINE_GAP), LINE_SCALE * l)
+    d = Design(f0, z0, k, l, c, LINE_SCALE * l)
 
     # Start from equal phase velocity in both modes, Co / Ce = (1 + k) / (1 - k),
     # with C their geometric mean, and strips from the plan's steps.
     mode_ratio = (1 - k) / (1 + k)
     c_even = c * math.sqrt(mode_ratio)
     c_odd = c / math.sqrt(mode_ratio)
-    high = CODE_TABLE[0b101] / CODE_TABLE[NOMINAL_CODE]
+    high = CODE_PLAN[0b101] / CODE_PLAN[NOMINAL_CODE]
     step = c_odd * (1 - 1 / high ** 2)
     d.sets = [StripSet(2, 2.5 * step), StripSet(1, 0.3 * step), StripSet(0, 0.15 * step)]
 
@@ -225,13 +421,10 @@ def design(f0, z0, k):
     return d
 
 
-def strip_capacitance(d, code):
-    even = odd = 0.0
-    for s in d.sets:
-        e, o = set_capacitance(s, not (code >> s.bit) & 1)
-        even += e
-        odd += o
-    return even, odd
+def split_at(d, code, f, line_mutual=None):
+    if line_mutual is not None:
+        d.line_mutual = line_mutual
+    return split(d.circuit(), code, f)
 
 
 def fit_lines(d, c_even, c_odd):
@@ -240,7 +433,8 @@ def fit_lines(d, c_even, c_odd):
     The over-coupled section splits equally at a second, higher frequency
     too, so the smallest line to line capacitance that gives a root is kept.
     """
-    even, _ = strip_capacitance(d, NOMINAL_CODE)
+    even = sum(set_capacitance(s.strip, s.sub, SWITCH_WIDTH[s.bit], grounded(NOMINAL_CODE, s.bit))[0]
+               for s in d.sets)
     d.line_ground = max(c_even - even, LINE_GROUND_MIN)
     root = first_root(lambda m: split_at(d, NOMINAL_CODE, d.f0, line_mutual=m), 0.0, c_odd)
     if root is None or split_at(d, NOMINAL_CODE, d.f0, line_mutual=0.0) < 0:
@@ -262,11 +456,12 @@ def fit_strip(d, bit, code, c_even, c_odd):
     with the lines refitted to hold the nominal code."""
     s = next(s for s in d.sets if s.bit == bit)
     start = s.strip
+    target = planned(d.f0, code)
 
     def error(strip):
         s.strip = strip
         fit_lines(d, c_even, c_odd)
-        return split_at(d, code, CODE_TABLE[code])
+        return split_at(d, code, target)
 
     grid = np.geomspace(0.2e-15, 400e-15, 41)
     values = []
@@ -281,158 +476,119 @@ def fit_strip(d, bit, code, c_even, c_odd):
             fit_lines(d, c_even, c_odd)
             return
     s.strip = start
-    raise ValueError(f"no strip size of bit {bit} puts code {code:03b} at {CODE_TABLE[code] / 1e9} GHz")
-
-
-def split_at(d, code, f, line_mutual=None):
-    if line_mutual is not None:
-        d.line_mutual = line_mutual
-    s = four_port(d, code, f)
-    return abs(s[1, 0]) - abs(s[2, 0])
-
-
-def modal_capacitance(d, code):
-    even, odd = strip_capacitance(d, code)
-    return d.line_ground + even, d.line_ground + 2 * d.line_mutual + odd
-
-
-def modal_centres(d, code):
-    """Equation (9) applied to each mode, scaled from the nominal code."""
-    even0, odd0 = modal_capacitance(d, NOMINAL_CODE)
-    even, odd = modal_capacitance(d, code)
-    return d.f0 * math.sqrt(even0 / even), d.f0 * math.sqrt(odd0 / odd)
-
-
-# FOUR-PORT
-def four_port(d, code, f):
-    """S-matrix of the lumped coupler with its strip sets and switches, ports p1..p4."""
-    w = 2 * math.pi * f
-    nodes = 4 + 12 + 12 + 6  # line nodes, strips, switch pins, shared nodes
-    y = np.zeros((nodes, nodes), complex)
-
-    def branch(a, b, admittance):
-        y[a, a] += admittance
-        if b is not None:
-            y[b, b] += admittance
-            y[a, b] -= admittance
-            y[b, a] -= admittance
-
-    r_line = 2 * math.pi * Q_FREQUENCY * d.line_l / LINE_Q
-    z_lines = 1j * w * d.line_l * np.array([[1, d.k], [d.k, 1]]) + r_line * np.eye(2)
-    y_lines = np.linalg.inv(z_lines)
-    incidence = np.zeros((nodes, 2))
-    incidence[0, 0], incidence[1, 0] = 1, -1
-    incidence[2, 1], incidence[3, 1] = 1, -1
-    y += incidence @ y_lines @ incidence.T
-    for node in range(4):
-        branch(node, None, 1j * w * d.line_ground)
-    branch(0, 2, 1j * w * d.line_mutual)
-    branch(1, 3, 1j * w * d.line_mutual)
-
-    for index, s in enumerate(d.sets):
-        grounded = not (code >> s.bit) & 1
-        path = 1j * w * GROUND_PATH + 2 * math.pi * Q_FREQUENCY * GROUND_PATH / LINE_Q
-        sub = SUB_RATIO * s.strip + BUS_CAP
-        if grounded:
-            ground = ON_GROUND_PER_WIDTH * s.width
-            across = 1 / (RON_WIDTH / s.width)
-        else:
-            ground = OFF_GROUND_PER_WIDTH * s.width
-            across = 1j * w * OFF_ACROSS_PER_WIDTH * s.width
-        for end, pair in enumerate(((0, 2), (1, 3))):
-            mid = 28 + 2 * index + end
-            branch(mid, None, 1j * w * SHARED_CAP)
-            for node in pair:
-                strip = 4 + 4 * index + node
-                pin = 16 + 4 * index + node
-                branch(node, strip, 1j * w * s.strip)
-                branch(strip, None, 1j * w * sub)
-                branch(strip, pin, 1 / path)
-                branch(pin, None, 1j * w * ground)
-                branch(pin, mid, across)
-
-    # Reduce to the four ports.
-    a, b = slice(0, 4), slice(4, nodes)
-    y_ports = y[a, a] - y[a, b] @ np.linalg.solve(y[b, b], y[b, a])
-    unit = np.eye(4)
-    return (unit - d.z0 * y_ports) @ np.linalg.inv(unit + d.z0 * y_ports)
-
-
-def crossover(d, code, low=15e9, high=50e9):
-    """Frequency of equal split between the through and coupled ports."""
-    def imbalance(f):
-        return split_at(d, code, f)
-
-    grid = np.linspace(low, high, 141)
-    values = [imbalance(f) for f in grid]
-    centre = CODE_TABLE[code]
-    roots = [bisect(imbalance, grid[i], grid[i + 1])
-             for i in range(len(grid) - 1) if values[i] * values[i + 1] <= 0]
-    if not roots:
-        raise ValueError(f"code {code:03b}: no crossover between {low/1e9} and {high/1e9} GHz")
-    return min(roots, key=lambda f: abs(f - centre))
+    raise ValueError(f"no strip size of bit {bit} puts code {code:03b} at {target / 1e9:.2f} GHz")
 
 
 # NETLIST
-def netlist(d):
-    r_line = 2 * math.pi * Q_FREQUENCY * d.line_l / LINE_Q
+def netlist(circuit):
+    v = circuit.values
     lines = [
         "* Generated by python/arl/coupler.py (make coupler); do not edit.",
-        f"* F0 = {d.f0:.6g} Hz, Z0 = {d.z0:g} ohm, K = {d.k:g}",
+        f"* F0 = {circuit.f0:.6g} Hz, Z0 = {circuit.z0:g} ohm, K = {v['kab']:g}",
         ".subckt arl_coupler p1 p2 p3 p4",
         "+ s2_1 s2_2 s2_3 s2_4 s1_1 s1_2 s1_3 s1_4 s0_1 s0_2 s0_3 s0_4 vss",
         "",
         "* COUPLED LINES",
-        f"la p1 na {d.line_l:.6g}",
-        f"ra na p2 {r_line:.6g}",
-        f"lb p3 nb {d.line_l:.6g}",
-        f"rb nb p4 {r_line:.6g}",
-        f"kab la lb {d.k:g}",
+        f"la p1 na {v['la']:.6g}",
+        f"ra na p2 {v['ra']:.6g}",
+        f"lb p3 nb {v['lb']:.6g}",
+        f"rb nb p4 {v['rb']:.6g}",
+        f"kab la lb {v['kab']:g}",
         "",
         "* LINE CAPACITANCE",
     ]
-    for node in (1, 2, 3, 4):
-        lines.append(f"cg{node} p{node} vss {d.line_ground:.6g}")
-    lines.append(f"cm13 p1 p3 {d.line_mutual:.6g}")
-    lines.append(f"cm24 p2 p4 {d.line_mutual:.6g}")
-    for s in d.sets:
-        lines += ["", f"* STRIP SETS, BIT {s.bit}"]
-        for node in (1, 2, 3, 4):
-            tag = f"{s.bit}_{node}"
-            lines.append(f"cs{tag} p{node} t{tag} {s.strip:.6g}")
-            lines.append(f"csub{tag} t{tag} vss {SUB_RATIO * s.strip + BUS_CAP:.6g}")
-            lines.append(f"xpath{tag} t{tag} s{tag} ind_q15 l={GROUND_PATH:.6g}")
+    for node in NODES:
+        lines.append(f"cg{node} p{node} vss {v[f'cg{node}']:.6g}")
+    lines.append(f"cm13 p1 p3 {v['cm13']:.6g}")
+    lines.append(f"cm24 p2 p4 {v['cm24']:.6g}")
+    for bit in BITS:
+        lines += ["", f"* STRIP SETS, BIT {bit}"]
+        for node in NODES:
+            tag = f"{bit}_{node}"
+            lines.append(f"cs{tag} p{node} t{tag} {v[f'cs{tag}']:.6g}")
+            lines.append(f"csub{tag} t{tag} vss {v[f'csub{tag}']:.6g}")
+            lines.append(f"xpath{tag} t{tag} s{tag} ind_q15 l={v[f'xpath{tag}']:.6g}")
     lines += [".ends arl_coupler", ""]
     return "\n".join(lines)
 
 
+def read_netlist(text):
+    """Circuit of a netlist that netlist() wrote, with its values as written."""
+    header = re.search(r"^\* F0 = (\S+) Hz, Z0 = (\S+) ohm", text, re.MULTILINE)
+    if not header:
+        raise ValueError("the coupler netlist has no F0 and Z0 line")
+    values = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        name = words[0]
+        if name.startswith("xpath"):
+            values[name] = float(words[-1].split("=", 1)[1])
+        elif name[0] in "lrck":
+            values[name] = float(words[-1])
+    return Circuit(float(header.group(1)), float(header.group(2)), values)
+
+
 # REPORT
-def report(d):
-    out = []
-    out.append(f"L = {d.l * 1e12:.1f} pH  (equation 1)")
-    out.append(f"C = {d.c * 1e15:.1f} fF  (equation 2)")
-    out.append(f"f0 check = {centre_frequency(d.l, d.c, d.k) / 1e9:.3f} GHz  (equation 9)")
-    out.append(f"line L = {d.line_l * 1e12:.1f} pH ({LINE_SCALE:g} L)")
-    out.append(f"line length = {d.length * 1e6:.1f} um, Lp = {d.l_self * 1e12:.1f} pH, "
-               f"M = {d.l_mutual * 1e12:.1f} pH, 2Lp - M = {(2 * d.l_self - d.l_mutual) * 1e12:.1f} pH")
-    out.append(f"line to line: Cpar = {d.c_plate * 1e15:.1f} fF, Cfring = {d.c_fringe * 1e15:.1f} fF, "
-               f"sum = {(d.c_plate + d.c_fringe) * 1e15:.1f} fF")
-    even, odd = modal_capacitance(d, NOMINAL_CODE)
-    out.append(f"modal C per node at code {NOMINAL_CODE:03b}: even {even * 1e15:.1f} fF, odd {odd * 1e15:.1f} fF")
-    out.append(f"line C per node: ground {d.line_ground * 1e15:.2f} fF, line to line {d.line_mutual * 1e15:.2f} fF")
-    out.append("")
-    out.append("bit  strip_fF  switch_um  branch_Q  odd_change_fF  even_change_fF")
-    for s in d.sets:
-        on, off = set_capacitance(s, True), set_capacitance(s, False)
-        out.append(f"{s.bit:3d}  {s.strip * 1e15:8.2f}  {s.width * 1e6:9.1f}  {s.q:8.2f}  "
+def report(circuit, lines):
+    v = circuit.values
+    k = v["kab"]
+    l, c = coupler_lc(circuit.f0, circuit.z0, k)
+    even_lines, odd_lines = circuit.modal_capacitance(NOMINAL_CODE)
+    even_strips, odd_strips = circuit.strips(NOMINAL_CODE)
+    even_lines -= even_strips
+    odd_lines -= odd_strips
+    line_to_line = v["cm13"] + v["cm24"]
+
+    out = [
+        f"F0 = {circuit.f0 / 1e9:.3f} GHz, Z0 = {circuit.z0:g} ohm, K = {k:g}",
+        f"equations (1) and (2): L = {l * 1e12:.1f} pH, C = {c * 1e15:.1f} fF",
+        f"netlisted line L = {v['la'] * 1e12:.1f} pH ({v['la'] / l:.2f} times equation 1)",
+        "",
+        f"drawn lines: {lines.length * 1e6:.1f} um long, {lines.width * 1e6:.2f} um wide, "
+        f"{lines.gap * 1e6:.2f} um apart, {LINE_THICKNESS * 1e6:g} um thick",
+        f"equation (7): Lp = {lines.l_self * 1e12:.1f} pH, M = {lines.l_mutual * 1e12:.1f} pH, "
+        f"2 Lp - M = {lines.inductance * 1e12:.1f} pH (la, lb)",
+        f"equation (8): Cpar = {lines.c_plate * 1e15:.2f} fF, Cfring = {lines.c_fringe * 1e15:.2f} fF, "
+        f"line to line = {line_to_line * 1e15:.2f} fF (cm13 + cm24)",
+        f"line to ground: {v['cg1'] * 1e15:.2f} fF a node (cg1 to cg4)",
+        "",
+        f"equation (9) per mode at code {NOMINAL_CODE:03b}, L = {v['la'] * 1e12:.1f} pH",
+        "mode  lines_fF  strips_fF  node_fF  Ctot_fF  f0_GHz",
+    ]
+    ratio = math.sqrt((1 + k) / (1 - k))
+    for mode, line_c, strip_c, to_total in (("even", even_lines, even_strips, ratio),
+                                           ("odd", odd_lines, odd_strips, 1 / ratio)):
+        node = line_c + strip_c
+        total = node * to_total
+        out.append(f"{mode:4s}  {line_c * 1e15:8.2f}  {strip_c * 1e15:9.2f}  {node * 1e15:7.2f}  "
+                   f"{total * 1e15:7.2f}  {centre_frequency(v['la'], total, k) / 1e9:6.2f}")
+    out.append("Ctot is the node capacitance times sqrt((1 + k) / (1 - k)) in the even mode and "
+               "divided by it in the odd mode, which gives F0 in both modes of a homogeneous coupler.")
+    nominal = crossover(circuit, NOMINAL_CODE)
+    out.append(f"equal split at code {NOMINAL_CODE:03b} in the netlisted four-port: {nominal / 1e9:.3f} GHz, "
+               f"{100 * abs(nominal / circuit.f0 - 1):.2f} % from F0 (limit {100 * SPLIT_TOLERANCE:g} %)")
+
+    out += ["", "bit  strip_fF  switch_um  branch_Q  odd_change_fF  even_change_fF"]
+    for bit in BITS:
+        strip, sub = circuit.strip(bit, 1)
+        width = SWITCH_WIDTH[bit]
+        on = set_capacitance(strip, sub, width, True)
+        off = set_capacitance(strip, sub, width, False)
+        out.append(f"{bit:3d}  {strip * 1e15:8.2f}  {width * 1e6:9.1f}  {branch_q(strip, width):8.2f}  "
                    f"{(on[1] - off[1]) * 1e15:13.2f}  {(on[0] - off[0]) * 1e15:14.2f}")
-    out.append("")
-    out.append("code  plan_GHz  even_GHz  odd_GHz  crossover_GHz")
+
+    out += ["", f"modal centres scale with each mode's node capacitance from code {NOMINAL_CODE:03b} at F0",
+            "code  plan_GHz  even_GHz  odd_GHz  crossover_GHz"]
+    even_nominal, odd_nominal = circuit.modal_capacitance(NOMINAL_CODE)
     for code in range(8):
-        even, odd = modal_centres(d, code)
-        out.append(f" {code:03b}  {CODE_TABLE[code] / 1e9:8.2f}  {even / 1e9:8.2f}  {odd / 1e9:7.2f}  "
-                   f"{crossover(d, code) / 1e9:13.2f}")
-    return "\n".join(out)
+        even, odd = circuit.modal_capacitance(code)
+        out.append(f" {code:03b}  {planned(circuit.f0, code) / 1e9:8.2f}  "
+                   f"{circuit.f0 * math.sqrt(even_nominal / even) / 1e9:8.2f}  "
+                   f"{circuit.f0 * math.sqrt(odd_nominal / odd) / 1e9:7.2f}  "
+                   f"{crossover(circuit, code) / 1e9:13.2f}")
+    return "\n".join(out) + "\n"
 
 
 def main(argv=None):
@@ -440,18 +596,35 @@ def main(argv=None):
     parser.add_argument("--f0", type=float, required=True)
     parser.add_argument("--z0", type=float, required=True)
     parser.add_argument("--k", type=float, required=True)
-    parser.add_argument("--out", type=Path)
+    parser.add_argument("--out", type=Path, help="netlist to write")
+    parser.add_argument("--report", type=Path, help="file for the report in place of the standard output")
     args = parser.parse_args(argv)
+
+    # The report and the check read the netlist back, so they hold its values as written.
     try:
-        d = design(args.f0, args.z0, args.k)
+        text = netlist(design(args.f0, args.z0, args.k).circuit())
+        circuit = read_netlist(text)
+        lines = size_lines(circuit.values["la"], circuit.values["cm13"] + circuit.values["cm24"])
+        summary = report(circuit, lines)
     except ValueError as error:
         print(f"make coupler: error: {error}", file=sys.stderr)
         return 2
-    print(report(d))
+    try:
+        check_split(circuit)
+    except ValueError as error:
+        print(summary, end="")
+        print(f"make coupler: error: {error}", file=sys.stderr)
+        return 1
+
     if args.out:
         args.out.parent.mkdir(parents=True, exist_ok=True)
-        args.out.write_text(netlist(d))
-        print(f"wrote {args.out}")
+        args.out.write_text(text)
+        summary += f"\nwrote {args.out}\n"
+    if args.report:
+        args.report.parent.mkdir(parents=True, exist_ok=True)
+        args.report.write_text(summary)
+    else:
+        print(summary, end="")
     return 0
 
 

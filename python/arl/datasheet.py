@@ -710,7 +710,7 @@ def render(context):
         values = [xovers[corner][code] for corner in xovers]
         use = "nominal" if code in NOMINAL.values() else "fine step"
         out.append(
-            f"| {code} | {band_of(code)} | {use} | {coupler.CODE_TABLE[int(code, 2)] / 1e9:.1f} "
+            f"| {code} | {band_of(code)} | {use} | {coupler.planned(coupler.DEFAULT_F0, int(code, 2)) / 1e9:.1f} "
             f"| {xovers['typical'][code]:.2f} | {min(values):.2f} to {max(values):.2f} |"
         )
 
