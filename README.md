@@ -65,7 +65,7 @@ make sparams     # low range, nominal code 001, typical: Touchstone files in bui
 make test        # builds everything, runs pytest and the whole sign-off
 ```
 
-`make sparams` simulates the driver on the extracted core (`make extract` runs the sign-off's own extraction), while the hybrids' own files take the bank's schematic. `make sparams RANGE=high CODE=101 CORNER=slow` picks another range, code and corner; the corners are those of `signoff/arlbalanced.limits.toml`. `make layout` draws the core and writes `build/layout/arl_core.gds`, `make rules` measures latch-up (LU.b) and the wide-metal spacing rules on it with the project's own script, and `make returns` prints the emitter-return inductances that `spice/arl_return.spice` holds. `make coupler F0=28.5e9 Z0=50 K=0.75` prints the coupler's L and C, bar inductances and capacitances, the centre check, the modal centres and crossover of every code, and writes `build/coupler/arl_coupler.spice`. `make ctrl` synthesises the code register to kit standard cells and writes it as SPICE. `make model` compiles the Verilog-A cell model with OpenVAF, `make model-sweep` runs the model over all eight codes at the four corners (`doc/model_sweep.md`), `make logic` runs the register's testbench and reset test, and `make flow` takes the register through the kit's OpenROAD flow. `make datasheet` (after `make test`) simulates the curves and writes `doc/datasheet.md` and its plots.
+`make sparams` simulates the driver on the extracted core (`make extract` runs the sign-off's own extraction), while the hybrids' own files take the bank's schematic. `make sparams RANGE=high CODE=101 CORNER=slow` picks another range, code and corner; the corners are those of `signoff/arlbalanced.limits.toml`. `make layout` draws the core and writes `build/layout/arl_core.gds`, `make rules` measures latch-up (LU.b) and the wide-metal spacing rules on it with the project's own script, and `make returns` prints the emitter-return inductances that `spice/arl_return.spice` holds. `make coupler F0=28.5e9 Z0=50 K=0.75` sizes the coupler, writes `build/coupler/arl_coupler.spice` (the netlist that the benches and the sign-off include) and prints its report, which is kept beside it. The report gives the netlisted line L (Grover's 2 Lp - M of the drawn lines), the line-to-line capacitance that the netlist holds (the plate and fringe capacitance of the drawn lines) and the strips' capacitance at code 001, each mode's equation (9) from those, the modal centres and crossover of every code, and the nominal equal split of the netlisted four-port. The command fails when that split is more than 1 % from F0, and it reruns only when the calculator, `mk/hybrid.mk` or the values change. Other values write beside the default, for example `make coupler F0=30e9` writes `build/coupler/arl_coupler_f30e9_z50_k0.75.spice`, which no bench includes. `make ctrl` synthesises the code register to kit standard cells and writes it as SPICE. `make model` compiles the Verilog-A cell model with OpenVAF, `make model-sweep` runs the model over all eight codes at the four corners (`doc/model_sweep.md`), `make logic` runs the register's testbench and reset test, and `make flow` takes the register through the kit's OpenROAD flow. `make datasheet` (after `make test`) simulates the curves and writes `doc/datasheet.md` and its plots.
 
 ## Tools
 
