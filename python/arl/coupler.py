@@ -10,9 +10,7 @@ import numpy as np
 MU0 = 4e-7 * math.pi
 EPS0 = 8.8541878128e-12
 
-DEFAULT_F0 = 28.5e9
-DEFAULT_Z0 = 50.0
-DEFAULT_K = 0.75
+DEFAULT_F0 = 28.5e9  # the netlist that the benches include
 
 # LINE GEOMETRY
 # TopMetal2 lines over TopMetal1 strips, side by side at the kit's minimum
