@@ -8,5 +8,5 @@ datasheet: venv netlists build/coupler/arl_coupler.spice extract model-curves
 
 # Common return inductance, typical, for the datasheet's integration rules
 .PHONY: common-return
-common-return: venv netlists coupler extract
+common-return: venv netlists build/coupler/arl_coupler.spice extract
 	PYTHONPATH=python $(PY) -m arl.common_return --jobs 2
