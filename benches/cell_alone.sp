@@ -2,10 +2,11 @@ cell-alone stability, match and gain, cell A of arl_core with its matching in 50
 .include spice/arl_return.spice
 .include spice/arl_core.spice
 .include spice/arl_match.spice
+.include benches/iref_source.spice
 
 * SUPPLY, REFERENCE AND CODE
 vsup vdd 0 {vdd}
-iref 0 iref dc 0.3m
+xiref iref vdd 0 arl_iref_source
 vg2 gate2 0 dc 0
 vg1 gate1 0 dc 0
 vg0 gate0 0 dc {vdd}

@@ -1,8 +1,9 @@
 * DRIVER UNDER TEST
 .include spice/arl_driver.spice
+.include benches/iref_source.spice
 
 vsup vdd 0 {vdd}
-iref 0 iref dc 0.3m
+xiref iref vdd 0 arl_iref_source
 vc2 c2 0 dc 0
 vc1 c1 0 dc 0
 vc0 c0 0 dc {vdd}

@@ -1,8 +1,9 @@
 whole driver with its code register, tone gain in each range after loading its nominal code
 .include spice/arl_top.spice
+.include benches/iref_source.spice
 
 vsup vdd 0 {vdd}
-iref 0 iref dc 0.3m
+xiref iref vdd 0 arl_iref_source
 xtop rf_in rf_out iref clk rst_n load code2 code1 code0 vdd 0 arl_top
 
 * TONES

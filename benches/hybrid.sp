@@ -3,6 +3,7 @@ hybrids with their switch banks and terminations, every code
 .include spice/arl_return.spice
 .include spice/arl_core.spice
 .include spice/arl_match.spice
+.include benches/iref_source.spice
 
 * SUPPLY AND CODE
 vsup vdd 0 {vdd}
@@ -35,7 +36,7 @@ xterm_out o4 0 arl_term
 * CORE, CELLS IDLE
 * Each hybrid takes its own bank of the core. The cells are biased and
 * terminated in 50 ohm through their matching.
-iref 0 iref dc 0.3m
+xiref iref vdd 0 arl_iref_source
 xcore base_a base_b col_a col_b iref
 + a2_1 a2_2 a2_3 a2_4 a1_1 a1_2 a1_3 a1_4 a0_1 a0_2 a0_3 a0_4
 + b2_1 b2_2 b2_3 b2_4 b1_1 b1_2 b1_3 b1_4 b0_1 b0_2 b0_3 b0_4

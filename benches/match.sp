@@ -2,9 +2,10 @@ gain difference of the two cells, each with its matching, driven alone
 .include spice/arl_return.spice
 .include spice/arl_core.spice
 .include spice/arl_match.spice
+.include benches/iref_source.spice
 
 vsup vdd 0 {vdd}
-iref 0 iref dc 0.3m
+xiref iref vdd 0 arl_iref_source
 vg2 gate2 0 dc 0
 vg1 gate1 0 dc 0
 vg0 gate0 0 dc {vdd}

@@ -15,12 +15,12 @@ spiceprefix=X
 Nx=1
 }
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=iref}
-C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=iref}
+C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=base}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=emit}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 20 200 0 0 {name=R1
 w=1e-6
-l=3e-6
+l=2.4e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -29,15 +29,77 @@ m=1
 }
 C {lab_pin.sym} 20 170 0 0 {name=l5 sig_type=std_logic lab=emit}
 C {lab_pin.sym} 20 230 0 0 {name=l6 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C1
+C {sg13g2_pr/rppd.sym} 120 200 0 0 {name=R2
+w=0.5e-6
+l=40e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 120 170 0 0 {name=l7 sig_type=std_logic lab=base}
+C {lab_pin.sym} 120 230 0 0 {name=l8 sig_type=std_logic lab=iref}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 0 0 0 {name=M1
+l=2u
+w=2u
+ng=1
+as=0.58p
+ad=0.58p
+ps=4.58u
+pd=4.58u
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {lab_pin.sym} 270 -30 0 0 {name=l9 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 270 30 0 0 {name=l10 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 270 0 0 0 {name=l11 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 230 0 0 0 {name=l12 sig_type=std_logic lab=iref}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 200 0 0 {name=M3
+l=8u
+w=0.15u
+ng=1
+as=0.0435p
+ad=0.0435p
+ps=0.88u
+pd=0.88u
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {lab_pin.sym} 270 170 0 0 {name=l13 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 270 230 0 0 {name=l14 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 270 200 0 0 {name=l15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 230 200 0 0 {name=l16 sig_type=std_logic lab=gate}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=M2
+l=0.13u
+w=40u
+ng=8
+as=9.1p
+ad=7.6p
+ps=51.4u
+pd=40u
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+}
+C {lab_pin.sym} 420 -30 0 0 {name=l17 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 420 30 0 0 {name=l18 sig_type=std_logic lab=base}
+C {lab_pin.sym} 420 0 0 0 {name=l19 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 380 0 0 0 {name=l20 sig_type=std_logic lab=gate}
+C {sg13g2_pr/cap_cmim.sym} 400 200 0 0 {name=C1
 model=cap_cmim
-w=30e-6
-l=30e-6
+w=45e-6
+l=45e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 400 -30 0 0 {name=l7 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 400 30 0 0 {name=l8 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 400 170 0 0 {name=l21 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 400 230 0 0 {name=l22 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/rppd.sym} 500 0 0 0 {name=R4
 w=1e-6
 l=1e-6
@@ -47,8 +109,8 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 500 -30 0 0 {name=l9 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 500 30 0 0 {name=l10 sig_type=std_logic lab=bias_a}
+C {lab_pin.sym} 500 -30 0 0 {name=l23 sig_type=std_logic lab=base}
+C {lab_pin.sym} 500 30 0 0 {name=l24 sig_type=std_logic lab=bias_a}
 C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=R5
 w=1e-6
 l=1e-6
@@ -58,10 +120,14 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 600 -30 0 0 {name=l11 sig_type=std_logic lab=iref}
-C {lab_pin.sym} 600 30 0 0 {name=l12 sig_type=std_logic lab=bias_b}
-T {The cells' base current (about 50 uA) is taken from iref, so R1 is sized with it: Q1 carries about 0.25 mA and R1 drops about 210 mV.} 0 -200 0 0 0.3 0.3 {}
-T {A beta helper would need a second VBE above 1.14 V.} 0 -160 0 0 0.3 0.3 {}
-T {R1, rppd 1 um by 3 um (845 ohm): about 210 mV at 0.25 mA} 0 400 0 0 0.3 0.3 {}
-T {C1, 30 um square MIM (1.36 pF): holds the reference node at RF} 0 440 0 0 0.3 0.3 {}
-T {R4, R5, rppd 1 um square (330 ohm): keep the cells' bias lines apart at RF} 0 480 0 0 0.3 0.3 {}
+C {lab_pin.sym} 600 -30 0 0 {name=l25 sig_type=std_logic lab=base}
+C {lab_pin.sym} 600 30 0 0 {name=l26 sig_type=std_logic lab=bias_b}
+T {Q1's collector is the iref pin and its base sits on the base line. M1 senses the collector against vdd, M3 turns that into M2's gate, and M2 feeds the base line from vdd, in triode where the supply leaves it no more room.} 0 -240 0 0 0.3 0.3 {}
+T {The cells' base current comes from M2, not from iref. The pin sits about 0.36 V (slow_cold) to 0.51 V (fast) under vdd.} 0 -200 0 0 0.3 0.3 {}
+T {R1, rppd 1 um by 2.4 um (690 ohm): about 215 mV at Q1's 0.315 mA, which sets the cells at about 9 mA} 0 400 0 0 0.3 0.3 {}
+T {R2, rppd 0.5 um by 40 um (21 kohm): lowers the collector node to about 8 kohm, so the loop has one dominant pole; its 15 uA from the base line adds to Q1's current and is part of R1's sizing} 0 440 0 0 0.3 0.3 {}
+T {M1, 2 um by 2 um: sub-uA sense device, its gate 0.36 V or more under vdd at every corner} 0 480 0 0 0.3 0.3 {}
+T {M3, 0.15 um by 8 um: weak diode load, so M2's gate reaches 0.83 V at fast on 2 uA} 0 520 0 0 0.3 0.3 {}
+T {M2, 40 um by 0.13 um in 8 fingers: 30 uA with under 10 mV across it at slow_cold, its gate still 0.4 V up} 0 560 0 0 0.3 0.3 {}
+T {C1, 45 um square MIM (3.0 pF) from M2's gate to vdd: dominant pole, and M2 starts off while vdd ramps} 0 600 0 0 0.3 0.3 {}
+T {R4, R5, rppd 1 um square (330 ohm): keep the cells' bias lines apart at RF} 0 640 0 0 0.3 0.3 {}
