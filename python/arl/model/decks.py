@@ -6,6 +6,7 @@ from arl.sparams import DRIVER_FIXTURE, gate_check
 
 ROOT = Path(__file__).resolve().parents[3]
 MODEL_OSDI = ROOT / "build" / "model" / "arl_cell.osdi"
+IREF_SOURCE = ROOT / "benches" / "iref_source.spice"
 STRIPS = [f"s{bit}_{line}" for bit in (2, 1, 0) for line in (1, 2, 3, 4)]
 
 
@@ -47,12 +48,12 @@ def sweep(frequencies):
 
 # CELL A WITH ITS MATCHING
 def cell_circuit(header, netlist, source, load):
-    includes = [header, netlist, ROOT / "spice/arl_return.spice", ROOT / "spice/arl_match.spice"]
+    includes = [header, netlist, ROOT / "spice/arl_return.spice", ROOT / "spice/arl_match.spice", IREF_SOURCE]
     levels = gate_levels("001")
     body = [
         "* SUPPLY, REFERENCE AND CODE",
         "vsup vdd 0 {vdd}",
-        "iref 0 iref dc 0.3m",
+        "xiref iref vdd 0 arl_iref_source",
         *(f"vg{bit} gate{bit} 0 dc {level}" for bit, level in zip((2, 1, 0), levels)),
         "",
         "* CELL A UNDER TEST",
@@ -118,14 +119,14 @@ def bank_sources():
 
 
 def bank_ac(header, netlist, frequencies, data):
-    includes = [header, netlist, ROOT / "spice/arl_return.spice", ROOT / "spice/arl_match.spice"]
+    includes = [header, netlist, ROOT / "spice/arl_return.spice", ROOT / "spice/arl_match.spice", IREF_SOURCE]
     body = ["* SUPPLY AND REFERENCE", "vsup vdd 0 {vdd}"]
     for run, (state, phase) in BANK_RUNS.items():
         gate = "{vdd}" if state == "on" else "0"
         body += [
             "",
             f"* {run.upper().replace('_', ', ')} MODE",
-            f"iref_{run} 0 iref_{run} dc 0.3m",
+            f"xiref_{run} iref_{run} vdd 0 arl_iref_source",
             f"vgate_{run} gate_{run} 0 dc {gate}",
             f"xmatch_in_a_{run} ta_{run} base_a_{run} 0 arl_match_in",
             f"xmatch_in_b_{run} tb_{run} base_b_{run} 0 arl_match_in",
