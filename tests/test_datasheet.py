@@ -52,7 +52,12 @@ def make_runs(root):
         (core / "spec" / "cell_alone" / corner / "run.log").write_text(
             "ic_ma = 9.0\nvce_min_v = 1.0\nv_iref = 1.05\n"
         )
-    deck(driver / "spec" / "power" / "typical")
+    for corner in CORNERS:
+        deck(driver / "spec" / "power" / corner)
+        (driver / "spec" / "power" / corner / "run.log").write_text(
+            "supply_mw = 21.7\niref_ma = 0.2987\ncell_a_ma = 8.88\ncell_b_ma = 8.9\nv_iref = 0.716\n"
+            f"iref_headroom_v = {0.484 if corner == 'typical' else 0.43}\nbias_error_pct = 0.48\n"
+        )
     return runs
 
 
@@ -316,7 +321,8 @@ def test_datasheet_written(project, capsys):
     assert "| S21 at 28.5 GHz | at least 6 dB | 7.25 dB | slow | met | extracted |" in text
     assert "| output P1dB from the model (stretch) | at least 2 dBm | not measured |  | pending | model |" in text
     assert "- p1db (arlbalanced): the model bench is not built yet" in text
-    assert "| slow | 1.050 | 9.00 | 1.000 |" in text
+    assert "| slow | 0.716 | 0.430 | 0.2987 | 8.88 | 8.90 | 0.48 | 1.000 |" in text
+    assert "with at least 0.43 V between the pin and vdd" in text
     assert "| 101 | high | nominal | 32.5 | 30.50 | 30.50 to 30.50 |" in text
     # base_b leads base_a by 90 deg and is 0.25 dB larger; iso_out is 10 log(1/900) under rf_out
     assert "| 27 to 30 GHz | typical | 001 | 0.00 | 0.25 | 9.54 to 9.54 | 4.0 | 0.1 |" in text

@@ -302,12 +302,19 @@ def collect(config, run_dir, pending):
     return rows
 
 
-def bias(run_dir, config):
-    """v_iref, cell current and least VCE that the cell-alone bench printed at each corner."""
+POWER_FIGURES = ("v_iref", "iref_headroom_v", "iref_ma", "cell_a_ma", "cell_b_ma", "bias_error_pct")
+
+
+def bias(driver_dir, driver, core_dir, core):
+    """What the power bench printed of the reference and the cells at each corner,
+    with the least VCE of the cell-alone bench."""
     table = {}
-    for corner in config.corners:
-        log = run_dir / "spec" / "cell_alone" / corner / "run.log"
-        table[corner] = {name: printed(log, name) for name in ("v_iref", "ic_ma", "vce_min_v")}
+    for corner in driver.corners:
+        log = driver_dir / "spec" / "power" / corner / "run.log"
+        table[corner] = {name: printed(log, name) for name in POWER_FIGURES}
+    for corner in core.corners:
+        log = core_dir / "spec" / "cell_alone" / corner / "run.log"
+        table.setdefault(corner, {})["vce_min_v"] = printed(log, "vce_min_v")
     return table
 
 
@@ -606,17 +613,31 @@ def render(context):
         f"{with_unit(power.value, 'mW')} at {power.where} from the supply and the reference "
         f"({power.tag}, {power.config.run}). The specification's limit is {limit_text(power.spec)}.",
         "",
-        "The mirror's base line is the reference node, so the iref pin sits at a VBE plus the drop on the "
-        "reference device's emitter resistor. The 0.3 mA source must comply up to the pin voltages below, "
-        f"which the cell-alone bench printed at every corner (extracted, {core.run}).",
+        "The reference HBT's collector is the iref pin. A loop senses the pin against vdd and drives the "
+        "base line from vdd through a PMOS pass device, so the pin sits well under vdd and the cells' base "
+        "current comes from the supply, not from iref. The benches feed the pin from a kit PMOS mirror off "
+        "vdd, and the power bench starts from a supply ramp. The table gives what the power bench printed "
+        f"at every corner ({driver.run}), with the least VCE in cell A from the cell-alone bench ({core.run}), "
+        "both on the extracted core. The error is the worst of the two cells' currents and the delivered "
+        "reference against the same driver fed by an ideal 0.3 mA.",
         "",
-        "| corner | iref pin (V) | cell A current (mA) | least VCE in cell A (V) |",
-        "|---|---|---|---|",
+        "| corner | iref pin (V) | headroom to vdd (V) | reference delivered (mA) | cell A (mA) | cell B (mA) "
+        "| error (%) | least VCE in cell A (V) |",
+        "|---|---|---|---|---|---|---|---|",
     ]
     for corner, figures in bias_table.items():
         out.append(
-            f"| {corner} | {figures['v_iref']:.3f} | {figures['ic_ma']:.2f} | {figures['vce_min_v']:.3f} |"
+            f"| {corner} | {figures['v_iref']:.3f} | {figures['iref_headroom_v']:.3f} | {figures['iref_ma']:.4f} "
+            f"| {figures['cell_a_ma']:.2f} | {figures['cell_b_ma']:.2f} | {figures['bias_error_pct']:.2f} "
+            f"| {figures['vce_min_v']:.3f} |"
         )
+    out += [
+        "",
+        "The reference source must deliver 0.3 mA into a pin at the voltages above, that is with at least "
+        f"{min(figures['iref_headroom_v'] for figures in bias_table.values()):.2f} V between the pin and vdd "
+        "in these runs. The loop's phase margin and crossover at every corner are in doc/bias_loop.md "
+        "(`make bias-loop`, schematic).",
+    ]
 
     pending = [row for row in rows if row.status == "pending"]
     missed = [row for row in rows if row.status == "missed"]
@@ -832,7 +853,7 @@ def build(args):
         "driver": driver,
         "core": core,
         "verdicts": verdicts,
-        "bias": bias(core_dir, core),
+        "bias": bias(driver_dir, driver, core_dir, core),
         "crossovers": crossovers(driver_dir, driver),
         "tuning": tuning(args.sparams),
         "broadband": broadband(args.sparams),
