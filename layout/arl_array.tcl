@@ -343,50 +343,37 @@ proc arl_array_returns {} {
 }
 
 # BIAS
-# iref leaves on Metal1 under the cell B riser, then on Metal2.
+# The reference block sits right of the array, above the output bank. Its
+# output pads reach each cell's bias decoupling plate C2 on TopMetal1, down
+# the gap between the array and the output bank, and the centre-line vss
+# strap runs on into its vss pad.
+set ::arl_array_bias_at {337.0 60.0}    ;# block origin in the array frame
+
 proc arl_array_bias {} {
     set yc $::arl_array_yc
-    place npn13G2 xbias_q1 130 $yc 90
-    arl_array_ring 130 $yc [list [expr {$yc-0.9}] [expr {$yc+0.9}]]
-    rect metal1 122.5 [expr {$yc+2.4}] 127.0 [expr {$yc+2.795}]
-    device rppd xbias_r1 122.5 $yc 0 w 1 l 3 bar 0
+    lassign $::arl_array_bias_at bx by
+    lassign $::frame x0 y0 sign
+    frame [expr {$x0 + $sign*$bx}] [expr {$y0 + $by}] $sign
+    arl_bias_block xbias
+    pin iref metal3 46.0 14.8 48.0 16.2
+    pin vdd metal5 46.0 24.0 48.0 28.0
+    frame $x0 $y0 $sign
 
-    # base tied to collector
-    rect metal1 127.9 [expr {$yc-2.0}] 128.98 [expr {$yc+0.925}]
-    rect metal1 131.01 [expr {$yc-2.0}] 131.8 [expr {$yc+0.925}]
-    rect metal1 127.9 [expr {$yc-2.0}] 131.8 [expr {$yc-1.4}]
+    # vss strap into the vss pad
+    rect metal3 280 [expr {$yc-3.5}] [expr {$bx+1.0}] [expr {$yc-2.5}]
 
-    # emitter to degeneration, far end and guard ring to vss
-    rect metal2 129.3 [expr {$yc+0.5}] 130.7 [expr {$yc+2.2}]
-    rect metal2 122.07 [expr {$yc+1.78}] 130.7 [expr {$yc+2.2}]
-    rect metal2 122.07 [expr {$yc-3.5}] 122.93 [expr {$yc-1.78}]
-    rect metal1 122.0 [expr {$yc-3.6}] 123.0 [expr {$yc-2.7}]
-    stack 1 3 122.0 [expr {$yc-3.5}] 123.0 [expr {$yc-2.5}]
+    # bias_a up to C2 of cell A, bias_b down to C2 of cell B
+    rect metal6 333.0 [expr {$by+10.9}] [expr {$bx+1.0}] [expr {$by+13.3}]
+    rect metal6 333.0 [expr {$by+10.9}] 335.0 [arl_array_y 1 24.0]
+    arl_array_rect metal6 1 325.0 22.0 335.0 24.0
+    rect metal6 333.0 [expr {$by+4.6}] [expr {$bx+1.0}] [expr {$by+7.0}]
+    rect metal6 333.0 [arl_array_y -1 24.0] 335.0 [expr {$by+7.0}]
+    arl_array_rect metal6 -1 325.0 22.0 335.0 24.0
 
-    # iref line
-    rect metal1 131.01 [expr {$yc-0.4}] 203.0 [expr {$yc+0.4}]
-    stack 1 2 202.0 [expr {$yc-0.4}] 203.0 [expr {$yc+0.4}]
-    rect metal2 202.0 [expr {$yc-0.4}] 332 [expr {$yc+0.4}]
-    pin iref metal2 328 [expr {$yc-1}] 332 [expr {$yc+1}]
-    pin vdd metal2 328 [expr {$yc+3}] 332 [expr {$yc+5}]
-
-    # reference decoupling, top plate on iref
-    device cap_cmim xbias_c1 276.6 $yc 0 w 30 l 30
-    stack 2 6 257.4 [expr {$yc-1.2}] 259.9 [expr {$yc+1.2}]
-    rect metal6 257.4 [expr {$yc-1.2}] 262.5 [expr {$yc+1.2}]
+    # C2 bottom plates of both cells to the vss strap
+    arl_array_rect metal5 1 289.4 -18.2 292.2 18.2
+    rect metal5 270 [expr {$yc-3.5}] 292.2 [expr {$yc-2.5}]
     stack 3 5 270 [expr {$yc-3.5}] 280 [expr {$yc-2.5}]
-
-    # output resistors to each cell's bias net
-    foreach s {1 -1} number {4 5} {
-        arl_array_device rppd xbias_r$number $s 296 12 w 1 l 1 bar 0
-        arl_array_rect metal2 $s 295.57 12.6 296.43 15
-        arl_array_stack 2 6 $s 295 14 297 16
-        arl_array_rect metal6 $s 295 14 297 20
-        arl_array_rect metal2 $s 295.57 0 296.43 11.4
-        arl_array_rect metal1 $s 292.3 11.5 294.9 12.5
-        arl_array_rect metal5 $s 292.0 11.2 293.5 12.8
-        arl_array_stack 1 5 $s 292.3 11.2 293.5 12.8
-    }
 }
 
 # CELL PARTS

@@ -2,6 +2,7 @@
 set here [file dirname [file normalize [info script]]]
 source $here/draw.tcl
 source $here/arl_swbank.tcl
+source $here/arl_bias.tcl
 source $here/arl_array.tcl
 
 # Magic's own npn13G2 gives GDS that the kit deck refuses, so the kit's cell
