@@ -2,20 +2,12 @@
 # The 45 um MIM C1 fills the upper part of the block and every device sits in
 # a 21 um band below it. R2 runs straight along the bottom of the band, so
 # its guard ring ties the substrate under the whole band, and the rings of
-# the other devices join it on Metal1. The base line takes the long way round
-# (R2 spans the block), because it is the low-impedance node.
-#
-# Pads in the block's own frame (um):
-#   vss     Metal1 to Metal3    0.0 0.5 3.5 2.5     left edge
-#   bias_b  Metal2 to TopMetal1 0.0 4.6 2.4 7.0     left edge
-#   bias_a  Metal2 to TopMetal1 0.0 10.9 2.4 13.3   left edge
-#   iref    Metal3              46.0 14.8 48.0 16.2 right edge
-#   vdd     Metal5              46.0 24.0 48.0 28.0 right edge, on C1's bottom plate
-# The block spans 0 0 48 67.6.
+# the other devices join it on Metal1. R2's ends lie 40 um apart, at the base
+# devices on the left and at the iref pad on the right, with Q1 between them.
 
-# P+ substrate ring around an npn13G2 turned 90 at (x, y), as the kit cell's
-# own ring lies. Magic puts cuts flush with the psc edge, so psc is drawn
-# 0.1 um inside the 0.5 um ring (Cnt.c, M1.c1).
+# Contacts on the substrate ring of an npn13G2 turned 90 at (x, y). Magic
+# puts cuts flush with the psc edge, so psc is drawn 0.1 um inside the 0.5 um
+# ring (Cnt.c, M1.c1).
 proc arl_bias_npn_ring {x y} {
     set x1 [expr {$x - 3.13}]
     set x2 [expr {$x + 3.58}]
@@ -41,8 +33,18 @@ proc arl_bias_mim {x1 y1 size} {
     rect metal5 [expr {$x1 - 0.6}] [expr {$y1 - 0.6}] [expr {$x2 + 0.6}] [expr {$y2 + 0.6}]
 }
 
+# Pads in the block's own frame (um), the block spanning 0 0 48 67.6:
+#   vss     Metal1 to Metal3     0.0  0.5  3.5  2.5  left edge
+#   bias_b  Metal2 to TopMetal1  0.0  4.6  2.4  7.0  left edge
+#   bias_a  Metal2 to TopMetal1  0.0 10.9  2.4 13.3  left edge
+#   iref    Metal3              46.0 14.8 48.0 16.2  right edge
+#   vdd     Metal5              46.0 24.0 48.0 28.0  right edge, on C1's bottom plate
 proc arl_bias_block {inst} {
     # DEVICES
+    # M2's source columns carry no Metal2 (viadrn 0), so its drain columns
+    # drop on Metal2 under the device to the base bar. M3's gate contact
+    # covers half its 8 um gate (polycov, viagate), since a full-length row
+    # ends too close to the source pad (M1.b).
     device rppd ${inst}_r2 24.5 1.6 90 w 0.5 l 40 bar 0
     device rppd ${inst}_r4 6.0 6.6 0 w 1 l 1 bar 0
     device rppd ${inst}_r5 6.0 11.2 0 w 1 l 1 bar 0
@@ -119,8 +121,11 @@ proc arl_bias_block {inst} {
     stack 2 4 38.2 7.0 38.8 7.6
     rect metal2 34.18 4.6 34.38 7.6
     rect metal2 34.18 7.0 38.8 7.6
-    rect metal2 42.62 4.6 42.82 5.5
+
+    # M3's contact pads alone are under the Metal1 and Metal2 minimum areas
+    # (M1.d, M2.d), so they are lengthened away from the gate row.
     rect metal1 34.13 4.9 34.43 5.5
+    rect metal2 42.62 4.6 42.82 5.5
 
     # IREF
     # Q1's collector, R2's right end and M1's gate

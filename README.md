@@ -54,7 +54,7 @@ The reference pin sits at 1.05 V at typical and 1.14 V at slow_cold, which is th
 
 ![arl_core as drawn](doc/plots/arl_core.png)
 
-The drawn core is 393 um by 143 um: the input bank on the left, the sixteen npn13G2 in two common-centroid rows (AABBBBAA over BBAAAABB) above and below their bypass MIMs, the per-cell capacitors and the bias decoupling on the right, and the output bank mirrored at the right edge. The gate straps and a vss strap run along the bottom.
+The drawn core is 415 um by 143 um: the input bank on the left, the sixteen npn13G2 in two common-centroid rows (AABBBBAA over BBAAAABB) above and below their bypass MIMs, the per-cell capacitors and the bias decoupling on the right, and the output bank mirrored at the right edge. The bias reference is a block of its own (layout/arl_bias.tcl, 48 um by 68 um) right of the array, above the output bank. The gate straps and a vss strap run along the bottom.
 
 ## Use
 
