@@ -355,8 +355,11 @@ proc arl_array_bias {} {
     lassign $::frame x0 y0 sign
     frame [expr {$x0 + $sign*$bx}] [expr {$y0 + $by}] $sign
     arl_bias_block xbias
+
+    # core pins on the block's own pads
     pin iref metal3 46.0 14.8 48.0 16.2
     pin vdd metal5 46.0 24.0 48.0 28.0
+
     frame $x0 $y0 $sign
 
     # vss strap into the vss pad
@@ -370,7 +373,7 @@ proc arl_array_bias {} {
     rect metal6 333.0 [arl_array_y -1 24.0] 335.0 [expr {$by+7.0}]
     arl_array_rect metal6 -1 325.0 22.0 335.0 24.0
 
-    # C2 bottom plates of both cells to the vss strap
+    # C2's bottom plates reach vss only through this strip
     arl_array_rect metal5 1 289.4 -18.2 292.2 18.2
     rect metal5 270 [expr {$yc-3.5}] 292.2 [expr {$yc-2.5}]
     stack 3 5 270 [expr {$yc-3.5}] 280 [expr {$yc-2.5}]
