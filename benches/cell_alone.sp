@@ -1,5 +1,5 @@
 cell-alone stability, match and gain, cell A of arl_core with its matching in 50 ohm
-.include spice/arl_return.spice
+.include spice/arl_parasitics.spice
 .include spice/arl_core.spice
 .include spice/arl_match.spice
 
@@ -12,15 +12,15 @@ vg0 gate0 0 dc {vdd}
 
 * CELL A UNDER TEST
 v1 p1 0 dc 0 ac 1 portnum 1 z0 50
-xmatch_in_a p1 base_a 0 arl_match_in
-xmatch_out_a col_a p2 feed_a 0 arl_match_out
+xmatch_in_a p1 match_in_a 0 arl_match_in
+xmatch_out_a match_out_a p2 feed_a 0 arl_match_out
 v2 p2 0 dc 0 ac 1 portnum 2 z0 50
 * Zero-volt ammeter on the collector feed
 vsense vdd feed_a dc 0
 
 * CELL B, TERMINATED
-xmatch_in_b t1 base_b 0 arl_match_in
-xmatch_out_b col_b t2 vdd 0 arl_match_out
+xmatch_in_b t1 match_in_b 0 arl_match_in
+xmatch_out_b match_out_b t2 vdd 0 arl_match_out
 rt1 t1 0 50
 rt2 t2 0 50
 
@@ -30,7 +30,9 @@ xcore base_a base_b col_a col_b iref
 + sa2_1 sa2_2 sa2_3 sa2_4 sa1_1 sa1_2 sa1_3 sa1_4 sa0_1 sa0_2 sa0_3 sa0_4
 + sb2_1 sb2_2 sb2_3 sb2_4 sb1_1 sb1_2 sb1_3 sb1_4 sb0_1 sb0_2 sb0_3 sb0_4
 + gate2 gate1 gate0 vdd gnd_a gnd_b 0 arl_core
-xreturn gnd_a gnd_b 0 arl_return
+* Feeds and returns of the drawn core, from make returns
+xparasitics match_in_a match_in_b match_out_a match_out_b base_a base_b col_a col_b
++ gnd_a gnd_b 0 arl_parasitics
 .include benches/strip_ties.spice
 
 .control
