@@ -2,7 +2,9 @@
 set here [file dirname [file normalize [info script]]]
 source $here/draw.tcl
 source $here/arl_swbank.tcl
+source $here/arl_floorplan.tcl
 source $here/arl_array.tcl
+source $here/arl_bias.tcl
 
 # Magic's own npn13G2 gives GDS that the kit deck refuses, so the kit's cell
 # is read with its layers kept.
@@ -11,22 +13,47 @@ gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 load arl_core -silent
 
 # FLOORPLAN
-# Input bank, array and output bank from left to right, 5 um apart. The
-# banks sit 8 um below the array, so iref and vdd on the array's right edge
-# clear the output bank, and the gate straps run below everything.
+# Input bank, bias region, array and output bank from left to right. The
+# array frame's origin is the row's left end, 70 um right of the bias
+# region's left edge, and each side's edge lies 72 um from the row, so cell
+# B's return lands on the core's bottom edge over the gate straps.
 set bank_width 25.43
-set array_x [expr {$bank_width + 5.0}]
-set array_width 332.0
-set out_x [expr {$array_x + $array_width + 5.0 + $bank_width}]
+set array_x [expr {$bank_width + 5.0 + 70.0}]
+set array_y 57.5
+set array_right [expr {2 * $::arl_root - 5.275}]
+set out_x [expr {$array_x + $array_right + 5.0 + $bank_width}]
 set bank_y -8.0
 
 # BLOCKS
 frame 0 $bank_y
 arl_swbank sin xbank_in
-frame $array_x 0
+frame $array_x $array_y
 arl_array
 frame $out_x $bank_y -1
 arl_swbank sout xbank_out
+
+# BIAS REGION
+# The bias block sits in a free 60 um square at (-68, -30) of the array
+# frame, so a larger block can replace it. Each cell's decoupling C2 lies
+# above or below it on the bias line, its bottom plate on the vss spine.
+frame [expr {$array_x - 68.0}] [expr {$array_y - 30.0}]
+arl_bias
+frame $array_x $array_y
+foreach cell {a b} side {1 -1} {
+    set ::arl_side $side
+    arl_mim -40.0 33.0 40.0 40.0
+    arl_rect metal6 -20.2 60.0 -14.5 66.0
+    arl_stack 2 6 -18.5 61.0 -15.0 65.0
+    arl_rect metal2 -48.92 30.0 -48.08 63.5
+    arl_rect metal2 -48.92 62.9 -14.5 63.5
+    arl_rect metal5 -19.4 35.0 -2.0 38.0
+    arl_stack 3 5 -4.0 35.0 -2.0 38.0
+    arl_rect metal1 -8.0 2.65 -2.0 3.15
+    arl_stack 1 3 -4.0 2.0 -2.0 3.15
+}
+set ::arl_side 1
+rect metal3 -4.0 -72.0 -2.0 72.0
+stack 1 3 -4.0 -72.0 -2.0 -71.0
 frame 0 0
 
 # GATE STRAPS
@@ -54,7 +81,7 @@ foreach x [list 1.0 [expr {$bank_width - 1.5}] [expr {$out_x - 1.0}] [expr {$out
 }
 rect metal1 [expr {$bank_width - 0.4}] 17.0 [expr {$bank_width + 2.5}] 19.0
 stack 1 3 [expr {$bank_width + 1.0}] 17.0 [expr {$bank_width + 2.5}] 19.0
-rect metal3 [expr {$bank_width + 1.0}] 17.0 [expr {$array_x + 4.0}] 19.0
+rect metal3 [expr {$bank_width + 1.0}] 17.0 [expr {$array_x - 2.0}] 19.0
 pin vss metal1 [expr {$out_x / 2.0 - 2.0}] [expr {$vss_y - 0.5}] [expr {$out_x / 2.0 + 2.0}] [expr {$vss_y + 0.5}]
 
 gds write arl_core.gds

@@ -91,8 +91,8 @@ C {lab_pin.sym} 200 570 0 0 {name=l21 sig_type=std_logic lab=e1}
 C {lab_pin.sym} 200 630 0 0 {name=l22 sig_type=std_logic lab=ret}
 C {sg13g2_pr/cap_cmim.sym} 260 600 0 0 {name=C11
 model=cap_cmim
-w=30e-6
-l=30e-6
+w=18.75e-6
+l=48e-6
 m=1
 spiceprefix=X
 }
@@ -131,8 +131,8 @@ C {lab_pin.sym} 400 570 0 0 {name=l33 sig_type=std_logic lab=e2}
 C {lab_pin.sym} 400 630 0 0 {name=l34 sig_type=std_logic lab=ret}
 C {sg13g2_pr/cap_cmim.sym} 460 600 0 0 {name=C12
 model=cap_cmim
-w=30e-6
-l=30e-6
+w=18.75e-6
+l=48e-6
 m=1
 spiceprefix=X
 }
@@ -171,8 +171,8 @@ C {lab_pin.sym} 600 570 0 0 {name=l45 sig_type=std_logic lab=e3}
 C {lab_pin.sym} 600 630 0 0 {name=l46 sig_type=std_logic lab=ret}
 C {sg13g2_pr/cap_cmim.sym} 660 600 0 0 {name=C13
 model=cap_cmim
-w=30e-6
-l=30e-6
+w=18.75e-6
+l=48e-6
 m=1
 spiceprefix=X
 }
@@ -211,8 +211,8 @@ C {lab_pin.sym} 800 570 0 0 {name=l57 sig_type=std_logic lab=e4}
 C {lab_pin.sym} 800 630 0 0 {name=l58 sig_type=std_logic lab=ret}
 C {sg13g2_pr/cap_cmim.sym} 860 600 0 0 {name=C14
 model=cap_cmim
-w=30e-6
-l=30e-6
+w=18.75e-6
+l=48e-6
 m=1
 spiceprefix=X
 }
@@ -251,8 +251,8 @@ C {lab_pin.sym} 1000 570 0 0 {name=l69 sig_type=std_logic lab=e5}
 C {lab_pin.sym} 1000 630 0 0 {name=l70 sig_type=std_logic lab=ret}
 C {sg13g2_pr/cap_cmim.sym} 1060 600 0 0 {name=C15
 model=cap_cmim
-w=30e-6
-l=30e-6
+w=18.75e-6
+l=48e-6
 m=1
 spiceprefix=X
 }
@@ -291,8 +291,8 @@ C {lab_pin.sym} 1200 570 0 0 {name=l81 sig_type=std_logic lab=e6}
 C {lab_pin.sym} 1200 630 0 0 {name=l82 sig_type=std_logic lab=ret}
 C {sg13g2_pr/cap_cmim.sym} 1260 600 0 0 {name=C16
 model=cap_cmim
-w=30e-6
-l=30e-6
+w=18.75e-6
+l=48e-6
 m=1
 spiceprefix=X
 }
@@ -331,8 +331,8 @@ C {lab_pin.sym} 1400 570 0 0 {name=l93 sig_type=std_logic lab=e7}
 C {lab_pin.sym} 1400 630 0 0 {name=l94 sig_type=std_logic lab=ret}
 C {sg13g2_pr/cap_cmim.sym} 1460 600 0 0 {name=C17
 model=cap_cmim
-w=30e-6
-l=30e-6
+w=18.75e-6
+l=48e-6
 m=1
 spiceprefix=X
 }
@@ -371,8 +371,8 @@ C {lab_pin.sym} 1600 570 0 0 {name=l105 sig_type=std_logic lab=e8}
 C {lab_pin.sym} 1600 630 0 0 {name=l106 sig_type=std_logic lab=ret}
 C {sg13g2_pr/cap_cmim.sym} 1660 600 0 0 {name=C18
 model=cap_cmim
-w=30e-6
-l=30e-6
+w=18.75e-6
+l=48e-6
 m=1
 spiceprefix=X
 }
@@ -382,5 +382,5 @@ T {Each device has its own emitter resistor, so every HBT is ballasted on its ow
 T {R1 is the low-band base load (about 200 ohm to the decoupled bias pin). R11-R18 and R2/C3 hold K above 1 at 15 to 25 GHz.} 0 -160 0 0 0.3 0.3 {}
 T {C1, 25 um square MIM (0.95 pF): DC block, 6 ohm at 27 GHz} 0 400 0 0 0.3 0.3 {}
 T {R21-R28, rppd 2 um by 0.8 um (140 ohm): 150 mV at 1.125 mA} 0 440 0 0 0.3 0.3 {}
-T {C11-C18, 30 um square MIM (1.36 pF each): emitter bypass, 4 ohm at 30 GHz} 0 480 0 0 0.3 0.3 {}
+T {C11-C18, 18.75 um by 48 um MIM (1.36 pF each, as a 30 um square): emitter bypass, 4 ohm at 30 GHz; the narrow plate sets the 21 um pitch of a cell's fingers} 0 480 0 0 0.3 0.3 {}
 T {C2, 40 um square MIM (2.4 pF): decouples the bias pin} 0 520 0 0 0.3 0.3 {}

@@ -7,21 +7,22 @@ from pathlib import Path
 
 from arl.coupler import bar_self, filament_mutual
 
-ROOT = Path(__file__).resolve().parents[2]
-NETLIST = ROOT / "spice/arl_parasitics.spice"
+PROJECT = Path(__file__).resolve().parents[2]
+NETLIST = PROJECT / "spice/arl_parasitics.spice"
 
 # METAL STACK
-# Thickness (um) and sheet resistance (ohm/sq) from the kit's typical ITF,
-# libs.tech/parasitics/itf/sg13g2_typ.itf (the same sheet figures as the
-# resist lines of libs.tech/magic/ihp-sg13g2-extract.tech).
+# Thickness (um), sheet resistance (ohm/sq) and height of the middle above
+# the substrate (um), from the kit's typical ITF,
+# libs.tech/parasitics/itf/sg13g2_typ.itf, with its layers stacked in order
+# (the sheet figures are those of libs.tech/magic/ihp-sg13g2-extract.tech).
 METALS = {
-    "metal1": (0.42, 0.110),
-    "metal2": (0.49, 0.088),
-    "metal3": (0.49, 0.088),
-    "metal4": (0.49, 0.088),
-    "metal5": (0.49, 0.088),
-    "metal6": (2.0, 0.018),
-    "metal7": (3.0, 0.011),
+    "metal1": (0.42, 0.110, 1.29),
+    "metal2": (0.49, 0.088, 2.67),
+    "metal3": (0.49, 0.088, 4.19),
+    "metal4": (0.49, 0.088, 5.71),
+    "metal5": (0.49, 0.088, 7.23),
+    "metal6": (2.0, 0.018, 9.81),
+    "metal7": (3.0, 0.011, 17.11),
 }
 
 # Grover's geometric mean distance of a rectangle from itself, as a fraction
@@ -74,6 +75,10 @@ class Bar:
         return sum(METALS[m][0] for m in self.metals)
 
     @property
+    def height(self):
+        return sum(METALS[m][2] for m in self.metals) / len(self.metals)
+
+    @property
     def resistance(self):
         sheet = 1 / sum(1 / METALS[m][1] for m in self.metals)
         return sheet * self.length / self.width
@@ -93,9 +98,9 @@ def coupling(first, second):
         return 0.0
     if first == second:
         return bar_self(first.length * 1e-6, first.width * 1e-6, first.thickness * 1e-6)
-    distance = abs(first.across - second.across)
-    if distance < 1e-9:
-        distance = GMD_RATIO * (max(first.width, second.width) + max(first.thickness, second.thickness))
+    distance = math.hypot(first.across - second.across, first.height - second.height)
+    distance = max(distance, GMD_RATIO * (max(first.width, second.width)
+                                          + max(first.thickness, second.thickness)))
     low_1, high_1 = sorted(first.span)
     low_2, high_2 = sorted(second.span)
     sign = 1 if (first.span[1] - first.span[0]) * (second.span[1] - second.span[0]) > 0 else -1
@@ -127,6 +132,13 @@ def path_resistance(path):
     return sum(piece.resistance for piece in path)
 
 
+def shared_resistance(path, paths):
+    """A finger's share of the port's R: the drop along its path with every
+    finger carrying its part of the current, over the port current."""
+    return sum(piece.resistance * sum(piece in other for other in paths)
+               for piece in set(path)) / len(paths)
+
+
 def spread(values):
     return (max(values) - min(values)) / (sum(values) / len(values))
 
@@ -140,149 +152,161 @@ def peak_density(paths, finger_current):
     return max(n * finger_current * 1e3 / piece.width for piece, n in count.items())
 
 
-# DRAWN GEOMETRY
-# Top-cell frame of layout/arl_array.tcl in um (x along the rows, y up, the
-# centre line at y = 64), with its constants repeated here; a test holds them
-# to the drawing. Paths run from each cell's port to a finger (feeds) and from
-# a finger's bypass MIM to the landing (returns).
-CENTRE = 64.0
-FIRST_COLUMN = 18.0
-PITCH = 32.0
-TOP_ROW = "aabbbbaa"                  # the bottom row is the other cell
-BASE_BUS = {"inner": 52.4, "outer": 57.4}
-BASE_WIDTH = 0.5
-COLLECTOR_BUS = {"inner": (47.3, 49.7), "outer": (61.5, 64.0)}
-DEVICE_ROW = 48.5
-RISERS = {"a": 66.0, "b": 194.0}
-BASE_ROOT = 278.0                     # C1 bottom plate on the outer base bus
-COLLECTOR_ROOT = 255.0                # out pin on the outer collector bus
-RISER_WIDTH = 1.0                     # Metal4 collector riser
-INNER_BUS_ENDS = {1: (74.75, 192.2), -1: (71.0, 171.25)}
+# FLOORPLAN
+# Array frame of layout/arl_array.tcl in um: x along the device row, y from
+# the row's centre line, cell A's side above it (side 1) and cell B's below
+# (side -1). The drawing takes every figure here through the generated
+# layout/arl_floorplan.tcl, so the model and the layout can't drift apart.
+PITCH = 10.5
+FIRST = 10.0                          # x of the row's first device
+ROW = "abbaabbaabbaabba"              # both cells centred on the row's middle
+GAP = 60.0                            # parts' gap in the middle of the row
+ROOT = FIRST + 7.5 * PITCH + GAP / 2  # x of every tree's root
+EDGE = 72.0                           # each side's outer edge, the return's landing
+SHEET_BOTTOM = 12.0                   # Metal5 return sheet under the bypass MIMs
+STRIP = (50.0, 61.0)                  # its strip across the gap, between the L1 arms
+C1_TAB = 21.3                         # base trunk's end under the DC block's plate tab
+
+# Odd devices are flipped, so that a cell's neighbours face base to base and
+# the two cells meet collector to collector.
+BASE_X = -2.7                         # R1 and the base drop, unflipped
+BASE_END = 5.69                       # R1's far terminal
+COLLECTOR_X = 2.8                     # collector riser
+COLLECTOR_STACKS = ((1, 4, 1.4, -1.1, 2.8, 1.1), (4, 7, 1.4, -2.0, 4.2, 2.0))
+EMITTER = ((0.0, 7.5, 1.4, "metal2"), (7.5, 13.0, 3.0, "metal6"))
+
+# Bypass MIMs: 18.75 um by 48 um has the 30 um square's 1.355 pF (1.5 fF/um2
+# and 0.04 fF/um of edge), and one sits over each device of its cell.
+MIM_WIDTH = 18.75
+MIM_LENGTH = 48.0
+MIM_BOTTOM = 12.6
+
+# Tree levels: (y, width) of each level's arms and the stub that rises to it.
+BASE_METALS = "metal2 metal3"
+BASE_LEVELS = ((48.0, 2.0, 1.4), (26.0, 4.0, 2.0), (16.0, 8.0, 3.0))
+HOP = 1.0                             # a drop's Metal4 reach past the arm it passes
+BASE_TRUNK = 6.0
+COLLECTOR_LEVELS = ((16.0, 2.4, 2.8), (22.0, 3.0, 3.0), (56.0, 6.0, 6.0))
+COLLECTOR_TRUNK = 12.0
+
+# Via cuts as Magic writes them (cut, spacing, border), from
+# libs.tech/magic/ihp-sg13g2-cifout.tech, and each cut's resistance from the ITF.
+VIAS = {1: (0.19, 0.22, 0.005, 9.0), 2: (0.19, 0.22, 0.005, 9.0), 3: (0.19, 0.22, 0.005, 9.0),
+        4: (0.19, 0.22, 0.005, 9.0), 5: (0.42, 0.42, 0.55, 2.2), 6: (0.9, 1.06, 0.5, 1.1)}
 
 
-def y_of(side, dy):
-    return CENTRE + side * dy
-
-
-def column_x(column):
-    return FIRST_COLUMN + PITCH * column
-
-
-def outer_side(cell):
+def side_of(cell):
     return 1 if cell == "a" else -1
 
 
-def columns(cell, side):
-    row = TOP_ROW if side == 1 else TOP_ROW.translate(str.maketrans("ab", "ba"))
-    return [i for i, owner in enumerate(row) if owner == cell]
+def fingers():
+    """Each cell's devices along the row, numbered from the left."""
+    table, count = [], {"a": 0, "b": 0}
+    for k, cell in enumerate(ROW):
+        count[cell] += 1
+        shift = GAP if k >= 8 else 0.0
+        table.append({"cell": cell, "n": count[cell], "k": k, "x": FIRST + PITCH * k + shift,
+                      "flip": 1 if k % 2 == 0 else -1, "side": side_of(cell),
+                      "mim": FIRST + PITCH / 2 + 2 * PITCH * (k // 2) + shift})
+    return table
 
 
-def along(y, x_from, stops, width, metals):
-    """Bus pieces from x_from through each stop in turn: one list of bars up
-    to every stop, sharing the pieces."""
-    pieces, reach, x = [], {}, x_from
-    for stop in stops:
-        pieces = pieces + bar([(x, y), (stop, y)], width, metals)
-        reach[stop] = list(pieces)
-        x = stop
-    return reach
+def cell_fingers(cell):
+    return [f for f in fingers() if f["cell"] == cell]
+
+
+def via_stack_resistance(stack):
+    low, high, x1, y1, x2, y2 = stack
+    total = 0.0
+    for level in range(low, high):
+        cut, space, border, ohm = VIAS[level]
+        inset = 0.45 if level == 5 else 0.0
+        cuts = 1
+        for span in (x2 - x1, y2 - y1):
+            cuts *= max(1, math.floor((span - 2 * inset - 2 * border + space) / (cut + space)))
+        total += ohm / cuts
+    return total
+
+
+def tree(cell, leaves, levels, metals, finish):
+    """Bars from the root to each leaf of a binary tree over the sorted leaf x
+    positions, with finish(x) the bars from a leaf arm down to its device."""
+    s = side_of(cell)
+    order = sorted(leaves)
+    pairs = [(order[i] + order[i + 1]) / 2 for i in range(0, 8, 2)]
+    quads = [(pairs[i] + pairs[i + 1]) / 2 for i in range(0, 4, 2)]
+    root = (quads[0] + quads[1]) / 2
+    assert abs(root - ROOT) < 1e-9, "tree not centred on the root"
+    (y1, w1, _), (y2, w2, s2), (y3, w3, s3) = levels
+    paths = {}
+    for index, x in enumerate(order):
+        pair, quad = pairs[index // 2], quads[index // 4]
+        path = (bar([(ROOT, s * y3), (quad, s * y3)], w3, metals)
+                + bar([(quad, s * y3), (quad, s * y2)], s3, metals)
+                + bar([(quad, s * y2), (pair, s * y2)], w2, metals)
+                + bar([(pair, s * y2), (pair, s * y1)], s2, metals)
+                + bar([(pair, s * y1), (x, s * y1)], w1, metals)
+                + finish(x))
+        paths[x] = path
+    return paths
 
 
 def base_paths(cell):
-    side = outer_side(cell)
-    outer_y = y_of(side, BASE_BUS["outer"] + BASE_WIDTH / 2)
-    inner_y = y_of(-side, BASE_BUS["inner"] + BASE_WIDTH / 2)
-    x0 = RISERS[cell]
-    riser_up = x0 - 2.05 if cell == "a" else x0 + 5.25
-    riser_down = x0 + 5.25 if cell == "a" else x0 - 2.05
-    outer_drops = [column_x(i) - 7 for i in columns(cell, side)]
-    stops = sorted(outer_drops + [riser_up], reverse=True)
-    reach = along(outer_y, BASE_ROOT, stops, BASE_WIDTH, "metal2")
-    paths = []
-    for x in outer_drops:
-        drop = bar([(x, outer_y), (x, y_of(side, DEVICE_ROW + 0.3))], BASE_WIDTH, "metal2")
-        paths.append(reach[x] + drop)
+    s = side_of(cell)
+    y_leaf, _, drop = BASE_LEVELS[0]
+    leaves = {f["x"] + f["flip"] * BASE_X: f for f in cell_fingers(cell)}
 
-    # riser across the centre line, then the inner bus
-    cross = y_of(1, 2.0)
-    riser = bar([(riser_up, outer_y), (riser_up, cross), (riser_down, cross),
-                 (riser_down, inner_y)], BASE_WIDTH, "metal2")
-    inner_drops = [column_x(i) - 7 for i in columns(cell, -side)]
-    start = riser_down
-    stops = sorted(inner_drops, reverse=(start > inner_drops[0]))
-    inner = along(inner_y, start, stops, BASE_WIDTH, "metal2")
-    for x in inner_drops:
-        drop = bar([(x, inner_y), (x, y_of(-side, DEVICE_ROW + 0.3))], BASE_WIDTH, "metal2")
-        paths.append(reach[riser_up] + riser + inner[x] + drop)
-    return paths
+    def finish(x):
+        # The drop passes the lower levels' arms on Metal4.
+        path, y = [], y_leaf
+        for level_y, width, _ in BASE_LEVELS[1:]:
+            if level_y > y_leaf:
+                continue
+            low, high = level_y - width / 2 - HOP, level_y + width / 2 + HOP
+            path += bar([(x, s * y), (x, s * high)], drop, BASE_METALS)
+            path += bar([(x, s * high), (x, s * low)], drop, "metal4")
+            y = low
+        return (path + bar([(x, s * y), (x, s * 7.0)], drop, BASE_METALS)
+                + bar([(x, s * 7.0), (x, s * BASE_END)], drop, "metal2"))
+
+    trunk = bar([(ROOT, s * C1_TAB), (ROOT, s * BASE_LEVELS[2][0])], BASE_TRUNK, BASE_METALS)
+    paths = tree(cell, leaves, BASE_LEVELS, BASE_METALS, finish)
+    return [trunk + paths[x] for x in sorted(paths)]
 
 
 def collector_paths(cell):
-    side = outer_side(cell)
-    low, high = COLLECTOR_BUS["outer"]
-    outer_y = y_of(side, (low + high) / 2)
-    outer_width = high - low
-    low, high = COLLECTOR_BUS["inner"]
-    inner_y = y_of(-side, (low + high) / 2)
-    inner_width = high - low
-    x0 = RISERS[cell]
-    riser_up = x0 - 8.0 if cell == "a" else x0 + 0.9
-    riser_down = x0 + 0.9 if cell == "a" else x0 - 8.0
-    outer_taps = [column_x(i) + 2.8 for i in columns(cell, side)]
-    stops = sorted(outer_taps + [riser_up], reverse=True)
-    reach = along(outer_y, COLLECTOR_ROOT, stops, outer_width, "metal7")
-    paths = []
-    for x in outer_taps:
-        drop = bar([(x, outer_y), (x, y_of(side, DEVICE_ROW))], 2.4, "metal7")
-        paths.append(reach[x] + drop)
+    s = side_of(cell)
+    y_leaf, _, riser = COLLECTOR_LEVELS[0]
+    leaves = [f["x"] + f["flip"] * COLLECTOR_X for f in cell_fingers(cell)]
 
-    # Metal4 riser across the centre line, then the inner bus on the stacks
-    cross = y_of(-1, 2.0)
-    riser = bar([(riser_up, outer_y), (riser_up, cross), (riser_down, cross),
-                 (riser_down, inner_y)], RISER_WIDTH, "metal4")
-    inner_taps = [column_x(i) + 2.8 for i in columns(cell, -side)]
-    stops = sorted(inner_taps, reverse=(riser_down > inner_taps[0]))
-    inner = along(inner_y, riser_down, stops, inner_width, "metal7")
-    for x in inner_taps:
-        paths.append(reach[riser_up] + riser + inner[x])
-    return paths
+    def finish(x):
+        return bar([(x, s * y_leaf), (x, 0.0)], riser, "metal7")
 
-
-# Each bypass MIM returns through its Metal5 bottom plate to a TopVia strip,
-# up to a TopMetal2 plane, and along the planes to its cell's pin. A cell's
-# devices on the far row reach the pin's side through a neck across the
-# centre line: cell A on TopMetal2, cell B under it on Metal5. The landing is
-# taken at the pins at the array centre.
-PLATE_CENTRE = 22.0
-VIA_STRIP = 4.0
-PLATE_WIDTH = 30.0
-PLANE_CENTRE = 17.4                   # planes from 2.5 to 32.3 um off the centre line
-PLANE_WIDTH = 29.8
-NECKS = (66.0, 194.0)
-NECK_WIDTH = 12.0
-PIN_X = 130.0
-
-
-def return_path(cell, column, side):
-    x = column_x(column)
-    path = bar([(x, y_of(side, PLATE_CENTRE)), (x, y_of(side, VIA_STRIP))], PLATE_WIDTH, "metal5")
-    pin_side = -1 if cell == "a" else 1
-    plane = y_of(side, PLANE_CENTRE)
-    if side == pin_side:
-        return path + bar([(x, plane), (PIN_X, plane)], PLANE_WIDTH, "metal7")
-    neck = NECKS[0] if x < PIN_X else NECKS[1]
-    metals = "metal7" if cell == "a" else "metal5"
-    far = y_of(pin_side, PLANE_CENTRE)
-    return (path + bar([(x, plane), (neck, plane)], PLANE_WIDTH, "metal7")
-            + bar([(neck, plane), (neck, far)], NECK_WIDTH, metals)
-            + bar([(neck, far), (PIN_X, far)], PLANE_WIDTH, "metal7"))
+    trunk = bar([(ROOT, s * EDGE), (ROOT, s * COLLECTOR_LEVELS[2][0])], COLLECTOR_TRUNK, "metal7")
+    paths = tree(cell, leaves, COLLECTOR_LEVELS, "metal7", finish)
+    return [trunk + paths[x] for x in sorted(paths)]
 
 
 def return_paths(cell):
+    """Each finger's emitter line up to its MIM, then the MIM pair and the
+    Metal5 sheet straight on to the landing at the side's edge."""
+    s = side_of(cell)
     paths = []
-    for side in (1, -1):
-        paths += [return_path(cell, i, side) for i in columns(cell, side)]
+    for f in cell_fingers(cell):
+        x, xm = f["x"], f["mim"]
+        path = []
+        for low, high, width, metal in EMITTER:
+            path += bar([(x, s * low), (x, s * high)], width, metal)
+        path += bar([(xm, s * MIM_BOTTOM), (xm, s * EDGE)], 2 * PITCH, "metal5")
+        paths.append(path)
     return paths
+
+
+def finger_extra_resistance(kind):
+    """Via resistance that each finger's path adds in series."""
+    if kind == "collector":
+        return sum(via_stack_resistance(stack) for stack in COLLECTOR_STACKS)
+    return 0.0
 
 
 def nets():
@@ -295,6 +319,113 @@ def nets():
     return table
 
 
+# GENERATED DRAWING
+TCL = PROJECT / "layout/arl_floorplan.tcl"
+
+
+def tcl_number(value):
+    return f"{value:.3f}".rstrip("0").rstrip(".")
+
+
+def draw_bar(piece, start_cap=True, end_cap=True):
+    """The drawn rectangle of a bar, square-capped by half its width except at
+    a port or a device, where it stops on the terminal."""
+    half = piece.width / 2
+    start, end = piece.span
+    start_half = half if start_cap else 0.0
+    end_half = half if end_cap else 0.0
+    if end >= start:
+        low, high = start - start_half, end + end_half
+    else:
+        low, high = end - end_half, start + start_half
+    if piece.axis == "x":
+        box = (low, piece.y1 - half, high, piece.y1 + half)
+    else:
+        box = (piece.x1 - half, low, piece.x1 + half, high)
+    coords = " ".join(tcl_number(v) for v in box)
+    if len(piece.metals) == 1:
+        return f"rect {piece.metals[0]} {coords}"
+    return f"stack {piece.metals[0][-1]} {piece.metals[-1][-1]} {coords}"
+
+
+def sheet_span():
+    """Outer edge of the left half of a return sheet and its edge at the gap."""
+    plate = MIM_WIDTH / 2 + 0.6
+    return FIRST + PITCH / 2 - plate, FIRST + PITCH / 2 + 6 * PITCH + plate
+
+
+def floorplan_tcl():
+    lines = ["# Generated by make returns (python/arl/returns.py); do not edit.", ""]
+    lines.append("# FIGURES")
+    for name, value in (("pitch", PITCH), ("root", ROOT), ("edge", EDGE), ("gap", GAP),
+                        ("tab", C1_TAB), ("base_trunk", BASE_TRUNK),
+                        ("strip_bottom", STRIP[0]), ("strip_top", STRIP[1]),
+                        ("mim_width", MIM_WIDTH), ("mim_length", MIM_LENGTH),
+                        ("mim_bottom", MIM_BOTTOM), ("collector_trunk", COLLECTOR_TRUNK),
+                        ("base_x", BASE_X), ("collector_x", COLLECTOR_X)):
+        lines.append(f"set ::arl_{name} {tcl_number(value)}")
+    stacks = " ".join("{" + " ".join(tcl_number(v) for v in stack) + "}" for stack in COLLECTOR_STACKS)
+    lines.append(f"set ::arl_collector_stacks {{{stacks}}}")
+    lines.append("")
+    lines.append("# FINGERS: cell, number, x, flip, side, MIM centre")
+    lines.append("set ::arl_fingers {")
+    for f in fingers():
+        lines.append(f"    {{{f['cell']} {f['n']} {tcl_number(f['x'])} {f['flip']} {f['side']} "
+                     f"{tcl_number(f['mim'])}}}")
+    lines.append("}")
+    lines.append("")
+    lines.append("# FEED TREES")
+    lines.append("# A bar on Metal2 and Metal3 takes Via2 only at its ends, so that the")
+    lines.append("# cut arrays of bars meeting at a node never overlap.")
+    lines.append("proc arl_floorplan_feeds {} {")
+    for cell in "ab":
+        for paths in (base_paths(cell), collector_paths(cell)):
+            seen, nodes = [], {}
+            for path in paths:
+                for index, piece in enumerate(path):
+                    if piece in seen:
+                        continue
+                    seen.append(piece)
+                    last = index == len(path) - 1
+                    drawn = draw_bar(piece, start_cap=index > 0, end_cap=not last)
+                    if piece.metals == ("metal2", "metal3"):
+                        lines.append("    " + drawn.replace("stack 2 3", "rect metal2"))
+                        lines.append("    " + drawn.replace("stack 2 3", "rect metal3"))
+                        ends = []
+                        if index > 0:
+                            ends.append((piece.x1, piece.y1))
+                        if not last:
+                            ends.append((piece.x2, piece.y2))
+                        for point in ends:
+                            nodes[point] = min(nodes.get(point, piece.width), piece.width)
+                    else:
+                        lines.append("    " + drawn)
+                    if piece.metals == ("metal4",):
+                        half = piece.width / 2
+                        for y in (piece.y1, piece.y2):
+                            box = (piece.x1 - half, y - half, piece.x1 + half, y + half)
+                            lines.append("    stack 3 4 " + " ".join(tcl_number(v) for v in box))
+            for (x, y), width in nodes.items():
+                half = width / 2
+                box = (x - half, y - half, x + half, y + half)
+                lines.append("    stack 2 3 " + " ".join(tcl_number(v) for v in box))
+    lines.append("}")
+    lines.append("")
+    lines.append("# RETURN SHEETS")
+    lines.append("proc arl_floorplan_returns {} {")
+    left, inner = sheet_span()
+    right = 2 * ROOT - left
+    for cell in "ab":
+        s = side_of(cell)
+        boxes = [(left, SHEET_BOTTOM, inner, EDGE), (2 * ROOT - inner, SHEET_BOTTOM, right, EDGE),
+                 (inner, STRIP[0], 2 * ROOT - inner, STRIP[1])]
+        for x1, y1, x2, y2 in boxes:
+            lines.append(f"    rect metal5 {tcl_number(x1)} {tcl_number(s * y1)} "
+                         f"{tcl_number(x2)} {tcl_number(s * y2)}")
+    lines.append("}")
+    return "\n".join(lines) + "\n"
+
+
 # MODEL
 def model():
     table = nets()
@@ -303,9 +434,11 @@ def model():
         figures[name] = {
             "kind": kind, "cell": cell,
             "l": net_inductance(paths, paths),
-            "r": port_resistance(paths),
-            "finger_r": [path_resistance(p) for p in paths],
-            "finger_l": [path_coupling(p, p) for p in paths],
+            "r": port_resistance(paths) + finger_extra_resistance(kind) / len(paths),
+            "finger_r": [shared_resistance(p, paths) + finger_extra_resistance(kind) / len(paths)
+                         for p in paths],
+            "finger_l": [sum(path_coupling(p, q) for q in paths) / len(paths) for p in paths],
+            "path_r": [path_resistance(p) + finger_extra_resistance(kind) for p in paths],
             "density": peak_density(paths, CELL_CURRENT_FAST / FINGERS) if kind == "collector" else None,
         }
     mutual = {}
@@ -322,10 +455,12 @@ def verdict(ok):
 def report(figures, mutual, out=sys.stdout):
     print("FEEDS AND RETURNS (drawn geometry, Grover's bar formulas)", file=out)
     for name, f in figures.items():
-        r_spread, l_spread = spread(f["finger_r"]), spread(f["finger_l"])
+        r_spread = max(spread(f["finger_r"]), spread(f["path_r"]))
+        l_spread = spread(f["finger_l"])
         print(f"{name:6s} L {f['l'] * 1e12:7.2f} pH  R {f['r']:6.3f} ohm  "
-              f"finger R {min(f['finger_r']):.2f} to {max(f['finger_r']):.2f} ohm  "
-              f"finger L {min(f['finger_l']) * 1e12:.0f} to {max(f['finger_l']) * 1e12:.0f} pH", file=out)
+              f"path R {min(f['path_r']):.2f} to {max(f['path_r']):.2f} ohm", file=out)
+        print(f"       each finger's share: R {min(f['finger_r']):.3f} to {max(f['finger_r']):.3f} ohm, "
+              f"L {min(f['finger_l']) * 1e12:.1f} to {max(f['finger_l']) * 1e12:.1f} pH", file=out)
         if f["kind"] == "return":
             print(f"  return L at most {RETURN_L_MAX * 1e12:.0f} pH: {verdict(f['l'] <= RETURN_L_MAX)}", file=out)
             continue
@@ -344,8 +479,6 @@ def report(figures, mutual, out=sys.stdout):
         if across:
             line += f"  between the cells, at most {MUTUAL_MAX * 1e12:.1f}: {verdict(abs(m) <= MUTUAL_MAX)}"
         print(line, file=out)
-    print("Not in the model: the exit from the return pins to a ground plane. The pins sit at the "
-          "array centre, where no plane can be reached: NOT MET", file=out)
 
 
 # NETLIST
@@ -353,7 +486,7 @@ def netlist(figures, mutual):
     lines = [
         ".subckt arl_parasitics in_a in_b out_a out_b pin_in_a pin_in_b pin_out_a pin_out_b gnd_a gnd_b vss",
         "* Generated by make returns (python/arl/returns.py) from the drawn feeds and",
-        "* returns of layout/arl_array.tcl; do not edit. Series R and L of each",
+        "* returns of layout/arl_floorplan.tcl; do not edit. Series R and L of each",
         "* cell's base and collector feed, port-referred with the current split",
         "* equally over the eight fingers, and of each emitter return, with a K",
         f"* element for every pair whose mutual exceeds {MUTUAL_NETLISTED * 1e12:.2f} pH.",
@@ -380,7 +513,9 @@ def main(argv=None):
     figures, mutual = model()
     report(figures, mutual)
     args.out.write_text(netlist(figures, mutual))
-    print(f"wrote {args.out.relative_to(ROOT) if args.out.is_relative_to(ROOT) else args.out}")
+    TCL.write_text(floorplan_tcl())
+    print(f"wrote {TCL.relative_to(PROJECT)}")
+    print(f"wrote {args.out.relative_to(PROJECT) if args.out.is_relative_to(PROJECT) else args.out}")
 
 
 if __name__ == "__main__":
