@@ -68,7 +68,7 @@ proc arl_finger {cell n x flip side} {
     # base through R1
     rect metal1 -2.4 -0.4 -1.0 0.4
     stack 1 2 -2.4 -0.4 -1.5 0.4
-    arl_rect metal2 -2.4 -0.4 -1.5 4.9
+    arl_rect metal2 -2.4 -0.4 -1.75 4.9
     arl_tag xcell_${cell}_b$n metal2 -2.4 1.5 -1.5 2.5
     device rppd xcell_${cell}_r1$n -2.7 [arl_y 5.2] 0 w 2.65 l 0.5 bar 0
 
@@ -105,25 +105,25 @@ proc arl_parts {cell side} {
     set edge $::arl_edge
 
     # DC block C1 and its plate tab over the base trunk
-    device cap_cmim xcell_${cell}_c1 $r [arl_y 35.5] 0 w 25 l 25
+    device cap_cmim xcell_${cell}_c1 $r [arl_y 33.4] 0 w 30 l 20.8
     arl_rect metal5 [expr {$r - 4}] 20.5 [expr {$r + 4}] 23.0
     arl_stack 3 5 [expr {$r - 3.5}] 20.7 [expr {$r + 3.5}] 22.0
 
     # input: top plate out to Metal4, up under the strip to the edge
-    arl_rect metal6 [expr {$r + 12}] 36.0 [expr {$r + 21}] 42.0
-    arl_rect metal5 [expr {$r + 14.7}] 35.7 [expr {$r + 21.3}] 42.3
-    arl_rect metal4 [expr {$r + 14.7}] 35.7 [expr {$r + 21.3}] 42.3
-    arl_stack 4 6 [expr {$r + 15}] 36.0 [expr {$r + 21}] 42.0
-    arl_rect metal4 [expr {$r + 15}] 36.0 [expr {$r + 21}] 64.8
-    arl_rect metal4 [expr {$r + 14.7}] 61.7 [expr {$r + 21.3}] 65.1
-    arl_rect metal5 [expr {$r + 14.7}] 61.7 [expr {$r + 21.3}] 65.1
-    arl_stack 4 6 [expr {$r + 15}] 62.0 [expr {$r + 21}] 64.8
-    arl_rect metal6 [expr {$r + 15}] 62.0 [expr {$r + 21}] $edge
-    arl_pin in_$cell metal6 [expr {$r + 15}] [expr {$edge - 2}] [expr {$r + 21}] $edge
+    arl_rect metal6 [expr {$r + 12}] 36.0 [expr {$r + 26}] 42.0
+    arl_rect metal5 [expr {$r + 19.7}] 35.7 [expr {$r + 26.3}] 42.3
+    arl_rect metal4 [expr {$r + 19.7}] 35.7 [expr {$r + 26.3}] 42.3
+    arl_stack 4 6 [expr {$r + 20}] 36.0 [expr {$r + 26}] 42.0
+    arl_rect metal4 [expr {$r + 20}] 36.0 [expr {$r + 26}] 64.8
+    arl_rect metal4 [expr {$r + 19.7}] 61.7 [expr {$r + 26.3}] 65.1
+    arl_rect metal5 [expr {$r + 19.7}] 61.7 [expr {$r + 26.3}] 65.1
+    arl_stack 4 6 [expr {$r + 20}] 62.0 [expr {$r + 26}] 64.8
+    arl_rect metal6 [expr {$r + 20}] 62.0 [expr {$r + 26}] $edge
+    arl_pin in_$cell metal6 [expr {$r + 20}] [expr {$edge - 2}] [expr {$r + 26}] $edge
 
     # feedback capacitor C3, base on its bottom plate
-    device cap_cmim xcell_${cell}_c3 [expr {$r - 22}] [arl_y 35.0] 0 w 10 l 10
-    arl_rect metal5 [expr {$r - 16.6}] 32.0 [expr {$r - 12.9}] 38.0
+    device cap_cmim xcell_${cell}_c3 [expr {$r - 24}] [arl_y 35.0] 0 w 10 l 10
+    arl_rect metal5 [expr {$r - 18.6}] 32.0 [expr {$r - 15.4}] 38.0
     arl_rect metal6 [expr {$r - 25.0}] 39.0 [expr {$r - 21.0}] 43.5
     arl_rect metal5 [expr {$r - 24.8}] 40.9 [expr {$r - 20.7}] 43.8
     arl_rect metal4 [expr {$r - 24.8}] 40.9 [expr {$r - 20.7}] 43.8

@@ -14,8 +14,8 @@ set ::arl_mim_length 48
 set ::arl_mim_bottom 12.6
 set ::arl_collector_trunk 12
 set ::arl_base_x -2.7
-set ::arl_collector_x 2.8
-set ::arl_collector_stacks {{1 4 1.4 -1.1 2.8 1.1} {4 7 1.4 -2 4.2 2}}
+set ::arl_collector_x 3
+set ::arl_collector_stacks {{1 4 1.4 -1.1 2.8 1.1} {4 7 1.8 -2 4.2 2}}
 
 # FINGERS: cell, number, x, flip, side, MIM centre
 set ::arl_fingers {
@@ -43,16 +43,16 @@ set ::arl_fingers {
 proc arl_floorplan_feeds {} {
     rect metal2 115.75 13 121.75 21.3
     rect metal3 115.75 13 121.75 21.3
-    rect metal2 42.75 12 122.75 20
-    rect metal3 42.75 12 122.75 20
+    rect metal2 45.25 12 122.75 20
+    rect metal3 45.25 12 122.75 20
     rect metal2 45.25 14.5 48.25 27.5
     rect metal3 45.25 14.5 48.25 27.5
-    rect metal2 23.75 24 48.75 28
-    rect metal3 23.75 24 48.75 28
+    rect metal2 24.75 24 48.75 28
+    rect metal3 24.75 24 48.75 28
     rect metal2 24.75 25 26.75 49
     rect metal3 24.75 25 26.75 49
-    rect metal2 6.3 47 26.75 49
-    rect metal3 6.3 47 26.75 49
+    rect metal2 6.6 47 26.75 49
+    rect metal3 6.6 47 26.75 49
     rect metal2 6.6 28.3 8 48.7
     rect metal3 6.6 28.3 8 48.7
     rect metal4 6.6 22.3 8 29.7
@@ -66,8 +66,8 @@ proc arl_floorplan_feeds {} {
     rect metal2 6.6 6.3 8 11.7
     rect metal3 6.6 6.3 8 11.7
     rect metal2 6.6 5.69 8 7.7
-    rect metal2 24.75 47 45.2 49
-    rect metal3 24.75 47 45.2 49
+    rect metal2 24.75 47 44.9 49
+    rect metal3 24.75 47 44.9 49
     rect metal2 43.5 28.3 44.9 48.7
     rect metal3 43.5 28.3 44.9 48.7
     rect metal4 43.5 22.3 44.9 29.7
@@ -81,12 +81,12 @@ proc arl_floorplan_feeds {} {
     rect metal2 43.5 6.3 44.9 11.7
     rect metal3 43.5 6.3 44.9 11.7
     rect metal2 43.5 5.69 44.9 7.7
-    rect metal2 44.75 24 69.75 28
-    rect metal3 44.75 24 69.75 28
+    rect metal2 44.75 24 68.75 28
+    rect metal3 44.75 24 68.75 28
     rect metal2 66.75 25 68.75 49
     rect metal3 66.75 25 68.75 49
-    rect metal2 48.3 47 68.75 49
-    rect metal3 48.3 47 68.75 49
+    rect metal2 48.6 47 68.75 49
+    rect metal3 48.6 47 68.75 49
     rect metal2 48.6 28.3 50 48.7
     rect metal3 48.6 28.3 50 48.7
     rect metal4 48.6 22.3 50 29.7
@@ -100,8 +100,8 @@ proc arl_floorplan_feeds {} {
     rect metal2 48.6 6.3 50 11.7
     rect metal3 48.6 6.3 50 11.7
     rect metal2 48.6 5.69 50 7.7
-    rect metal2 66.75 47 87.2 49
-    rect metal3 66.75 47 87.2 49
+    rect metal2 66.75 47 86.9 49
+    rect metal3 66.75 47 86.9 49
     rect metal2 85.5 28.3 86.9 48.7
     rect metal3 85.5 28.3 86.9 48.7
     rect metal4 85.5 22.3 86.9 29.7
@@ -115,16 +115,16 @@ proc arl_floorplan_feeds {} {
     rect metal2 85.5 6.3 86.9 11.7
     rect metal3 85.5 6.3 86.9 11.7
     rect metal2 85.5 5.69 86.9 7.7
-    rect metal2 114.75 12 194.75 20
-    rect metal3 114.75 12 194.75 20
+    rect metal2 114.75 12 192.25 20
+    rect metal3 114.75 12 192.25 20
     rect metal2 189.25 14.5 192.25 27.5
     rect metal3 189.25 14.5 192.25 27.5
-    rect metal2 167.75 24 192.75 28
-    rect metal3 167.75 24 192.75 28
+    rect metal2 168.75 24 192.75 28
+    rect metal3 168.75 24 192.75 28
     rect metal2 168.75 25 170.75 49
     rect metal3 168.75 25 170.75 49
-    rect metal2 150.3 47 170.75 49
-    rect metal3 150.3 47 170.75 49
+    rect metal2 150.6 47 170.75 49
+    rect metal3 150.6 47 170.75 49
     rect metal2 150.6 28.3 152 48.7
     rect metal3 150.6 28.3 152 48.7
     rect metal4 150.6 22.3 152 29.7
@@ -138,8 +138,8 @@ proc arl_floorplan_feeds {} {
     rect metal2 150.6 6.3 152 11.7
     rect metal3 150.6 6.3 152 11.7
     rect metal2 150.6 5.69 152 7.7
-    rect metal2 168.75 47 189.2 49
-    rect metal3 168.75 47 189.2 49
+    rect metal2 168.75 47 188.9 49
+    rect metal3 168.75 47 188.9 49
     rect metal2 187.5 28.3 188.9 48.7
     rect metal3 187.5 28.3 188.9 48.7
     rect metal4 187.5 22.3 188.9 29.7
@@ -153,12 +153,12 @@ proc arl_floorplan_feeds {} {
     rect metal2 187.5 6.3 188.9 11.7
     rect metal3 187.5 6.3 188.9 11.7
     rect metal2 187.5 5.69 188.9 7.7
-    rect metal2 188.75 24 213.75 28
-    rect metal3 188.75 24 213.75 28
+    rect metal2 188.75 24 212.75 28
+    rect metal3 188.75 24 212.75 28
     rect metal2 210.75 25 212.75 49
     rect metal3 210.75 25 212.75 49
-    rect metal2 192.3 47 212.75 49
-    rect metal3 192.3 47 212.75 49
+    rect metal2 192.6 47 212.75 49
+    rect metal3 192.6 47 212.75 49
     rect metal2 192.6 28.3 194 48.7
     rect metal3 192.6 28.3 194 48.7
     rect metal4 192.6 22.3 194 29.7
@@ -172,8 +172,8 @@ proc arl_floorplan_feeds {} {
     rect metal2 192.6 6.3 194 11.7
     rect metal3 192.6 6.3 194 11.7
     rect metal2 192.6 5.69 194 7.7
-    rect metal2 210.75 47 231.2 49
-    rect metal3 210.75 47 231.2 49
+    rect metal2 210.75 47 230.9 49
+    rect metal3 210.75 47 230.9 49
     rect metal2 229.5 28.3 230.9 48.7
     rect metal3 229.5 28.3 230.9 48.7
     rect metal4 229.5 22.3 230.9 29.7
@@ -248,47 +248,47 @@ proc arl_floorplan_feeds {} {
     stack 2 3 229.5 20.3 230.9 21.7
     stack 2 3 229.5 10.3 230.9 11.7
     stack 2 3 229.5 6.3 230.9 7.7
-    rect metal7 112.75 50 124.75 72
+    rect metal7 112.75 53 124.75 72
     rect metal7 43.75 53 121.75 59
-    rect metal7 43.75 19 49.75 59
+    rect metal7 43.75 20.5 49.75 59
     rect metal7 24.25 20.5 48.25 23.5
-    rect metal7 24.25 14.5 27.25 23.5
-    rect metal7 11.6 14.8 26.95 17.2
-    rect metal7 11.4 0 14.2 17.4
-    rect metal7 24.55 14.8 39.9 17.2
-    rect metal7 37.3 0 40.1 17.4
+    rect metal7 24.25 14.8 27.25 23.5
+    rect metal7 11.8 14.8 26.95 17.2
+    rect metal7 11.8 0 14.2 17.2
+    rect metal7 24.55 14.8 39.7 17.2
+    rect metal7 37.3 0 39.7 17.2
     rect metal7 45.25 20.5 69.25 23.5
-    rect metal7 66.25 14.5 69.25 23.5
-    rect metal7 53.6 14.8 68.95 17.2
-    rect metal7 53.4 0 56.2 17.4
-    rect metal7 66.55 14.8 81.9 17.2
-    rect metal7 79.3 0 82.1 17.4
+    rect metal7 66.25 14.8 69.25 23.5
+    rect metal7 53.8 14.8 68.95 17.2
+    rect metal7 53.8 0 56.2 17.2
+    rect metal7 66.55 14.8 81.7 17.2
+    rect metal7 79.3 0 81.7 17.2
     rect metal7 115.75 53 193.75 59
-    rect metal7 187.75 19 193.75 59
+    rect metal7 187.75 20.5 193.75 59
     rect metal7 168.25 20.5 192.25 23.5
-    rect metal7 168.25 14.5 171.25 23.5
-    rect metal7 155.6 14.8 170.95 17.2
-    rect metal7 155.4 0 158.2 17.4
-    rect metal7 168.55 14.8 183.9 17.2
-    rect metal7 181.3 0 184.1 17.4
+    rect metal7 168.25 14.8 171.25 23.5
+    rect metal7 155.8 14.8 170.95 17.2
+    rect metal7 155.8 0 158.2 17.2
+    rect metal7 168.55 14.8 183.7 17.2
+    rect metal7 181.3 0 183.7 17.2
     rect metal7 189.25 20.5 213.25 23.5
-    rect metal7 210.25 14.5 213.25 23.5
-    rect metal7 197.6 14.8 212.95 17.2
-    rect metal7 197.4 0 200.2 17.4
-    rect metal7 210.55 14.8 225.9 17.2
-    rect metal7 223.3 0 226.1 17.4
+    rect metal7 210.25 14.8 213.25 23.5
+    rect metal7 197.8 14.8 212.95 17.2
+    rect metal7 197.8 0 200.2 17.2
+    rect metal7 210.55 14.8 225.7 17.2
+    rect metal7 223.3 0 225.7 17.2
     rect metal2 115.75 -21.3 121.75 -13
     rect metal3 115.75 -21.3 121.75 -13
-    rect metal2 42.75 -20 122.75 -12
-    rect metal3 42.75 -20 122.75 -12
+    rect metal2 45.25 -20 122.75 -12
+    rect metal3 45.25 -20 122.75 -12
     rect metal2 45.25 -27.5 48.25 -14.5
     rect metal3 45.25 -27.5 48.25 -14.5
-    rect metal2 23.75 -28 48.75 -24
-    rect metal3 23.75 -28 48.75 -24
+    rect metal2 24.75 -28 48.75 -24
+    rect metal3 24.75 -28 48.75 -24
     rect metal2 24.75 -49 26.75 -25
     rect metal3 24.75 -49 26.75 -25
-    rect metal2 22.2 -49 26.75 -47
-    rect metal3 22.2 -49 26.75 -47
+    rect metal2 22.5 -49 26.75 -47
+    rect metal3 22.5 -49 26.75 -47
     rect metal2 22.5 -48.7 23.9 -28.3
     rect metal3 22.5 -48.7 23.9 -28.3
     rect metal4 22.5 -29.7 23.9 -22.3
@@ -302,8 +302,8 @@ proc arl_floorplan_feeds {} {
     rect metal2 22.5 -11.7 23.9 -6.3
     rect metal3 22.5 -11.7 23.9 -6.3
     rect metal2 22.5 -7.7 23.9 -5.69
-    rect metal2 24.75 -49 29.3 -47
-    rect metal3 24.75 -49 29.3 -47
+    rect metal2 24.75 -49 29 -47
+    rect metal3 24.75 -49 29 -47
     rect metal2 27.6 -48.7 29 -28.3
     rect metal3 27.6 -48.7 29 -28.3
     rect metal4 27.6 -29.7 29 -22.3
@@ -317,12 +317,12 @@ proc arl_floorplan_feeds {} {
     rect metal2 27.6 -11.7 29 -6.3
     rect metal3 27.6 -11.7 29 -6.3
     rect metal2 27.6 -7.7 29 -5.69
-    rect metal2 44.75 -28 69.75 -24
-    rect metal3 44.75 -28 69.75 -24
+    rect metal2 44.75 -28 68.75 -24
+    rect metal3 44.75 -28 68.75 -24
     rect metal2 66.75 -49 68.75 -25
     rect metal3 66.75 -49 68.75 -25
-    rect metal2 64.2 -49 68.75 -47
-    rect metal3 64.2 -49 68.75 -47
+    rect metal2 64.5 -49 68.75 -47
+    rect metal3 64.5 -49 68.75 -47
     rect metal2 64.5 -48.7 65.9 -28.3
     rect metal3 64.5 -48.7 65.9 -28.3
     rect metal4 64.5 -29.7 65.9 -22.3
@@ -336,8 +336,8 @@ proc arl_floorplan_feeds {} {
     rect metal2 64.5 -11.7 65.9 -6.3
     rect metal3 64.5 -11.7 65.9 -6.3
     rect metal2 64.5 -7.7 65.9 -5.69
-    rect metal2 66.75 -49 71.3 -47
-    rect metal3 66.75 -49 71.3 -47
+    rect metal2 66.75 -49 71 -47
+    rect metal3 66.75 -49 71 -47
     rect metal2 69.6 -48.7 71 -28.3
     rect metal3 69.6 -48.7 71 -28.3
     rect metal4 69.6 -29.7 71 -22.3
@@ -351,16 +351,16 @@ proc arl_floorplan_feeds {} {
     rect metal2 69.6 -11.7 71 -6.3
     rect metal3 69.6 -11.7 71 -6.3
     rect metal2 69.6 -7.7 71 -5.69
-    rect metal2 114.75 -20 194.75 -12
-    rect metal3 114.75 -20 194.75 -12
+    rect metal2 114.75 -20 192.25 -12
+    rect metal3 114.75 -20 192.25 -12
     rect metal2 189.25 -27.5 192.25 -14.5
     rect metal3 189.25 -27.5 192.25 -14.5
-    rect metal2 167.75 -28 192.75 -24
-    rect metal3 167.75 -28 192.75 -24
+    rect metal2 168.75 -28 192.75 -24
+    rect metal3 168.75 -28 192.75 -24
     rect metal2 168.75 -49 170.75 -25
     rect metal3 168.75 -49 170.75 -25
-    rect metal2 166.2 -49 170.75 -47
-    rect metal3 166.2 -49 170.75 -47
+    rect metal2 166.5 -49 170.75 -47
+    rect metal3 166.5 -49 170.75 -47
     rect metal2 166.5 -48.7 167.9 -28.3
     rect metal3 166.5 -48.7 167.9 -28.3
     rect metal4 166.5 -29.7 167.9 -22.3
@@ -374,8 +374,8 @@ proc arl_floorplan_feeds {} {
     rect metal2 166.5 -11.7 167.9 -6.3
     rect metal3 166.5 -11.7 167.9 -6.3
     rect metal2 166.5 -7.7 167.9 -5.69
-    rect metal2 168.75 -49 173.3 -47
-    rect metal3 168.75 -49 173.3 -47
+    rect metal2 168.75 -49 173 -47
+    rect metal3 168.75 -49 173 -47
     rect metal2 171.6 -48.7 173 -28.3
     rect metal3 171.6 -48.7 173 -28.3
     rect metal4 171.6 -29.7 173 -22.3
@@ -389,12 +389,12 @@ proc arl_floorplan_feeds {} {
     rect metal2 171.6 -11.7 173 -6.3
     rect metal3 171.6 -11.7 173 -6.3
     rect metal2 171.6 -7.7 173 -5.69
-    rect metal2 188.75 -28 213.75 -24
-    rect metal3 188.75 -28 213.75 -24
+    rect metal2 188.75 -28 212.75 -24
+    rect metal3 188.75 -28 212.75 -24
     rect metal2 210.75 -49 212.75 -25
     rect metal3 210.75 -49 212.75 -25
-    rect metal2 208.2 -49 212.75 -47
-    rect metal3 208.2 -49 212.75 -47
+    rect metal2 208.5 -49 212.75 -47
+    rect metal3 208.5 -49 212.75 -47
     rect metal2 208.5 -48.7 209.9 -28.3
     rect metal3 208.5 -48.7 209.9 -28.3
     rect metal4 208.5 -29.7 209.9 -22.3
@@ -408,8 +408,8 @@ proc arl_floorplan_feeds {} {
     rect metal2 208.5 -11.7 209.9 -6.3
     rect metal3 208.5 -11.7 209.9 -6.3
     rect metal2 208.5 -7.7 209.9 -5.69
-    rect metal2 210.75 -49 215.3 -47
-    rect metal3 210.75 -49 215.3 -47
+    rect metal2 210.75 -49 215 -47
+    rect metal3 210.75 -49 215 -47
     rect metal2 213.6 -48.7 215 -28.3
     rect metal3 213.6 -48.7 215 -28.3
     rect metal4 213.6 -29.7 215 -22.3
@@ -484,35 +484,35 @@ proc arl_floorplan_feeds {} {
     stack 2 3 213.6 -21.7 215 -20.3
     stack 2 3 213.6 -11.7 215 -10.3
     stack 2 3 213.6 -7.7 215 -6.3
-    rect metal7 112.75 -72 124.75 -50
+    rect metal7 112.75 -72 124.75 -53
     rect metal7 43.75 -59 121.75 -53
-    rect metal7 43.75 -59 49.75 -19
+    rect metal7 43.75 -59 49.75 -20.5
     rect metal7 24.25 -23.5 48.25 -20.5
-    rect metal7 24.25 -23.5 27.25 -14.5
-    rect metal7 16.5 -17.2 26.95 -14.8
-    rect metal7 16.3 -17.4 19.1 0
-    rect metal7 24.55 -17.2 35 -14.8
-    rect metal7 32.4 -17.4 35.2 0
+    rect metal7 24.25 -23.5 27.25 -14.8
+    rect metal7 16.3 -17.2 26.95 -14.8
+    rect metal7 16.3 -17.2 18.7 0
+    rect metal7 24.55 -17.2 35.2 -14.8
+    rect metal7 32.8 -17.2 35.2 0
     rect metal7 45.25 -23.5 69.25 -20.5
-    rect metal7 66.25 -23.5 69.25 -14.5
-    rect metal7 58.5 -17.2 68.95 -14.8
-    rect metal7 58.3 -17.4 61.1 0
-    rect metal7 66.55 -17.2 77 -14.8
-    rect metal7 74.4 -17.4 77.2 0
+    rect metal7 66.25 -23.5 69.25 -14.8
+    rect metal7 58.3 -17.2 68.95 -14.8
+    rect metal7 58.3 -17.2 60.7 0
+    rect metal7 66.55 -17.2 77.2 -14.8
+    rect metal7 74.8 -17.2 77.2 0
     rect metal7 115.75 -59 193.75 -53
-    rect metal7 187.75 -59 193.75 -19
+    rect metal7 187.75 -59 193.75 -20.5
     rect metal7 168.25 -23.5 192.25 -20.5
-    rect metal7 168.25 -23.5 171.25 -14.5
-    rect metal7 160.5 -17.2 170.95 -14.8
-    rect metal7 160.3 -17.4 163.1 0
-    rect metal7 168.55 -17.2 179 -14.8
-    rect metal7 176.4 -17.4 179.2 0
+    rect metal7 168.25 -23.5 171.25 -14.8
+    rect metal7 160.3 -17.2 170.95 -14.8
+    rect metal7 160.3 -17.2 162.7 0
+    rect metal7 168.55 -17.2 179.2 -14.8
+    rect metal7 176.8 -17.2 179.2 0
     rect metal7 189.25 -23.5 213.25 -20.5
-    rect metal7 210.25 -23.5 213.25 -14.5
-    rect metal7 202.5 -17.2 212.95 -14.8
-    rect metal7 202.3 -17.4 205.1 0
-    rect metal7 210.55 -17.2 221 -14.8
-    rect metal7 218.4 -17.4 221.2 0
+    rect metal7 210.25 -23.5 213.25 -14.8
+    rect metal7 202.3 -17.2 212.95 -14.8
+    rect metal7 202.3 -17.2 204.7 0
+    rect metal7 210.55 -17.2 221.2 -14.8
+    rect metal7 218.8 -17.2 221.2 0
 }
 
 # RETURN SHEETS

@@ -11,8 +11,8 @@ C {iopin.sym} -200 160 0 0 {name=p4 lab=ret}
 C {iopin.sym} -200 200 0 0 {name=p5 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1
 model=cap_cmim
-w=25e-6
-l=25e-6
+w=30e-6
+l=20.8e-6
 m=1
 spiceprefix=X
 }
@@ -380,7 +380,7 @@ C {lab_pin.sym} 1660 570 0 0 {name=l107 sig_type=std_logic lab=e8}
 C {lab_pin.sym} 1660 630 0 0 {name=l108 sig_type=std_logic lab=ret}
 T {Each device has its own emitter resistor, so every HBT is ballasted on its own and draws its own area.} 0 -200 0 0 0.3 0.3 {}
 T {R1 is the low-band base load (about 200 ohm to the decoupled bias pin). R11-R18 and R2/C3 hold K above 1 at 15 to 25 GHz.} 0 -160 0 0 0.3 0.3 {}
-T {C1, 25 um square MIM (0.95 pF): DC block, 6 ohm at 27 GHz} 0 400 0 0 0.3 0.3 {}
+T {C1, 30 um by 20.8 um MIM (0.94 pF, as a 25 um square): DC block, 6 ohm at 27 GHz; kept low under the collector tree} 0 400 0 0 0.3 0.3 {}
 T {R21-R28, rppd 2 um by 0.8 um (140 ohm): 150 mV at 1.125 mA} 0 440 0 0 0.3 0.3 {}
 T {C11-C18, 18.75 um by 48 um MIM (1.36 pF each, as a 30 um square): emitter bypass, 4 ohm at 30 GHz; the narrow plate sets the 21 um pitch of a cell's fingers} 0 480 0 0 0.3 0.3 {}
 T {C2, 40 um square MIM (2.4 pF): decouples the bias pin} 0 520 0 0 0.3 0.3 {}

@@ -171,8 +171,8 @@ C1_TAB = 21.3                         # base trunk's end under the DC block's pl
 # the two cells meet collector to collector.
 BASE_X = -2.7                         # R1 and the base drop, unflipped
 BASE_END = 5.69                       # R1's far terminal
-COLLECTOR_X = 2.8                     # collector riser
-COLLECTOR_STACKS = ((1, 4, 1.4, -1.1, 2.8, 1.1), (4, 7, 1.4, -2.0, 4.2, 2.0))
+COLLECTOR_X = 3.0                     # collector riser
+COLLECTOR_STACKS = ((1, 4, 1.4, -1.1, 2.8, 1.1), (4, 7, 1.8, -2.0, 4.2, 2.0))
 EMITTER = ((0.0, 7.5, 1.4, "metal2"), (7.5, 13.0, 3.0, "metal6"))
 
 # Bypass MIMs: 18.75 um by 48 um has the 30 um square's 1.355 pF (1.5 fF/um2
@@ -186,7 +186,7 @@ BASE_METALS = "metal2 metal3"
 BASE_LEVELS = ((48.0, 2.0, 1.4), (26.0, 4.0, 2.0), (16.0, 8.0, 3.0))
 HOP = 1.0                             # a drop's Metal4 reach past the arm it passes
 BASE_TRUNK = 6.0
-COLLECTOR_LEVELS = ((16.0, 2.4, 2.8), (22.0, 3.0, 3.0), (56.0, 6.0, 6.0))
+COLLECTOR_LEVELS = ((16.0, 2.4, 2.4), (22.0, 3.0, 3.0), (56.0, 6.0, 6.0))
 COLLECTOR_TRUNK = 12.0
 
 # Via cuts as Magic writes them (cut, spacing, border), from
@@ -327,13 +327,14 @@ def tcl_number(value):
     return f"{value:.3f}".rstrip("0").rstrip(".")
 
 
-def draw_bar(piece, start_cap=True, end_cap=True):
-    """The drawn rectangle of a bar, square-capped by half its width except at
-    a port or a device, where it stops on the terminal."""
+def draw_bar(piece, start_cap=True, end_cap=True, end_width=None):
+    """The drawn rectangle of a bar, square-capped by half its width, or
+    half the next bar's where that is narrower, except at a port or a device,
+    where it stops on the terminal."""
     half = piece.width / 2
     start, end = piece.span
     start_half = half if start_cap else 0.0
-    end_half = half if end_cap else 0.0
+    end_half = min(half, end_width / 2) if end_cap and end_width else (half if end_cap else 0.0)
     if end >= start:
         low, high = start - start_half, end + end_half
     else:
@@ -387,7 +388,8 @@ def floorplan_tcl():
                         continue
                     seen.append(piece)
                     last = index == len(path) - 1
-                    drawn = draw_bar(piece, start_cap=index > 0, end_cap=not last)
+                    following = None if last else path[index + 1].width
+                    drawn = draw_bar(piece, start_cap=index > 0, end_cap=not last, end_width=following)
                     if piece.metals == ("metal2", "metal3"):
                         lines.append("    " + drawn.replace("stack 2 3", "rect metal2"))
                         lines.append("    " + drawn.replace("stack 2 3", "rect metal3"))
