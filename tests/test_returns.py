@@ -3,40 +3,96 @@ from pathlib import Path
 
 import pytest
 
-from arl import coupler, returns
+from arl import returns
 
 ROOT = Path(__file__).resolve().parents[1]
+PH = 1e-12
 
 
-def test_one_bar_is_its_own_self_inductance():
-    strap = returns.bar("x", 0.0, 0.0, 100.0, 6.0, 3.0)
-    assert returns.return_inductance([[strap]], [[strap]]) == pytest.approx(
-        coupler.bar_self(100e-6, 6e-6, 3e-6), rel=1e-12)
+# PAIR OF BARS
+# Two TopMetal2 bars 100 um long, 10 um apart, on one height. Grover's pair:
+#   M = mu0/2pi * l * (ln(l/d + sqrt(1 + l^2/d^2)) - sqrt(1 + d^2/l^2) + d/l)
+#     = 2e-7 * 100e-6 * (ln(10 + 10.04988) - 1.004988 + 0.1)
+#     = 2e-11 * (2.998217 - 0.904988) = 41.86 pH
+def test_pair_of_bars_against_hand_figure():
+    out = returns.bar([(0.0, 0.0), (100.0, 0.0)], 6.0, "metal7")[0]
+    same = returns.bar([(0.0, 10.0), (100.0, 10.0)], 6.0, "metal7")[0]
+    back = returns.bar([(100.0, 10.0), (0.0, 10.0)], 6.0, "metal7")[0]
+    assert returns.coupling(out, same) == pytest.approx(41.86 * PH, abs=0.01 * PH)
+    assert returns.coupling(out, back) == pytest.approx(-41.86 * PH, abs=0.01 * PH)
+    across = returns.bar([(50.0, -50.0), (50.0, 50.0)], 6.0, "metal7")[0]
+    assert returns.coupling(out, across) == 0.0
 
 
-def test_opposite_currents_couple_negatively():
-    out = returns.bar("x", 0.0, 0.0, 100.0, 6.0, 3.0)
-    back = returns.bar("x", 8.0, 100.0, 0.0, 6.0, 3.0)
-    same = returns.bar("x", 8.0, 0.0, 100.0, 6.0, 3.0)
-    assert returns.coupling(out, back) == pytest.approx(-coupler.bar_mutual(100e-6, 8e-6), rel=1e-9)
-    assert returns.coupling(out, same) == pytest.approx(coupler.bar_mutual(100e-6, 8e-6), rel=1e-9)
-    assert returns.coupling(out, returns.bar("y", 0.0, 0.0, 100.0, 6.0, 3.0)) == 0.0
+# The same pair with the second bar on Metal5 right under the first: the
+# distance is the ITF height step, 17.11 - 7.23 = 9.88 um, so
+#   M = 2e-11 * (ln(10.1215 + 10.1708) - 1.004869 + 0.0988) = 42.08 pH
+def test_bars_on_two_layers_are_apart_by_their_heights():
+    top = returns.bar([(0.0, 0.0), (100.0, 0.0)], 6.0, "metal7")[0]
+    under = returns.bar([(0.0, 0.0), (100.0, 0.0)], 6.0, "metal5")[0]
+    assert returns.coupling(top, under) == pytest.approx(42.08 * PH, abs=0.01 * PH)
 
 
-def test_mutual_is_symmetric_and_paths_are_complete():
-    paths_a, paths_b = returns.cell_paths("a"), returns.cell_paths("b")
-    assert len(paths_a) == len(paths_b) == 8
-    for path in paths_a + paths_b:
-        last = path[-1]
-        assert last[0] == "x" and last[3] == returns.PIN_X
-    assert returns.return_inductance(paths_a, paths_b) == pytest.approx(
-        returns.return_inductance(paths_b, paths_a), rel=1e-12)
+# SMALL TREE
+# A TopMetal2 trunk 20 um long and 4 um wide feeds two arms 10 um long and
+# 2 um wide, one to each side.
+#   trunk  L = 2e-7 * 20e-6 * (ln(40/7) + 0.5 + 2/9 * 7/20) = 9.283 pH
+#   arm    L = 2e-7 * 10e-6 * (ln(20/5) + 0.5 + 2/9 * 5/10) = 3.995 pH
+#   arms   end to end, currents opposed, at Grover's self distance
+#          d = 0.2235 * (2 + 3) = 1.1175 um; with T(x) = x asinh(x/d) - sqrt(x^2 + d^2)
+#          M = -1e-7 * (T(20) - 2 T(10) + T(0)) = -1e-7 * (51.540 - 37.630 - 1.118) um = -1.279 pH
+#   port   L = L_trunk + (L_arm + M) / 2 = 9.283 + (3.995 - 1.279) / 2 = 10.641 pH
+#   port   R = 0.011 * 20/4 + 2 * (0.011 * 10/2) / 4 = 0.055 + 0.0275 = 0.0825 ohm
+def small_tree():
+    trunk = returns.bar([(0.0, 30.0), (0.0, 10.0)], 4.0, "metal7")
+    left = returns.bar([(0.0, 10.0), (-10.0, 10.0)], 2.0, "metal7")
+    right = returns.bar([(0.0, 10.0), (10.0, 10.0)], 2.0, "metal7")
+    return [trunk + left, trunk + right]
 
 
-def test_return_model_holds_the_drawn_figures():
-    text = (ROOT / "spice/arl_return.spice").read_text()
-    held = {name: float(value) * 1e-12 for name, value in re.findall(r"\.param (l_\w+) = ([0-9.]+)p", text)}
-    paths_a, paths_b = returns.cell_paths("a"), returns.cell_paths("b")
-    assert held["l_a"] == pytest.approx(returns.return_inductance(paths_a, paths_a), abs=0.01e-12)
-    assert held["l_b"] == pytest.approx(returns.return_inductance(paths_b, paths_b), abs=0.01e-12)
-    assert held["l_mutual"] == pytest.approx(returns.return_inductance(paths_a, paths_b), abs=0.01e-12)
+def test_small_tree_against_hand_figures():
+    paths = small_tree()
+    assert returns.net_inductance(paths, paths) == pytest.approx(10.641 * PH, abs=0.002 * PH)
+    assert returns.port_resistance(paths) == pytest.approx(0.0825, rel=1e-6)
+    shares = [sum(returns.path_coupling(p, q) for q in paths) / 2 for p in paths]
+    assert shares == pytest.approx([10.641 * PH] * 2, abs=0.002 * PH)
+    assert returns.path_resistance(paths[0]) == pytest.approx(0.055 + 0.055, rel=1e-6)
+
+
+def test_mutual_is_symmetric():
+    nets = {name: paths for name, _, _, paths in returns.nets()}
+    assert returns.net_inductance(nets["in_a"], nets["gnd_b"]) == pytest.approx(
+        returns.net_inductance(nets["gnd_b"], nets["in_a"]), rel=1e-12)
+
+
+def test_every_tree_reaches_all_fingers():
+    for name, kind, cell, paths in returns.nets():
+        assert len(paths) == 8
+        if kind != "return":
+            ends = sorted(round(path[-1].x2, 3) for path in paths)
+            assert len(set(ends)) == 8
+
+
+# WRITTEN FILES
+def test_netlist_holds_the_computed_figures():
+    text = (ROOT / "spice/arl_parasitics.spice").read_text()
+    assert text.splitlines()[0] == (".subckt arl_parasitics in_a in_b out_a out_b "
+                                    "pin_in_a pin_in_b pin_out_a pin_out_b gnd_a gnd_b vss")
+    figures, mutual = returns.model()
+    held_l = {name: float(value) * PH for name, value in re.findall(r"^l_(\w+) \S+ \S+ ([0-9.]+)p$", text, re.M)}
+    held_r = {name: float(value) for name, value in re.findall(r"^r_(\w+) \S+ \S+ ([0-9.]+)$", text, re.M)}
+    held_k = {(a, b): float(k) for a, b, k in re.findall(r"^k_\w+ l_(\w+) l_(\w+) (-?[0-9.]+)$", text, re.M)}
+    assert set(held_l) == set(figures)
+    for name, figure in figures.items():
+        assert held_l[name] == pytest.approx(figure["l"], abs=0.001 * PH)
+        assert held_r[name] == pytest.approx(figure["r"], abs=1e-4)
+    for pair, m in mutual.items():
+        if abs(m) > returns.MUTUAL_NETLISTED:
+            k = m / (figures[pair[0]]["l"] * figures[pair[1]]["l"]) ** 0.5
+            assert held_k[pair] == pytest.approx(k, abs=1e-5)
+        else:
+            assert pair not in held_k
+
+
+def test_drawing_is_generated_from_the_model_geometry():
+    assert (ROOT / "layout/arl_floorplan.tcl").read_text() == returns.floorplan_tcl()

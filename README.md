@@ -65,7 +65,7 @@ make sparams     # low range, nominal code 001, typical: Touchstone files in bui
 make test        # builds everything, runs pytest and the whole sign-off
 ```
 
-`make sparams` simulates the driver on the extracted core (`make extract` runs the sign-off's own extraction), while the hybrids' own files take the bank's schematic. `make sparams RANGE=high CODE=101 CORNER=slow` picks another range, code and corner; the corners are those of `signoff/arlbalanced.limits.toml`. `make layout` draws the core and writes `build/layout/arl_core.gds`, `make rules` measures latch-up (LU.b) and the wide-metal spacing rules on it with the project's own script, and `make returns` prints the emitter-return inductances that `spice/arl_return.spice` holds. `make coupler F0=28.5e9 Z0=50 K=0.75` prints the coupler's L and C, bar inductances and capacitances, the centre check, the modal centres and crossover of every code, and writes `build/coupler/arl_coupler.spice`. `make ctrl` synthesises the code register to kit standard cells and writes it as SPICE. `make model` compiles the Verilog-A cell model with OpenVAF, `make model-sweep` runs the model over all eight codes at the four corners (`doc/model_sweep.md`), `make logic` runs the register's testbench and reset test, and `make flow` takes the register through the kit's OpenROAD flow. `make datasheet` (after `make test`) simulates the curves and writes `doc/datasheet.md` and its plots.
+`make sparams` simulates the driver on the extracted core (`make extract` runs the sign-off's own extraction), while the hybrids' own files take the bank's schematic. `make sparams RANGE=high CODE=101 CORNER=slow` picks another range, code and corner; the corners are those of `signoff/arlbalanced.limits.toml`. `make layout` draws the core and writes `build/layout/arl_core.gds`, `make rules` measures latch-up (LU.b) and the wide-metal spacing rules on it with the project's own script, and `make returns` computes the R and L of the drawn feeds and emitter returns from one geometry, prints them against their budgets, and writes `spice/arl_parasitics.spice` and the generated `layout/arl_floorplan.tcl` that the drawing sources. `make coupler F0=28.5e9 Z0=50 K=0.75` prints the coupler's L and C, bar inductances and capacitances, the centre check, the modal centres and crossover of every code, and writes `build/coupler/arl_coupler.spice`. `make ctrl` synthesises the code register to kit standard cells and writes it as SPICE. `make model` compiles the Verilog-A cell model with OpenVAF, `make model-sweep` runs the model over all eight codes at the four corners (`doc/model_sweep.md`), `make logic` runs the register's testbench and reset test, and `make flow` takes the register through the kit's OpenROAD flow. `make datasheet` (after `make test`) simulates the curves and writes `doc/datasheet.md` and its plots.
 
 ## Tools
 
@@ -79,7 +79,7 @@ The project needs these tools on the machine: `signoff` (the sign-off command), 
 |---|---|
 | `xschem/` | leaf cells: arl_cell, arl_bias, arl_swbank, arl_term |
 | `layout/` | Magic scripts of the core, the EXTBlock step, the rule script and the snapshot |
-| `spice/` | upper levels: arl_core, arl_hybrid, arl_match, arl_driver, arl_top, ind_q15, arl_return |
+| `spice/` | upper levels: arl_core, arl_hybrid, arl_match, arl_driver, arl_top, ind_q15, arl_return, arl_parasitics (generated) |
 | `rtl/` | arl_ctrl, the code register |
 | `model/` | arl_cell, the Verilog-A cell model |
 | `flow/` | the register's OpenROAD flow configuration, constraints and run script |

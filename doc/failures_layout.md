@@ -1,0 +1,22 @@
+# Failures met in the feed and return redraw
+
+## Congruent feed trees made the lone cell oscillate
+The first redraw put both trees of a cell in bands under and over the bypass MIMs, each with its leaf arms nearest the row and its long L1 arm furthest out, so the base tree lay 2 to 6 um below the collector tree level for level. `make returns` gave 23.5 pH between the base and collector feeds (k = 0.58), and `signoff sim signoff/arl_core.toml cell_alone --corner fast` read K = 0.16 with arl_parasitics in the bench (1.62 with the self inductances alone). Taking out single K elements showed that the cell needs both a small base-to-collector term and a small collector-to-return term, and that the sign of each matters. The base tree is now turned over (leaf arms at 48 um from the row, L1 arm at 16 um), so no base level lies near the collector level of the same shape, and its drops pass the lower arms on Metal4. The cell now reads K = 1.32 at worst (fast) in `signoff run signoff/arl_core.toml`. The cost is a base finger spread of 15 to 18 %, over its 10 % budget.
+
+## The model first ignored layer heights
+The first version of the partial-inductance model measured the distance between two parallel bars in the plane only, so a TopMetal2 collector arm over a Metal2 base arm counted as touching. Bars are now apart by the height step of their metals in the kit's ITF as well. This took the base-to-collector mutual of the congruent trees from 23.5 pH to 12.2 pH, still enough to leave K at 0.55.
+
+## Parts above the MIMs lengthened the returns
+With the DC block, C3, R1 and R2 in a notch at the top edge, over the middle MIMs, every return ran 33 um past its MIM to the landing and the middle ones detoured round the notch: 22 pH a cell against the 15 pH budget. The parts now sit in a 60 um gap in the middle of the row, below and above a Metal5 strip that joins the two halves of each return sheet and shields the L1 arms from each other, and the sheets land on the core's edge right above the MIMs (12 pH).
+
+## Stacked bars put Via2 arrays on top of each other
+Drawing every Metal2 and Metal3 bar of the base tree as one stack filled each with its own Via2 array, and where two bars met the arrays overlapped: 48 V2.b violations, plus endcap violations where a trunk stopped without a cap. The two metals of a bar are now drawn apart, with one Via2 pad at each node of the tree and none at a port or a device end.
+
+## A square DC block fault cut the base apart
+Redrawn as a 10 um square, the fault's C1 left both its plates short of their straps, so the base split into three nets and `signoff extract` could not name it. The fault now shortens C1 to 10 um only, which keeps its bottom plate on the base tab and the C3 bridge and leaves just the input strap open, as the earlier fault did.
+
+## The reshaped DC block coupled to the collector trunk
+The 25 um square C1 reached within 2 um of the collector trunk's TopMetal2 under its end, and cell B read 1.52 fF from base to collector. C1 is now 30 um by 20.8 um, set low in the gap, and each collector riser sits 0.2 um further from its base line, which gives 0.85 fF (A) and 0.93 fF (B).
+
+## Open: mutual inductance between the cells
+Every pair of nets of the two cells is over the 0.5 pH budget in `make returns` (1.4 to 5.6 pH, the two returns -5.6 pH). Cell A's return leaves the row upwards and cell B's downwards, so their currents run in opposite directions along shared lines, and each cell's feeds lie over its own return. Orthogonal exits or a far larger separation than the common-centroid row allows would be needed to meet it.
