@@ -83,10 +83,11 @@ proc arl_finger {cell n x flip side} {
     arl_stack 2 5 2.1 6.2 3.7 7.6
     arl_rect metal5 2.1 6.2 3.7 12.3
 
-    # collector pad and stacks
+    # collector pad and stacks, the upper stack on the cell's own side so
+    # that the facing collectors of the two cells overlap little
     rect metal1 1.0 -1.2 2.85 1.2
     foreach stack $::arl_collector_stacks {
-        stack {*}$stack
+        arl_stack {*}$stack
     }
 
     frame $ax $ay

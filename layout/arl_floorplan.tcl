@@ -15,7 +15,7 @@ set ::arl_mim_bottom 12.6
 set ::arl_collector_trunk 12
 set ::arl_base_x -2.7
 set ::arl_collector_x 3
-set ::arl_collector_stacks {{1 4 1.4 -1.1 2.8 1.1} {4 7 1.8 -2 4.2 2}}
+set ::arl_collector_stacks {{1 4 1.4 -1.1 2.8 1.1} {4 7 1.8 -0.6 4.2 2.4}}
 
 # FINGERS: cell, number, x, flip, side, MIM centre
 set ::arl_fingers {

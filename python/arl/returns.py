@@ -172,7 +172,7 @@ C1_TAB = 21.3                         # base trunk's end under the DC block's pl
 BASE_X = -2.7                         # R1 and the base drop, unflipped
 BASE_END = 5.69                       # R1's far terminal
 COLLECTOR_X = 3.0                     # collector riser
-COLLECTOR_STACKS = ((1, 4, 1.4, -1.1, 2.8, 1.1), (4, 7, 1.8, -2.0, 4.2, 2.0))
+COLLECTOR_STACKS = ((1, 4, 1.4, -1.1, 2.8, 1.1), (4, 7, 1.8, -0.6, 4.2, 2.4))
 EMITTER = ((0.0, 7.5, 1.4, "metal2"), (7.5, 13.0, 3.0, "metal6"))
 
 # Bypass MIMs: 18.75 um by 48 um has the 30 um square's 1.355 pF (1.5 fF/um2
