@@ -18,5 +18,8 @@ Redrawn as a 10 um square, the fault's C1 left both its plates short of their st
 ## The reshaped DC block coupled to the collector trunk
 The 25 um square C1 reached within 2 um of the collector trunk's TopMetal2 under its end, and cell B read 1.52 fF from base to collector. C1 is now 30 um by 20.8 um, set low in the gap, and each collector riser sits 0.2 um further from its base line, which gives 0.85 fF (A) and 0.93 fF (B).
 
+## The two cells' collectors faced each other along the row
+Where the cells meet in the row, a finger of cell A and one of cell B turn their collectors to each other, and their stacks up to TopMetal2 stood 2.1 um apart over 4 um: 5.9 fF from out_a to out_b in the extraction. The upper stacks now sit on their own cell's side of the row and face each other over 1.2 um only, which gives 2.3 fF. The collector stack then holds one TopVia2 cut, so each finger's feed takes 1.1 ohm more (0.82 ohm port-referred).
+
 ## Open: mutual inductance between the cells
 Every pair of nets of the two cells is over the 0.5 pH budget in `make returns` (1.4 to 5.6 pH, the two returns -5.6 pH). Cell A's return leaves the row upwards and cell B's downwards, so their currents run in opposite directions along shared lines, and each cell's feeds lie over its own return. Orthogonal exits or a far larger separation than the common-centroid row allows would be needed to meet it.
