@@ -70,7 +70,7 @@ proc arl_finger {cell n x flip side} {
     stack 1 2 -2.4 -0.4 -1.5 0.4
     arl_rect metal2 -2.4 -0.4 -1.75 4.9
     arl_tag xcell_${cell}_b$n metal2 -2.4 1.5 -1.5 2.5
-    device rppd xcell_${cell}_r1$n -2.7 [arl_y 5.2] 0 w 2.65 l 0.5 bar 0
+    device rppd xcell_${cell}_r1$n $::arl_base_x [arl_y 5.2] 0 w 2.65 l 0.5 bar 0
 
     # emitter up to the MIM top plate, R2 to the return sheet
     arl_rect metal2 -0.7 -0.3 0.7 8.0
