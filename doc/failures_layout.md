@@ -21,5 +21,8 @@ The 25 um square C1 reached within 2 um of the collector trunk's TopMetal2 under
 ## The two cells' collectors faced each other along the row
 Where the cells meet in the row, a finger of cell A and one of cell B turn their collectors to each other, and their stacks up to TopMetal2 stood 2.1 um apart over 4 um: 5.9 fF from out_a to out_b in the extraction. The upper stacks now sit on their own cell's side of the row and face each other over 1.2 um only, which gives 2.3 fF. The collector stack then holds one TopVia2 cut, so each finger's feed takes 1.1 ohm more (0.82 ohm port-referred).
 
+## Open: the wide base tree loads the base
+The turned-over base tree is 2500 um2 of Metal2 and Metal3 under the Metal5 return sheet, with 42 um drops, to keep its port R under 1 ohm. The extraction gives 260 fF of wiring on each cell's base (96 fF to its return, 145 fF to vss) against 78 fF in the first drawing. With the matching left as it was tuned for the first drawing, `signoff sim signoff/arlbalanced.toml gain --corner typical` reads 7.69 dB (28.5 GHz) and 7.57 dB (32.5 GHz) with arl_return in arl_driver, against 9.49 dB and 9.57 dB on the first drawing. The input matching has to be retuned on this core, and its shunt capacitor has less to do. Narrower arms halve the area but take the port R to 1.3 ohm.
+
 ## Open: mutual inductance between the cells
 Every pair of nets of the two cells is over the 0.5 pH budget in `make returns` (1.4 to 5.6 pH, the two returns -5.6 pH). Cell A's return leaves the row upwards and cell B's downwards, so their currents run in opposite directions along shared lines, and each cell's feeds lie over its own return. Orthogonal exits or a far larger separation than the common-centroid row allows would be needed to meet it.
