@@ -105,46 +105,49 @@ proc arl_parts {cell side} {
     set r $::arl_root
     set edge $::arl_edge
 
-    # DC block C1 and its plate tab over the base trunk
-    device cap_cmim xcell_${cell}_c1 $r [arl_y 33.4] 0 w 30 l 20.8
-    arl_rect metal5 [expr {$r - 4}] 20.5 [expr {$r + 4}] 23.0
-    arl_stack 3 5 [expr {$r - 3.5}] 20.7 [expr {$r + 3.5}] 22.0
+    # DC block C1 under the base L1 arm, its plate tab on the base trunk
+    device cap_cmim xcell_${cell}_c1 $r [arl_y 16.9] 0 w 30 l 20.8
+    arl_rect metal5 [expr {$r - 4}] 27.3 [expr {$r + 4}] 29.9
+    arl_stack 3 5 [expr {$r - 3.5}] 28.3 [expr {$r + 3.5}] 29.7
 
     # input: top plate out to Metal4, up under the strip to the edge
-    arl_rect metal6 [expr {$r + 12}] 36.0 [expr {$r + 26}] 42.0
-    arl_rect metal5 [expr {$r + 19.7}] 35.7 [expr {$r + 26.3}] 42.3
-    arl_rect metal4 [expr {$r + 19.7}] 35.7 [expr {$r + 26.3}] 42.3
-    arl_stack 4 6 [expr {$r + 20}] 36.0 [expr {$r + 26}] 42.0
-    arl_rect metal4 [expr {$r + 20}] 36.0 [expr {$r + 26}] 64.8
+    arl_rect metal6 [expr {$r + 12}] 16.0 [expr {$r + 26}] 22.0
+    arl_rect metal5 [expr {$r + 19.7}] 15.7 [expr {$r + 26.3}] 22.3
+    arl_rect metal4 [expr {$r + 19.7}] 15.7 [expr {$r + 26.3}] 22.3
+    arl_stack 4 6 [expr {$r + 20}] 16.0 [expr {$r + 26}] 22.0
+    arl_rect metal4 [expr {$r + 20}] 16.0 [expr {$r + 26}] 64.8
     arl_rect metal4 [expr {$r + 19.7}] 61.7 [expr {$r + 26.3}] 65.1
     arl_rect metal5 [expr {$r + 19.7}] 61.7 [expr {$r + 26.3}] 65.1
     arl_stack 4 6 [expr {$r + 20}] 62.0 [expr {$r + 26}] 64.8
     arl_rect metal6 [expr {$r + 20}] 62.0 [expr {$r + 26}] $edge
     arl_pin in_$cell metal6 [expr {$r + 20}] [expr {$edge - 2}] [expr {$r + 26}] $edge
 
-    # feedback capacitor C3, base on its bottom plate
-    device cap_cmim xcell_${cell}_c3 [expr {$r - 24}] [arl_y 35.0] 0 w 10 l 10
-    arl_rect metal5 [expr {$r - 18.6}] 32.0 [expr {$r - 15.4}] 38.0
-    arl_rect metal6 [expr {$r - 25.0}] 39.0 [expr {$r - 21.0}] 43.5
-    arl_rect metal5 [expr {$r - 24.8}] 40.9 [expr {$r - 20.7}] 43.8
-    arl_rect metal4 [expr {$r - 24.8}] 40.9 [expr {$r - 20.7}] 43.8
-    arl_stack 4 6 [expr {$r - 24.5}] 41.2 [expr {$r - 21.0}] 43.5
-    arl_rect metal4 [expr {$r - 24.5}] 41.2 [expr {$r - 21.5}] 64.4
+    # feedback capacitor C3 beside C1, base on its bottom plate
+    device cap_cmim xcell_${cell}_c3 [expr {$r - 23.5}] [arl_y 16.0] 0 w 10 l 10
+    arl_rect metal5 [expr {$r - 18.1}] 13.0 [expr {$r - 4.0}] 19.0
+    arl_rect metal6 [expr {$r - 24.5}] 20.0 [expr {$r - 20.5}] 24.5
+    arl_rect metal5 [expr {$r - 24.5}] 21.9 [expr {$r - 20.4}] 24.8
+    arl_rect metal4 [expr {$r - 24.5}] 21.9 [expr {$r - 20.4}] 24.8
+    arl_stack 4 6 [expr {$r - 24.2}] 22.2 [expr {$r - 20.7}] 24.5
+    arl_rect metal4 [expr {$r - 24.2}] 22.2 [expr {$r - 21.2}] 66.0
 
     # feedback resistor R2 from fb to the collector trunk
-    device rppd xcell_${cell}_r2 [expr {$r - 20}] [arl_y 63.2] 90 w 1 l 3.45 bar 0
-    arl_rect metal2 [expr {$r - 24.5}] 62.8 [expr {$r - 21.8}] 63.6
-    arl_stack 2 4 [expr {$r - 24.5}] 62.2 [expr {$r - 22.5}] 64.4
-    arl_rect metal2 [expr {$r - 18.2}] 62.8 [expr {$r - 14}] 63.6
-    arl_stack 2 7 [expr {$r - 15}] 61.8 [expr {$r - 11}] 64.8
-    arl_rect metal7 [expr {$r - 15}] 61.8 [expr {$r - 5}] 64.8
+    device rppd xcell_${cell}_r2 [expr {$r - 20}] [arl_y 64.8] 90 w 1 l 3.45 bar 0
+    arl_rect metal2 [expr {$r - 24.2}] 64.4 [expr {$r - 21.8}] 65.2
+    arl_stack 2 4 [expr {$r - 24.5}] 63.8 [expr {$r - 22.5}] 66.0
+    arl_rect metal2 [expr {$r - 18.2}] 64.4 [expr {$r - 14}] 65.2
+    arl_stack 2 7 [expr {$r - 15}] 63.4 [expr {$r - 11}] 66.4
+    arl_rect metal7 [expr {$r - 15}] 63.4 [expr {$r - 5}] 66.4
 
-    # bias feed R1: bias line in on its left, base down to C3's plate
-    device rppd xcell_${cell}_r1 [expr {$r - 27}] [arl_y 63.2] 90 w 0.983 l 0.5 bar 0
-    arl_rect metal5 [expr {$r - 27.6}] 40.4 [expr {$r - 25.4}] 42.6
-    arl_stack 2 5 [expr {$r - 27.4}] 40.8 [expr {$r - 25.6}] 42.4
-    arl_rect metal2 [expr {$r - 26.7}] 40.8 [expr {$r - 26.0}] 63.6
-    arl_rect metal2 -16.0 62.9 [expr {$r - 27.3}] 63.5
+    # bias feed R1: bias line in on its left, base down to C3's plate,
+    # passing the base L1 arm on Metal4
+    device rppd xcell_${cell}_r1 [expr {$r - 27}] [arl_y 64.8] 90 w 0.983 l 0.5 bar 0
+    arl_rect metal2 [expr {$r - 26.7}] 48.6 [expr {$r - 26.0}] 65.2
+    arl_stack 2 4 [expr {$r - 27.2}] 48.6 [expr {$r - 25.5}] 50.0
+    arl_rect metal4 [expr {$r - 27.2}] 22.0 [expr {$r - 25.8}] 50.0
+    arl_rect metal5 [expr {$r - 27.6}] 21.4 [expr {$r - 25.4}] 23.6
+    arl_stack 4 5 [expr {$r - 27.2}] 22.0 [expr {$r - 25.8}] 23.4
+    arl_rect metal2 -16.0 64.5 [expr {$r - 27.3}] 65.1
 
     # collector pin on the trunk
     arl_pin out_$cell metal7 [expr {$r - 6}] [expr {$edge - 2}] [expr {$r + 6}] $edge

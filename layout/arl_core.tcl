@@ -42,10 +42,10 @@ frame $array_x $array_y
 foreach cell {a b} side {1 -1} {
     set ::arl_side $side
     arl_mim -40.0 33.0 40.0 40.0
-    arl_rect metal6 -20.2 60.0 -14.5 66.0
-    arl_stack 2 6 -18.5 61.0 -15.0 65.0
-    arl_rect metal2 -48.92 30.0 -48.08 63.5
-    arl_rect metal2 -48.92 62.9 -14.5 63.5
+    arl_rect metal6 -20.2 61.0 -14.5 67.0
+    arl_stack 2 6 -18.5 62.5 -15.0 66.5
+    arl_rect metal2 -48.92 30.0 -48.08 65.1
+    arl_rect metal2 -48.92 64.5 -14.5 65.1
     arl_rect metal5 -19.4 35.0 -2.0 38.0
     arl_stack 3 5 -4.0 35.0 -2.0 38.0
     arl_rect metal1 -8.0 2.65 -2.0 3.15

@@ -164,8 +164,8 @@ GAP = 60.0                            # parts' gap in the middle of the row
 ROOT = FIRST + 7.5 * PITCH + GAP / 2  # x of every tree's root
 EDGE = 72.0                           # each side's outer edge, the return's landing
 SHEET_BOTTOM = 12.0                   # Metal5 return sheet under the bypass MIMs
-STRIP = (50.0, 61.0)                  # its strip across the gap, between the L1 arms
-C1_TAB = 21.3                         # base trunk's end under the DC block's plate tab
+STRIP = (40.0, 61.0)                  # its strip across the gap, between the L1 arms
+C1_TAB = 29.5                         # base trunk's end under the DC block's plate tab
 
 # Odd devices are flipped, so that a cell's neighbours face base to base and
 # the two cells meet collector to collector.
@@ -183,10 +183,10 @@ MIM_BOTTOM = 12.6
 
 # Tree levels: (y, width) of each level's arms and the stub that rises to it.
 BASE_METALS = "metal2 metal3"
-BASE_LEVELS = ((48.0, 2.0, 1.4), (26.0, 4.0, 2.0), (16.0, 8.0, 3.0))
+BASE_LEVELS = ((14.0, 1.2, 1.0), (18.0, 2.0, 1.5), (44.5, 7.0, 2.0))
 HOP = 1.0                             # a drop's Metal4 reach past the arm it passes
 BASE_TRUNK = 6.0
-COLLECTOR_LEVELS = ((16.0, 2.4, 2.4), (22.0, 3.0, 3.0), (56.0, 6.0, 6.0))
+COLLECTOR_LEVELS = ((16.0, 2.4, 2.4), (24.0, 3.0, 3.0), (58.0, 6.0, 6.0))
 COLLECTOR_TRUNK = 12.0
 
 # Via cuts as Magic writes them (cut, spacing, border), from
