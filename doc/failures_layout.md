@@ -25,4 +25,4 @@ Where the cells meet in the row, a finger of cell A and one of cell B turn their
 Meeting 1 ohm of port R takes about 1500 um2 of Metal2 and Metal3 in the base tree, under the Metal5 return sheet. The extraction gives 185 fF of wiring on each cell's base (59 fF to its return, 104 fF to vss) against 78 fF in the first drawing. With the matching left as it was tuned for the first drawing, `signoff sim signoff/arlbalanced.toml gain --corner typical` reads 8.31 dB (28.5 GHz) and 8.12 dB (32.5 GHz) with arl_return in arl_driver, against 9.49 dB and 9.57 dB on the first drawing. The input matching has to be retuned on this core, and its shunt capacitor has less to do.
 
 ## Open: mutual inductance between the cells
-Every pair of nets of the two cells but the two bases is over the 0.5 pH budget in `make returns` (0.53 to 5.5 pH, the two returns -5.6 pH). Cell A's return leaves the row upwards and cell B's downwards, so their currents run in opposite directions along shared lines, and each cell's feeds lie over its own return. Orthogonal exits or a far larger separation than the common-centroid row allows would be needed to meet it.
+Every pair of nets of the two cells is over the 0.5 pH budget in `make returns` (0.53 pH between the bases, up to 5.5 pH, and -5.6 pH between the two returns). Cell A's return leaves the row upwards and cell B's downwards, so their currents run in opposite directions along shared lines, and each cell's feeds lie over its own return. Orthogonal exits or a far larger separation than the common-centroid row allows would be needed to meet it.
