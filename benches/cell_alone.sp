@@ -32,7 +32,7 @@ xcore base_a base_b col_a col_b iref
 + sb2_1 sb2_2 sb2_3 sb2_4 sb1_1 sb1_2 sb1_3 sb1_4 sb0_1 sb0_2 sb0_3 sb0_4
 + gate2 gate1 gate0 vdd gnd_a gnd_b 0 arl_core
 * Feeds and returns of the drawn core, from make returns
-xparasitics match_in_a match_in_b match_out_a match_out_b base_a base_b col_a col_b
+xwiring match_in_a match_in_b match_out_a match_out_b base_a base_b col_a col_b
 + gnd_a gnd_b 0 arl_parasitics
 .include benches/strip_ties.spice
 

@@ -2,7 +2,7 @@
 * Ports i1 to i4 and o1 to o4 are the input and output hybrid's input,
 * through, coupled and isolated ports.
 .include spice/arl_hybrid.spice
-.include spice/arl_return.spice
+.include spice/arl_parasitics.spice
 .include spice/arl_core.spice
 .include spice/arl_match.spice
 .include benches/iref_source.spice
@@ -33,11 +33,12 @@ xcore base_a base_b col_a col_b iref
 + a2_1 a2_2 a2_3 a2_4 a1_1 a1_2 a1_3 a1_4 a0_1 a0_2 a0_3 a0_4
 + b2_1 b2_2 b2_3 b2_4 b1_1 b1_2 b1_3 b1_4 b0_1 b0_2 b0_3 b0_4
 + gate2 gate1 gate0 vdd gnd_a gnd_b 0 arl_core
-xreturn gnd_a gnd_b 0 arl_return
-xmatch_in_a t1 base_a 0 arl_match_in
-xmatch_in_b t2 base_b 0 arl_match_in
-xmatch_out_a col_a t3 vdd 0 arl_match_out
-xmatch_out_b col_b t4 vdd 0 arl_match_out
+xwiring match_in_a match_in_b match_out_a match_out_b base_a base_b col_a col_b
++ gnd_a gnd_b 0 arl_parasitics
+xmatch_in_a t1 match_in_a 0 arl_match_in
+xmatch_in_b t2 match_in_b 0 arl_match_in
+xmatch_out_a match_out_a t3 vdd 0 arl_match_out
+xmatch_out_b match_out_b t4 vdd 0 arl_match_out
 rt1 t1 0 50
 rt2 t2 0 50
 rt3 t3 0 50

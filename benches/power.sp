@@ -39,17 +39,17 @@ set num_threads=1
 * At slow_cold the bias loop settles in about 6 us, since M2's gate then
 * discharges through M3 at tens of nA.
 save v(vdd) v(iref) v(iref_ideal) i(vsup) i(vfeed)
-save @r.xdut.xreturn.r_a[i] @r.xdut.xreturn.r_b[i]
-save @r.xideal.xreturn.r_a[i] @r.xideal.xreturn.r_b[i]
+save @r.xdut.xwiring.r_gnd_a[i] @r.xdut.xwiring.r_gnd_b[i]
+save @r.xideal.xwiring.r_gnd_a[i] @r.xideal.xwiring.r_gnd_b[i]
 tran 1n 8u 0 2n
 meas tran supply_a avg i(vsup) from=7.5u to=8u
 meas tran supply_v avg v(vdd) from=7.5u to=8u
 meas tran reference_v avg v(iref) from=7.5u to=8u
 meas tran feed_a avg i(vfeed) from=7.5u to=8u
-meas tran return_a avg @r.xdut.xreturn.r_a[i] from=7.5u to=8u
-meas tran return_b avg @r.xdut.xreturn.r_b[i] from=7.5u to=8u
-meas tran ideal_a avg @r.xideal.xreturn.r_a[i] from=7.5u to=8u
-meas tran ideal_b avg @r.xideal.xreturn.r_b[i] from=7.5u to=8u
+meas tran return_a avg @r.xdut.xwiring.r_gnd_a[i] from=7.5u to=8u
+meas tran return_b avg @r.xdut.xwiring.r_gnd_b[i] from=7.5u to=8u
+meas tran ideal_a avg @r.xideal.xwiring.r_gnd_a[i] from=7.5u to=8u
+meas tran ideal_b avg @r.xideal.xwiring.r_gnd_b[i] from=7.5u to=8u
 let supply_mw = -1e3*supply_a*supply_v
 let iref_ma = 1e3*feed_a
 let cell_a_ma = 1e3*return_a

@@ -1,4 +1,4 @@
-.include spice/arl_return.spice
+.include spice/arl_parasitics.spice
 .include spice/arl_hybrid.spice
 .include spice/arl_match.spice
 
@@ -17,8 +17,8 @@ xhybrid_in rf_in thru_in cpl_in iso_in
 xterm_in iso_in vss arl_term
 
 * INPUT MATCHING
-xmatch_in_a thru_in base_a vss arl_match_in
-xmatch_in_b cpl_in base_b vss arl_match_in
+xmatch_in_a thru_in match_in_a vss arl_match_in
+xmatch_in_b cpl_in match_in_b vss arl_match_in
 
 * CORE
 xcore base_a base_b col_a col_b iref
@@ -26,12 +26,15 @@ xcore base_a base_b col_a col_b iref
 + sout2_1 sout2_2 sout2_3 sout2_4 sout1_1 sout1_2 sout1_3 sout1_4 sout0_1 sout0_2 sout0_3 sout0_4
 + gate2 gate1 gate0 vdd gnd_a gnd_b vss arl_core
 
-* EMITTER RETURNS
-xreturn gnd_a gnd_b vss arl_return
+* WIRING OF THE DRAWN CORE
+* Feeds and returns as drawn, which capacitance-only extraction can't see.
+* The returns land on vss, the ground plane under the core's edges.
+xwiring match_in_a match_in_b match_out_a match_out_b base_a base_b col_a col_b
++ gnd_a gnd_b vss arl_parasitics
 
 * OUTPUT MATCHING
-xmatch_out_a col_a load_a vdd vss arl_match_out
-xmatch_out_b col_b load_b vdd vss arl_match_out
+xmatch_out_a match_out_a load_a vdd vss arl_match_out
+xmatch_out_b match_out_b load_b vdd vss arl_match_out
 
 * OUTPUT HYBRID
 * Cell A took the through path at the input, so it enters the coupled port

@@ -9,7 +9,7 @@ from pathlib import Path
 from arl.sparams import LIMITS, ROOT, InputError, control_start, load_corner, preamble
 
 BIAS = ROOT / "build" / "xschem" / "arl_bias.spice"
-LOADS = ["build/xschem/arl_cell.spice", "spice/arl_return.spice", "benches/iref_source.spice"]
+LOADS = ["build/xschem/arl_cell.spice", "spice/arl_parasitics.spice", "benches/iref_source.spice"]
 SENSE = "XM1"  # the device whose gate senses iref
 MARGIN_MIN = 45.0
 
@@ -50,11 +50,11 @@ def deck(corner, folder):
         "* shunt current into iref",
         "vprobe sense iref dc 0 ac 0",
         "iprobe 0 iref dc 0 ac 0",
-        "xcell_a in_a vdd bias_a gnd_a 0 arl_cell",
-        "xcell_b in_b vdd bias_b gnd_b 0 arl_cell",
-        "xreturn gnd_a gnd_b 0 arl_return",
-        "rin_a in_a 0 50",
-        "rin_b in_b 0 50",
+        "xcell_a in_a col_a bias_a gnd_a 0 arl_cell",
+        "xcell_b in_b col_b bias_b gnd_b 0 arl_cell",
+        "xwiring source_a source_b vdd vdd in_a in_b col_a col_b gnd_a gnd_b 0 arl_parasitics",
+        "rin_a source_a 0 50",
+        "rin_b source_b 0 50",
     ]
     lines += control_start()
     lines += [

@@ -48,7 +48,7 @@ def sweep(frequencies):
 
 # CELL A WITH ITS MATCHING
 def cell_circuit(header, netlist, source, load):
-    includes = [header, netlist, ROOT / "spice/arl_return.spice", ROOT / "spice/arl_match.spice", IREF_SOURCE]
+    includes = [header, netlist, ROOT / "spice/arl_parasitics.spice", ROOT / "spice/arl_match.spice", IREF_SOURCE]
     levels = gate_levels("001")
     body = [
         "* SUPPLY, REFERENCE AND CODE",
@@ -58,13 +58,13 @@ def cell_circuit(header, netlist, source, load):
         "",
         "* CELL A UNDER TEST",
         *source,
-        "xmatch_in_a p1 base_a 0 arl_match_in",
-        "xmatch_out_a col_a p2 vdd 0 arl_match_out",
+        "xmatch_in_a p1 match_in_a 0 arl_match_in",
+        "xmatch_out_a match_out_a p2 vdd 0 arl_match_out",
         *load,
         "",
         "* CELL B, TERMINATED",
-        "xmatch_in_b t1 base_b 0 arl_match_in",
-        "xmatch_out_b col_b t2 vdd 0 arl_match_out",
+        "xmatch_in_b t1 match_in_b 0 arl_match_in",
+        "xmatch_out_b match_out_b t2 vdd 0 arl_match_out",
         "rt1 t1 0 50",
         "rt2 t2 0 50",
         "",
@@ -73,7 +73,8 @@ def cell_circuit(header, netlist, source, load):
         "+ " + " ".join(f"sa{name[1:]}" for name in STRIPS),
         "+ " + " ".join(f"sb{name[1:]}" for name in STRIPS),
         "+ gate2 gate1 gate0 vdd gnd_a gnd_b 0 arl_core",
-        "xreturn gnd_a gnd_b 0 arl_return",
+        "xwiring match_in_a match_in_b match_out_a match_out_b base_a base_b col_a col_b",
+        "+ gnd_a gnd_b 0 arl_parasitics",
         f".include {ROOT / 'benches/strip_ties.spice'}",
     ]
     return includes, body
@@ -119,7 +120,7 @@ def bank_sources():
 
 
 def bank_ac(header, netlist, frequencies, data):
-    includes = [header, netlist, ROOT / "spice/arl_return.spice", ROOT / "spice/arl_match.spice", IREF_SOURCE]
+    includes = [header, netlist, ROOT / "spice/arl_parasitics.spice", ROOT / "spice/arl_match.spice", IREF_SOURCE]
     body = ["* SUPPLY AND REFERENCE", "vsup vdd 0 {vdd}"]
     for run, (state, phase) in BANK_RUNS.items():
         gate = "{vdd}" if state == "on" else "0"
@@ -128,16 +129,17 @@ def bank_ac(header, netlist, frequencies, data):
             f"* {run.upper().replace('_', ', ')} MODE",
             f"xiref_{run} iref_{run} vdd 0 arl_iref_source",
             f"vgate_{run} gate_{run} 0 dc {gate}",
-            f"xmatch_in_a_{run} ta_{run} base_a_{run} 0 arl_match_in",
-            f"xmatch_in_b_{run} tb_{run} base_b_{run} 0 arl_match_in",
-            f"xmatch_out_a_{run} col_a_{run} la_{run} vdd 0 arl_match_out",
-            f"xmatch_out_b_{run} col_b_{run} lb_{run} vdd 0 arl_match_out",
+            f"xmatch_in_a_{run} ta_{run} match_in_a_{run} 0 arl_match_in",
+            f"xmatch_in_b_{run} tb_{run} match_in_b_{run} 0 arl_match_in",
+            f"xmatch_out_a_{run} match_out_a_{run} la_{run} vdd 0 arl_match_out",
+            f"xmatch_out_b_{run} match_out_b_{run} lb_{run} vdd 0 arl_match_out",
             *(f"r{node}_{run} {node}_{run} 0 50" for node in ("ta", "tb", "la", "lb")),
             f"xcore_{run} base_a_{run} base_b_{run} col_a_{run} col_b_{run} iref_{run}",
             "+ " + " ".join(f"{run}_in{name[1:]}" for name in STRIPS),
             "+ " + " ".join(f"{run}_out{name[1:]}" for name in STRIPS),
             f"+ gate_{run} gate_{run} gate_{run} vdd gnd_a_{run} gnd_b_{run} 0 arl_core",
-            f"xreturn_{run} gnd_a_{run} gnd_b_{run} 0 arl_return",
+            f"xwiring_{run} match_in_a_{run} match_in_b_{run} match_out_a_{run} match_out_b_{run}",
+            f"+ base_a_{run} base_b_{run} col_a_{run} col_b_{run} gnd_a_{run} gnd_b_{run} 0 arl_parasitics",
         ]
         # Lines 3 and 4 take the antiphase in the odd mode, so each joined
         # pair (1 with 3, 2 with 4) sees its shared node as a virtual ground.
