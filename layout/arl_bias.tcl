@@ -1,69 +1,121 @@
-# BIAS BLOCK
-# Drawn in a 60 um square frame of its own. Connections on its edges:
-# bias_a at (19.5, 60) and bias_b at (19.5, 0) on Metal2, vss at (60, 27) on
-# Metal1, iref and vdd pins at (0, 40) and (0, 45) on Metal2.
-proc arl_bias_ring {x y gap} {
-    set x1 [expr {$x - 3.13}]
-    set x2 [expr {$x + 3.58}]
-    set y1 [expr {$y - 3.15}]
-    set y2 [expr {$y + 3.15}]
-    lassign $gap g1 g2
-    set sides [list [list $x1 $y1 [expr {$x1 + 0.5}] $y2] \
-        [list $x1 $y1 $x2 [expr {$y1 + 0.5}]] [list $x1 [expr {$y2 - 0.5}] $x2 $y2] \
-        [list [expr {$x2 - 0.5}] $y1 $x2 $g1] [list [expr {$x2 - 0.5}] $g2 $x2 $y2]]
-    foreach side $sides {
-        lassign $side a1 b1 a2 b2
-        rect psd $a1 $b1 $a2 $b2
-        rect psc [expr {$a1 + 0.1}] [expr {$b1 + 0.1}] [expr {$a2 - 0.1}] [expr {$b2 - 0.1}]
-        rect metal1 $a1 $b1 $a2 $b2
+# BIAS REFERENCE
+# C1 fills the upper part of the block and every device sits in a 21 um band
+# below it. R2 runs straight along the bottom of the band, so its guard ring
+# ties the substrate under the whole band, and the rings of the other devices
+# join it on Metal1. R2's ends lie 40 um apart, at the base devices on the
+# left and at the iref pad on the right, with Q1 between them.
+
+# Pads in the block's own frame (um), the block spanning 0 0 56.24 60:
+#   vss     Metal1 to Metal3     0.0  0.5  3.5  2.5  left edge
+#   bias_b  Metal2 to TopMetal1  0.0  4.6  2.4  7.0  left edge
+#   bias_a  Metal2 to TopMetal1  0.0 10.9  2.4 13.3  left edge
+#   iref    Metal3              46.0 14.8 48.0 16.2
+#   vdd     Metal5              46.0 24.0 48.0 28.0  on C1's bottom plate
+proc arl_bias {inst} {
+    # DEVICES
+    # M2's source columns carry no Metal2 (viadrn 0), so its drain columns
+    # drop on Metal2 under the device to the base bar. M3's gate contact
+    # covers half its 8 um gate (polycov, viagate), since a full-length row
+    # ends too close to the source pad (M1.b).
+    device rppd ${inst}_r2 24.5 1.6 90 w 0.5 l 40 bar 0
+    device rppd ${inst}_r4 6.0 6.6 0 w 1 l 1 bar 0
+    device rppd ${inst}_r5 6.0 11.2 0 w 1 l 1 bar 0
+    device sg13_lv_pmos ${inst}_m2 13.5 12.0 0 w 5 l 0.13 nf 8 \
+        conn_gates 1 topc 1 botc 0 viadrn 0
+    device sg13_lv_pmos ${inst}_m1 19.5 12.5 0 w 2 l 2 nf 1 botc 0
+    place npn13G2 ${inst}_q1 27.5 11.0 90
+    arl_ring 27.5 11.0
+    device rppd ${inst}_r1 27.5 5.4 90 w 1 l 2.4 bar 0
+    device sg13_lv_nmos ${inst}_m3 38.5 5.5 0 w 0.15 l 8 nf 1 botc 0 polycov 50 viagate 50
+
+    # C1 keeps the 3.0 pF of a 45 um square in a block 60 um tall
+    arl_mim 28.57 22.0 54.14 37.4
+
+    # N-WELL AND ITS TIE
+    rect nwell 8.9 8.6 22.0 15.2
+    rect nsd 9.6 9.3 9.9 14.6
+    rect nsc 9.67 9.8 9.83 14.0
+    rect metal1 9.67 8.5 9.83 14.1
+
+    # VSS
+    # The rings of R4, R5, R1 and Q1 join R2's ring, and M3's source drops
+    # onto it.
+    stack 1 3 0.0 0.5 3.5 2.5
+    rect metal1 6.7 2.4 7.1 9.8
+    rect metal1 27.3 2.4 27.7 4.4
+    rect metal1 25.3 6.4 25.7 8.0
+    rect metal1 25.23 5.2 26.0 5.6
+    rect metal1 42.57 2.4 42.87 5.4
+
+    # VDD
+    # A Metal1 bar under M2 takes its outer source columns, M1's source and
+    # the well tie, and rises on Metal5 into C1's bottom plate.
+    rect metal1 9.0 8.5 20.84 8.9
+    foreach x {11.46 12.48 13.5 14.52 15.54} {
+        rect metal1 [expr {$x - 0.13}] 8.5 [expr {$x + 0.13}] 9.6
     }
-}
+    rect metal1 20.54 8.5 20.84 11.6
+    stack 1 5 9.0 7.9 10.4 8.9
+    rect metal5 9.0 7.9 10.4 21.6
+    rect metal5 46.0 24.0 48.0 28.0
 
-proc arl_bias {} {
-    # reference HBT, iref leaving through the gap in its ring
-    place npn13G2 xbias_q1 14 30 90
-    arl_bias_ring 14 30 {29.1 30.9}
-    rect metal1 6.5 32.4 11.0 32.795
-    device rppd xbias_r1 6.5 30 0 w 1 l 3 bar 0
+    # BASE
+    # M2's drain columns, R4 and R5, R2's left end and Q1's base
+    foreach x {11.97 12.99 14.01 15.03} {
+        rect metal2 [expr {$x - 0.1}] 7.2 [expr {$x + 0.1}] 9.6
+    }
+    rect metal2 3.9 7.2 23.5 7.6
+    rect metal2 5.57 7.2 6.43 10.6
+    rect metal2 23.1 7.2 23.5 11.4
+    rect metal2 23.1 10.6 26.0 11.4
+    rect metal1 25.1 10.6 26.5 11.4
+    stack 1 2 25.1 10.6 26.0 11.4
+    stack 2 3 4.0 1.35 4.5 1.85
+    rect metal3 4.0 1.35 4.5 7.6
+    stack 2 3 4.0 7.2 4.5 7.6
 
-    # base tied to collector
-    rect metal1 11.9 28.0 12.98 30.925
-    rect metal1 15.01 28.0 15.8 30.925
-    rect metal1 11.9 28.0 15.8 28.6
+    # EMITTER
+    rect metal2 26.8 6.6 28.2 11.0
+    rect metal2 26.8 6.6 29.125 7.4
+    rect metal2 28.755 5.4 29.125 7.4
 
-    # emitter to degeneration, far end to vss
-    rect metal2 13.3 30.5 14.7 32.2
-    rect metal2 6.07 31.78 14.7 32.2
-    rect metal2 6.07 26.5 6.93 28.22
-    rect metal1 6.0 26.4 7.0 27.3
-    stack 1 3 6.0 26.5 7.0 27.5
+    # GATE
+    # M2's gate row, M1's drain and the M3 diode meet on a Metal4 spine that
+    # rises into C1's top plate.
+    rect metal2 15.18 14.48 18.6 14.77
+    stack 2 4 17.9 14.35 18.6 14.9
+    rect metal2 18.0 10.6 18.6 11.5
+    stack 2 4 17.9 10.6 18.6 11.2
+    rect metal4 17.9 10.6 18.6 20.8
+    stack 4 6 16.8 18.2 19.8 20.8
+    rect metal6 16.8 18.2 19.8 23.0
+    rect metal4 17.9 17.0 38.8 17.6
+    rect metal4 38.2 7.0 38.8 17.6
+    rect metal2 38.3 5.6 38.7 7.6
+    stack 2 4 38.2 7.0 38.8 7.6
+    rect metal2 34.18 4.6 34.38 7.6
+    rect metal2 34.18 7.0 38.8 7.6
 
-    # iref line to the decoupling and both output resistors
-    rect metal1 15.01 29.6 20.0 30.4
-    stack 1 2 19.0 29.6 20.0 30.4
-    rect metal2 19.1 12.5 19.9 47.5
-    rect metal2 19.0 29.6 23.3 30.4
-    rect metal2 0 39.6 19.9 40.4
-    pin iref metal2 0 39.0 3.0 41.0
-    pin vdd metal2 0 44.0 3.0 46.0
+    # M3's contact pads alone are under the Metal1 and Metal2 minimum areas
+    # (M1.d, M2.d), so they are lengthened away from the gate row.
+    rect metal1 34.13 4.9 34.43 5.5
+    rect metal2 42.62 4.6 42.82 5.5
 
-    # reference decoupling, top plate on iref, bottom plate to vss
-    device cap_cmim xbias_c1 40.0 30.0 0 w 30 l 30
-    stack 2 6 20.8 28.8 23.3 31.2
-    rect metal6 20.8 28.8 25.9 31.2
-    rect metal5 22.5 26.0 25.0 28.0
-    stack 3 5 22.5 26.3 24.0 27.7
+    # IREF
+    # Q1's collector, R2's right end and M1's gate
+    rect metal1 28.5 10.5 30.1 11.5
+    stack 1 3 29.1 10.5 30.1 11.5
+    rect metal3 29.1 10.5 30.1 16.0
+    stack 2 3 19.2 13.4 19.8 13.85
+    rect metal3 19.2 13.4 19.8 16.0
+    rect metal3 19.2 15.5 48.0 16.0
+    rect metal3 46.0 14.8 48.0 16.2
+    stack 2 3 44.49 1.35 44.99 1.85
+    rect metal3 44.49 1.35 44.99 16.0
 
-    # vss line out to the right edge
-    rect metal3 6.0 26.5 60.0 27.5
-    stack 1 3 57.5 26.5 60.0 27.5
-    rect metal1 57.5 26.85 60.0 27.15
-
-    # output resistors
-    device rppd xbias_r4 19.5 49.0 0 w 1 l 1 bar 0
-    device rppd xbias_r5 19.5 11.0 0 w 1 l 1 bar 0
-    rect metal2 19.08 47.5 19.92 48.445
-    rect metal2 19.08 49.555 19.92 60.0
-    rect metal2 19.08 11.555 19.92 12.5
-    rect metal2 19.08 0 19.92 10.445
+    # OUTPUT RESISTORS TO THE PADS
+    rect metal2 2.4 5.635 6.43 6.005
+    stack 2 6 0.0 4.6 2.4 7.0
+    rect metal2 2.4 11.795 6.43 12.165
+    stack 2 6 0.0 10.9 2.4 13.3
 }

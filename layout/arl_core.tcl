@@ -33,19 +33,26 @@ frame $out_x $bank_y -1
 arl_swbank sout xbank_out
 
 # BIAS REGION
-# The bias block sits in a free 60 um square at (-68, -30) of the array
-# frame, so a larger block can replace it. Each cell's decoupling C2 lies
-# above or below it on the bias line, its bottom plate on the vss spine.
-frame [expr {$array_x - 68.0}] [expr {$array_y - 30.0}]
-arl_bias
+# The bias block fills the 60 um square at (-68, -30) of the array frame,
+# mirrored so that its vss and bias pads face the row. bias_a rises in the
+# gap beside C1 and bias_b drops, both on TopMetal1, into the top plates of
+# the cells' decoupling C2 above and below the square, whose bottom plates
+# lie on the vss spine.
+frame [expr {$array_x - 11.5}] [expr {$array_y - 30.0}] -1
+arl_bias xbias
+pin iref metal3 46.0 14.8 48.0 16.2
+pin vdd metal5 46.0 24.0 48.0 28.0
+rect metal6 -2.0 10.9 0.0 65.2
+rect metal6 -2.0 63.2 12.5 65.2
+rect metal6 0.0 -5.2 2.4 7.0
+rect metal6 0.0 -5.2 12.5 -3.2
+rect metal3 -9.5 0.5 0.0 2.5
 frame $array_x $array_y
 foreach cell {a b} side {1 -1} {
     set ::arl_side $side
     arl_mim -40.0 33.0 40.0 40.0
     arl_rect metal6 -20.2 61.0 -14.5 67.0
     arl_stack 2 6 -18.5 62.5 -15.0 66.5
-    arl_rect metal2 -48.92 30.0 -48.08 65.1
-    arl_rect metal2 -48.92 64.5 -14.5 65.1
     arl_rect metal5 -19.4 35.0 -2.0 38.0
     arl_stack 3 5 -4.0 35.0 -2.0 38.0
     arl_rect metal1 -8.0 2.65 -2.0 3.15

@@ -93,8 +93,8 @@ C {lab_pin.sym} 420 0 0 0 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 380 0 0 0 {name=l20 sig_type=std_logic lab=gate}
 C {sg13g2_pr/cap_cmim.sym} 400 200 0 0 {name=C1
 model=cap_cmim
-w=45e-6
-l=45e-6
+w=54.14e-6
+l=37.4e-6
 m=1
 spiceprefix=X
 }
@@ -129,5 +129,5 @@ T {R2, rppd 0.5 um by 40 um (21 kohm): lowers the collector node to about 8 kohm
 T {M1, 2 um by 2 um: sub-uA sense device, its gate 0.36 V or more under vdd at every corner} 0 480 0 0 0.3 0.3 {}
 T {M3, 0.15 um by 8 um: weak diode load, so M2's gate reaches 0.83 V at fast on 2 uA} 0 520 0 0 0.3 0.3 {}
 T {M2, 40 um by 0.13 um in 8 fingers: 30 uA with under 10 mV across it at slow_cold, its gate still 0.4 V up} 0 560 0 0 0.3 0.3 {}
-T {C1, 45 um square MIM (3.0 pF) from M2's gate to vdd: dominant pole, and M2 starts off while vdd ramps} 0 600 0 0 0.3 0.3 {}
+T {C1, 54.14 um by 37.4 um MIM (3.0 pF, a 45 um square's within 0.01 %) from M2's gate to vdd: dominant pole, and M2 starts off while vdd ramps} 0 600 0 0 0.3 0.3 {}
 T {R4, R5, rppd 1 um square (330 ohm): keep the cells' bias lines apart at RF} 0 640 0 0 0.3 0.3 {}
