@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from arl import datasheet, sparams, touchstone
+from arl import common_return, datasheet, sparams, touchstone
 from arl.datasheet import DatasheetError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -79,6 +79,13 @@ def make_sets(folder):
         sparams.write_cell_inputs(out / "cell_inputs.csv", cells, np.tile(nodes, (len(cells), 1)))
 
 
+def make_common(path):
+    rows = [[lc, code, 9.0 - lc / 10, 0.3 + lc / 20, 5.0] for lc in common_return.COMMON_PH
+            for code in common_return.CODES]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    common_return.write_figures(path, rows)
+
+
 def make_curves(folder):
     folder.mkdir(parents=True)
     shutil.copy(CASES / "datasheet_s21_typical.csv", folder / "s21_typical.csv")
@@ -91,11 +98,13 @@ def project(tmp_path):
     runs = make_runs(root)
     make_sets(root / "build" / "sparams")
     make_curves(root / "build" / "model" / "curves")
+    make_common(root / "build" / "common_return" / "figures.csv")
     argv = [
         "--root", str(root), "--signoff", str(runs), "--pending", str(root / "signoff" / "pending"),
         "--sparams", str(root / "build" / "sparams"), "--model-curves", str(root / "build" / "model" / "curves"),
         "--model-doc", str(root / "doc" / "model.md"), "--out", str(root / "doc" / "datasheet.md"),
         "--plots", str(root / "doc" / "plots"),
+        "--common-return", str(root / "build" / "common_return" / "figures.csv"),
     ]
     return root, runs, argv
 
@@ -323,6 +332,8 @@ def test_datasheet_written(project, capsys):
     assert "- p1db (arlbalanced): the model bench is not built yet" in text
     assert "| slow | 0.716 | 0.430 | 0.2987 | 8.88 | 8.90 | 0.48 | 1.000 |" in text
     assert "with at least 0.43 V between the pin and vdd" in text
+    assert "| 5 | 8.50 | 0.55 | 8.50 | 0.55 | 5.00 |" in text
+    assert "| gnd_a |" in text and "against the plan's 0.5 pH" in text
     assert "| 101 | high | nominal | 32.5 | 30.50 | 30.50 to 30.50 |" in text
     # base_b leads base_a by 90 deg and is 0.25 dB larger; iso_out is 10 log(1/900) under rf_out
     assert "| 27 to 30 GHz | typical | 001 | 0.00 | 0.25 | 9.54 to 9.54 | 4.0 | 0.1 |" in text
@@ -352,6 +363,8 @@ def test_model_limits_taken_from_model_doc(project, capsys):
         ("build/signoff/arlbalanced/report.json", "cannot read"),
         ("build/signoff/arl_core/spec/cell_alone/slow/run.log", "cannot read"),
         ("signoff/pending", "cannot read"),
+        ("build/common_return/figures.csv", "make common-return"),
+        ("build/signoff/arlbalanced/spec/power/slow/run.log", "cannot read"),
     ],
 )
 def test_missing_input_fails_and_writes_nothing(project, capsys, remove, message):

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 import skrf
 
-from arl import coupler, curves, sparams, touchstone
+from arl import common_return, coupler, curves, returns, sparams, touchstone
 
 ROOT = Path(__file__).resolve().parents[2]
 CONFIGS = ["signoff/arlbalanced.toml", "signoff/arl_core.toml"]
@@ -481,6 +481,80 @@ def draw(sparams_dir, model_curves, tuning_figures, limits, plots):
     return {**least, "sets": len(drivers)}
 
 
+# WIRING OF THE DRAWN CORE
+def read_common(path):
+    try:
+        return common_return.read_figures(path)
+    except common_return.SweepError as error:
+        raise DatasheetError(str(error)) from None
+
+
+def wiring():
+    """Port-referred R and L of every feed and return, each finger's share, and
+    the mutual inductances, from the geometry of python/arl/returns.py."""
+    figures, mutual = returns.model()
+    return figures, mutual
+
+
+def wiring_section(figures, mutual, common):
+    out = [
+        "",
+        "## Integration rules",
+        "",
+        "Node 0 of every bench is the chip's ground plane. Each cell's emitter return leaves the core "
+        "through its own exit: cell A's return sheet lands along the core's top edge (gnd_a) and cell B's "
+        "along its bottom edge (gnd_b). The plane must be solid under both edges and reach each pin "
+        "directly, with no path that the two returns share. The RF ports, the hybrids, the terminations "
+        "and the matching's shunt parts reach the same plane.",
+        "",
+        "The two cells' emitter currents run 90 deg apart, so an inductance common to both returns adds "
+        "resistance to one cell's emitter and takes it from the other's. The table shows what a shared "
+        "path costs. Each point adds the inductance between both return landings and vss in a copy of "
+        "arl_driver (`make common-return`, python/arl/common_return.py, extracted core with the wiring "
+        "model, typical). S21 is at each range's centre, and imbalance and phase error are the worst "
+        "over the range at the cell inputs.",
+        "",
+        "| common inductance (pH) | S21 28.5 GHz, 001 (dB) | imbalance 27 to 30 GHz (dB) "
+        "| S21 32.5 GHz, 101 (dB) | imbalance 31 to 34 GHz (dB) | phase error, worse range (deg) |",
+        "|---|---|---|---|---|---|",
+    ]
+    for lc in common_return.COMMON_PH:
+        low, high = common[lc, "001"], common[lc, "101"]
+        phase = max(low["phase_error_deg"], high["phase_error_deg"])
+        out.append(f"| {lc:g} | {low['s21_centre_db']:.2f} | {low['imbalance_db']:.2f} "
+                   f"| {high['s21_centre_db']:.2f} | {high['imbalance_db']:.2f} | {phase:.2f} |")
+    out += [
+        "",
+        "## Feeds and returns",
+        "",
+        "Capacitance-only extraction sees no R or L in the core's wiring. `make returns` computes them "
+        "from the drawn geometry (Grover's bar formulas and the staggered-filament mutual, sheet "
+        "resistances from the kit's ITF) and writes spice/arl_parasitics.spice, which sits between the "
+        "matching and the core's ports and between the return pins and vss in arl_driver and every "
+        "bench that holds the core. Each cell's base and collector reach its eight fingers through a "
+        "binary tree rooted at the cell's port. The finger columns give each finger's share of the "
+        "port's R and L with all eight carrying equal current.",
+        "",
+        "| net | L (pH) | R (ohm) | finger R (ohm) | finger L (pH) |",
+        "|---|---|---|---|---|",
+    ]
+    for name, figure in figures.items():
+        out.append(
+            f"| {name} | {figure['l'] * 1e12:.1f} | {figure['r']:.3f} "
+            f"| {min(figure['finger_r']):.3f} to {max(figure['finger_r']):.3f} "
+            f"| {min(figure['finger_l']) * 1e12:.1f} to {max(figure['finger_l']) * 1e12:.1f} |"
+        )
+    across = {pair: m for pair, m in mutual.items() if figures[pair[0]]["cell"] != figures[pair[1]]["cell"]}
+    worst = max(across, key=lambda pair: abs(across[pair]))
+    out += [
+        "",
+        f"The largest mutual inductance between the two cells' nets is {across[worst] * 1e12:.2f} pH "
+        f"({worst[0]} and {worst[1]}), against the plan's 0.5 pH. The model holds every pair above "
+        f"{returns.MUTUAL_NETLISTED * 1e12:.2f} pH as a K element, so the rows above include it.",
+    ]
+    return out
+
+
 # MARKDOWN
 def number(value):
     if float(value).is_integer() and abs(value) < 1e6:
@@ -638,6 +712,8 @@ def render(context):
         "in these runs. The loop's phase margin and crossover at every corner are in doc/bias_loop.md "
         "(`make bias-loop`, schematic).",
     ]
+
+    out += wiring_section(*context["wiring"], context["common"])
 
     pending = [row for row in rows if row.status == "pending"]
     missed = [row for row in rows if row.status == "missed"]
@@ -860,6 +936,8 @@ def build(args):
         "limits": limits,
         "model_generators": (model_curves[0][0], model_curves[1][0]),
         "model_limits": model_limits(args.model_doc),
+        "wiring": wiring(),
+        "common": read_common(args.common_return),
     }
 
     # Plots last, so that a missing input leaves the committed ones alone
@@ -875,6 +953,7 @@ def parse_args(argv):
     parser.add_argument("--sparams", type=Path, default=ROOT / "build" / "sparams")
     parser.add_argument("--model-curves", type=Path, default=ROOT / "build" / "model" / "curves")
     parser.add_argument("--model-doc", type=Path, default=ROOT / "doc" / "model.md")
+    parser.add_argument("--common-return", type=Path, default=common_return.OUT / "figures.csv")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "datasheet.md")
     parser.add_argument("--plots", type=Path, default=ROOT / "doc" / "plots")
     parser.add_argument("--list-sets", action="store_true", help="print the sets as --set options")
