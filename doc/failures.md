@@ -57,3 +57,95 @@ The first fit took each model cell's port resistances from the magnitudes of S11
 
 ## Cubic term carried across the ranges
 g3 was first fitted at 32.5 GHz and used at both codes. At 28.5 GHz that put the model cell's 1 dB point about 4 dB above the extracted cell's own, because the cell's gain and its compression both differ between the ranges. The model bench now sweeps the cell at each code's own centre, and the model cell's 1 dB point lies within 0.8 dB of the extracted cell's at every code and corner (`make model-sweep`).
+
+# Coupler calculator
+
+Figures in this part come from the calculator's lumped four-port (`make coupler`) unless a bench is named. Bench figures are from `signoff sim signoff/arlbalanced.toml hybrid --corner typical` on the extracted core.
+
+## The report did not describe the netlisted coupler
+The calculator printed an "f0 check" of equation (9) on the L and C of equations (1) and (2). These two equations are the inverse of equation (9), so the check returned F0 whatever was netlisted. It also printed a plate and fringe sum of 70.2 fF for a 338.3 um line pair 6 um wide, while the netlist held 39.22 fF line to line at each end (78.43 fF in all), fitted for the nominal equal split.
+
+- Attempt 1: the line length was fitted for the nominal split with the line-to-line capacitance taken from equations (5) and (6). The lines came out 369.6 um long (464 pH, 1.33 times the L of equation (1)) and the strips 17 % smaller. At code 001 and 28.5 GHz the reflection at port 1 rose from -16.7 to -14.8 dB, the isolation from -21.9 to -21.0 dB and the loss by 0.04 dB, so this was not kept.
+- Fix: the electrical fit is unchanged (line L of 1.2 times equation (1), line-to-line capacitance fitted for the split), and the drawn lines are sized to hold exactly those values. Equations (5) and (6) do not depend on the width, so the capacitance sets the length, and the width sets 2 Lp - M. The default lines are 378.1 um long and 17.35 um wide at the 2 um gap, with Cpar = 20.59 fF and Cfring = 57.84 fF. The calculator reads its written netlist back and builds its report and its four-port from those values, and equation (9) is printed for each mode. At code 001 it gives 21.41 GHz (even) and 27.39 GHz (odd), while the netlisted four-port splits equally at 28.500 GHz. The calculator now fails when that split is more than 1 % from F0. The default netlist is byte-identical to the one written before the change, and the hybrid bench still reads 28.463 GHz at code 001 and 32.511 GHz at code 101.
+
+## Other values of K left no line that fits
+With K = 0.9 the fitted line-to-line capacitance is 42.1 fF. Lines that short give less than the netlisted 368.6 pH even at the narrowest width (6 um), so sizing stopped with "lines of 42.1 fF give less than 368.6 pH at the narrowest width".
+
+- Fix: when the narrowest line is still too short, the gap is widened instead, which lowers the capacitance per length and lengthens the lines. K = 0.9 gives lines 294.2 um long, 6 um wide and 3.98 um apart.
+
+## The code plan ignored F0
+Each code's planned equal split was a fixed frequency in GHz, so F0 = 29 GHz still planned 28.0 to 33.5 GHz (code 000 at 28.0 GHz, 3.4 % below its nominal), and F0 = 28 or 30 GHz stopped with "no strip size of bit 0 puts code 000 at 28.0 GHz".
+
+- Fix: the plan is held as ratios of F0 that give the same 28.0 to 33.5 GHz at F0 = 28.5 GHz. F0 = 30 GHz now plans 29.47 to 35.26 GHz and passes its own check at 30.000 GHz.
+
+## Every build refitted the coupler, and other values replaced the signed-off one
+`coupler` was a phony prerequisite of `all`, `sparams`, `model-curves`, `model-sweep` and `datasheet`, so every call refitted for about 16 s, and `make coupler K=0.9` overwrote `build/coupler/arl_coupler.spice`, which the benches and the sign-off include.
+
+- Fix: the default netlist is a file target of `coupler.py` and `mk/hybrid.mk` only, always built with the default values, and the other targets depend on that file. Other values write `build/coupler/arl_coupler_f<F0>_z<Z0>_k<K>.spice` beside it. `make coupler` prints the report that was kept with the netlist, so a second call takes no time.
+
+# Bias reference
+
+## Reference in saturation
+The first loop sensed iref with an NMOS whose gate sat at its own VGS (0.23 V to 0.39 V), so Q1 ran at a VCE of 0.05 V to 0.4 V and its collector node lost most of its impedance. Fix: M1 is a PMOS that senses iref against vdd, which puts the pin 0.36 V to 0.52 V under vdd and Q1's VCE near 0.5 V at every corner.
+
+## Sense device on the emitter
+Returning the NMOS sense device's source to Q1's emitter lifted the pin, but it formed a second loop through the emitter that bypassed the break and cut the stage gain to 0.23. Fix: the PMOS sense device above.
+
+## No phase margin with the feeding mirror short
+A 20 um by 2 um PMOS feed had only 4.7 kohm of output resistance at 0.65 V, and with it the loop crossed at 20 to 70 MHz with 0 to 35 deg of margin. A long feed (400 um by 4 um) raised the gain by 30 dB but left the three poles (iref node, M2's gate, the base line with the cells' 2.4 pF decoupling behind 330 ohm) within a decade, with negative margin. Miller capacitors across Q1 or a capacitor at any one node needed hundreds of pF. Fix: R2 (21 kohm) from the base line to the collector lowers the iref node to about 8 kohm, and the 3 pF MIM on M2's gate is then the dominant pole, giving 59 deg at fast and more elsewhere (doc/bias_loop.md). R2's 15 uA adds to Q1's current and is part of R1's sizing.
+
+## Loop at its end stop at slow_cold
+With R1 set for 9 mA cells at typical, slow_cold asked for the base line at 1.143 V on a 1.14 V supply, so the loop saturated and the ideal 0.3 mA drove iref to 2.4 V. Fix: R1 at 690 ohm, which gives 8.9 mA at typical and 9.1 mA at slow_cold with the base line 10 mV under vdd, and M2 at 40 um so its gate stays 0.43 V up.
+
+## Slow start at slow_cold
+There M2's gate settles through M3 at tens of nA, and a 3 us transient read the cells at 8.5 mA against 9.1 mA settled. Fix: the power bench runs 8 us and averages from 7.5 us.
+
+## The drawn core held the old bias
+While only the schematic had the new reference, LVS of arl_core failed against it, and every bench on the extracted core saw the old diode-connected reference. Fed by the PMOS mirror it read 0.094 V of headroom, 0.203 mA delivered and 6.1 mA a cell at slow_cold (`signoff sim signoff/arlbalanced.toml power --corner slow_cold`), which the two new rows caught. Fix: the new reference drawn in `layout/arl_bias.tcl` and placed in the core (the next three entries). The same run on the extracted core now reads 0.424 V of headroom, 0.297 mA delivered, 9.11 mA a cell and 0.85 % against the ideal reference.
+
+## Gate row of a long, narrow NMOS
+Magic's generator draws the gate contact row of M3 (0.15 um by 8 um) on Metal1 along the whole gate, and its ends come 0.16 um from the source and drain pads (M1.b). The pads themselves, 0.3 um by 0.21 um on Metal1 and 0.2 um by 0.29 um on Metal2, are under the minimum areas (M1.d, M2.d). Fix: `polycov 50 viagate 50` keeps the contact row and its via to the middle half of the gate, and both pads are lengthened away from the gate row.
+
+## Notch at a finger gate row
+The Metal2 gate row that the generator draws over M2's eight fingers has a bump at every via. A strap that started 0.1 um past the last bump left a 0.115 um notch (M2.b). Fix: the strap starts on the last bump.
+
+## N-well tie contacts at the strip's end
+Magic puts the cuts flush with the end of an nsc strip, so Metal1 ending with it has no end enclosure (M1.c1). Fix: the nsc strip stops 0.1 um short of its Metal1.
+
+## Bias block taller than its region
+With its 45 um square C1 the new reference block is 67.6 um tall, while the free square left of the array is 60 um tall and the cells' decoupling C2 lie just above and below it. Fix: C1 is drawn 54.14 um by 37.4 um, which keeps the square's capacitance within 0.01 % (area and edge terms of cap_cmim), so the block is 56.24 um wide and exactly 60 um tall. The schematic's C1 carries the same size.
+
+# Feed and return redraw
+
+## Congruent feed trees made the lone cell oscillate
+The first redraw put both trees of a cell in bands under and over the bypass MIMs, each with its leaf arms nearest the row and its long L1 arm furthest out, so the base tree lay 2 to 6 um below the collector tree level for level. `make returns` gave 23.5 pH between the base and collector feeds (k = 0.58), and `signoff sim signoff/arl_core.toml cell_alone --corner fast` read K = 0.16 with arl_parasitics in the bench (1.62 with the self inductances alone). Taking out single K elements showed that the cell needs both a small base-to-collector term and a small collector-to-return term, and that the sign of each matters: with the base-to-collector term alone removed K fell to 0.59. The trees now keep their levels apart: base arms at 14, 18 and 44.5 um from the row, collector arms at 16, 24 and 58 um, so the long L1 arms lie 13.5 um apart and each shorter collector level sits near a base level whose arms run in alternating directions. The base-to-collector mutual is 9.0 pH and `signoff run signoff/arl_core.toml` reads K = 1.55 at worst (fast). Turning the base tree over (leaf arms outermost) also gave a stable cell, but its long drops put 260 fF of wiring on each base, and its finger spread was 16 to 18 %.
+
+## The model first ignored layer heights
+The first version of the partial-inductance model measured the distance between two parallel bars in the plane only, so a TopMetal2 collector arm over a Metal2 base arm counted as touching. Bars are now apart by the height step of their metals in the kit's ITF as well. This took the base-to-collector mutual of the congruent trees from 23.5 pH to 12.2 pH, still enough to leave K at 0.55.
+
+## Parts above the MIMs lengthened the returns
+With the DC block, C3, R1 and R2 in a notch at the top edge, over the middle MIMs, every return ran 33 um past its MIM to the landing and the middle ones detoured round the notch: 22 pH a cell against the 15 pH budget. The parts now sit in a 60 um gap in the middle of the row, below and above a Metal5 strip that joins the two halves of each return sheet and shields the base and collector L1 arms from each other where they cross the gap. The sheets land on the core's edge right above the MIMs (11.9 pH and 12.0 pH).
+
+## Stacked bars put Via2 arrays on top of each other
+Drawing every Metal2 and Metal3 bar of the base tree as one stack filled each with its own Via2 array, and where two bars met the arrays overlapped: 48 V2.b violations, plus endcap violations where a trunk stopped without a cap. The two metals of a bar are now drawn apart, with one Via2 pad at each node of the tree and none at a port or a device end.
+
+## A square DC block fault cut the base apart
+Redrawn as a 10 um square, the fault's C1 left both its plates short of their straps, so the base split into three nets. The fault now narrows C1 to 10 um, and the C3 bridge runs under C1's plate to the base tab, so only the input strap is left open; `signoff extract` then reports just the two lost top plates.
+
+## The DC block coupled to the collector trunk
+The 25 um square C1 reached within 2 um of the collector trunk's TopMetal2, and cell B read 1.52 fF from base to collector. C1 is now 30 um by 20.8 um and sits under the base L1 arm, away from the collector tree, and each collector riser sits 0.2 um further from its base line: 0.88 fF (A) and 0.92 fF (B).
+
+## The two cells' collectors faced each other along the row
+Where the cells meet in the row, a finger of cell A and one of cell B turn their collectors to each other, and their stacks up to TopMetal2 stood 2.1 um apart over 4 um: 5.9 fF from out_a to out_b in the extraction. The upper stacks now sit on their own cell's side of the row and face each other over 1.2 um only, which gives 2.3 fF. The collector stack then holds one TopVia2 cut, so each finger's feed takes 1.1 ohm more (0.82 ohm port-referred).
+
+## Drawn feeds and returns cost quadrature (open)
+The redraw put 185 fF of wiring on each cell's base (59 fF to its return, 104 fF to vss) against 82 fF in the first drawing: meeting 1 ohm of port R takes about 1500 um2 of Metal2 and Metal3 in the base tree, under the Metal5 return sheet. `make returns` also gives partial mutuals over the 0.5 pH budget between every pair of nets of the two cells (up to 5.56 pH between the returns), because cell A's collector feed and return leave the row upwards and cell B's downwards, collinear and with opposite currents. With the matching tuned on the first drawing (220 pH, 8 um, 165 pH, 12 um and 1.2 um), arl_parasitics in every bench and the PMOS reference, `signoff sim signoff/arlbalanced.toml gain quad --corner typical,slow,slow_cold,fast` read 2.13 dB of high-range spread (slow), 15.20 deg (fast) and 11.32 deg (slow) of phase error and 2.11 and 4.21 dB of imbalance (fast).
+
+Weighted by equal collector and return currents, the partial mutuals mostly cancel: the other cell adds -0.04 pH on an emitter, 0.08 pH on a collector and 0.46 pH on a base. A copy of the quad deck at typical with all nine cross-cell K elements taken out read 5.27 and 11.36 deg and 0.74 and 2.04 dB with the same matching, and taking out only the K between the two returns made the low range worse (18.13 deg), so the residue of the cancellation and the heavier base load both count.
+
+The three retunes below ran in a scratch grid that is not kept in the project: the decks that `signoff sim` writes for the gain and quad benches at all four corners, with the matching rewritten and run in ngspice, each point scored by its worst margin over the gain, spread, S11, phase and imbalance rows (phase in units of 5 deg).
+- Attempt 1: input series inductor 130 to 190 pH, input shunt MIM 6 to 15 um, collector feed 110 to 185 pH, DC block 10 and 14 um, trim 0.8 and 1.6 um. The best point (170 pH, 12 um, 185 pH, 14 um, 0.8 um) read 13.98 and 13.28 deg and 2.61 dB of high-range imbalance at fast, but 5.96 dB of high-range S21 and 3.07 dB of spread at slow. With the cross-cell K elements taken out, the same grid's best point still read 10.9 deg (phase_high, fast).
+- Attempt 2: the grid moved to a larger collector feed and DC block (160 to 180 pH, 10 to 14 um, 185 to 240 pH, 12 to 17 um, trim 0.4 and 0.8 um). The best point (170 pH, 12 um, 210 pH, 17 um, 0.8 um) read 12.95 and 9.74 deg and 1.27 and 2.60 dB at fast, but 4.64 dB of high-range S21 and 3.10 dB of spread at slow.
+- Attempt 3: each cell's input section sized on its own (150 to 210 pH and 8 to 14 um for each cell, 185 pH, 14 um, 0.8 um), since the cross-cell terms push the two cells' input impedances apart, then a local grid around the point that missed the fewest rows (170 to 190 pH, 7 to 9 um, 175 to 195 pH, 14 um, trim 0.8 and 1.2 um). No unequal pair missed fewer rows than equal sections. The kept matching, 170 pH, 8 um, 175 pH, 14 um and 0.8 um, meets every gain, spread and S11 row at every corner in `signoff sim signoff/arlbalanced.toml gain quad match stability function hybrid power model --corner typical,slow,slow_cold,fast` (6.14 dB worst S21 and 6.04 dB worst tone gain, both at slow) and misses the four quadrature rows: 17.73 and 13.33 deg, 2.13 and 4.43 dB, all at fast.
+
+The four rows and the cross-cell mutual budget stay in `signoff/pending`. The next lever is the layout: a lighter base tree, and return exits placed so that the partial mutuals between the cells cancel pair by pair rather than only after weighting.
