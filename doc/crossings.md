@@ -15,30 +15,32 @@ Slow and cold is the slow_cold corner itself, so it is in CI already.
 | fast_devices_slow_passives | ff, bcs | wcs | 1.20 V | 27 C |
 | slow_devices_fast_passives | ss, wcs | bcs | 1.20 V | 27 C |
 
-Every bench below was run at each crossing with the drawn core, the matching tuned on it and the calculator's fitted strips. All figures meet their rows of the specification, and the cell alone stays stable.
+Every bench below was run at each crossing with the drawn core, arl_parasitics and the PMOS reference source in place, the matching retuned on that core and the calculator's fitted strips (`signoff sim` as above, run once, not in CI). Every row is met except the four quadrature rows, in bold, which miss at the four corners of CI as well and are pending (`signoff/pending`, doc/failures.md). The cell alone stays stable.
 
 | figure | limit | fast_hot_low | fast_devices_slow_passives | slow_devices_fast_passives |
 |---|---|---|---|---|
-| gain.s21_low_db | at least 6 dB | 9.66 | 11.06 | 7.89 |
-| gain.s21_high_db | at least 6 dB | 9.95 | 11.01 | 8.07 |
-| gain.flat_low_db | at most 1.5 dB | 0.14 | 0.07 | 0.12 |
-| gain.flat_high_db | at most 1.5 dB | 0.43 | 0.88 | 0.51 |
-| gain.s11_low_db | at most -10 dB | -15.2 | -16.0 | -15.3 |
-| gain.s11_high_db | at most -10 dB | -12.8 | -13.8 | -13.0 |
-| quad.phase_error_low_deg | at most 8 deg | 5.9 | 4.1 | 5.8 |
-| quad.phase_error_high_deg | at most 8 deg | 4.3 | 4.7 | 5.0 |
-| quad.imbalance_low_db | at most 1 dB | 0.54 | 0.51 | 0.49 |
-| quad.imbalance_high_db | at most 1 dB | 0.78 | 0.61 | 0.79 |
-| stability.k_min | above 1 | 1.82 | 1.72 | 1.94 |
-| stability.delta_max | below 1 | 0.85 | 0.81 | 0.85 |
-| power.supply_mw | at most 30 mW | 20.9 | 24.9 | 18.8 |
-| function.gain_min_db | at least 6 dB | 9.61 | 10.93 | 7.85 |
+| gain.s21_low_db | at least 6 dB | 8.89 | 10.30 | 7.13 |
+| gain.s21_high_db | at least 6 dB | 8.24 | 9.53 | 6.26 |
+| gain.flat_low_db | at most 1.5 dB | 0.37 | 0.42 | 0.55 |
+| gain.flat_high_db | at most 1.5 dB | 1.22 | 1.29 | 1.27 |
+| gain.s11_low_db | at most -10 dB | -15.9 | -16.5 | -15.6 |
+| gain.s11_high_db | at most -10 dB | -11.1 | -11.3 | -10.9 |
+| quad.phase_error_low_deg | at most 8 deg | **17.0** | **17.2** | **14.4** |
+| quad.phase_error_high_deg | at most 8 deg | **12.3** | **11.1** | **8.9** |
+| quad.imbalance_low_db | at most 1 dB | **1.86** | **1.70** | **1.73** |
+| quad.imbalance_high_db | at most 1 dB | **3.95** | **3.68** | **3.51** |
+| stability.k_min | above 1 | 3.32 | 3.01 | 3.52 |
+| stability.delta_max | below 1 | 0.86 | 0.83 | 0.86 |
+| power.supply_mw | at most 30 mW | 19.95 | 23.30 | 19.95 |
+| power.iref_headroom_v (project row) | at least 0.25 V | 0.437 | 0.480 | 0.479 |
+| power.bias_error_pct (project row) | at most 5 % | 0.54 | 0.35 | 0.62 |
+| function.gain_min_db | at least 6 dB | 8.14 | 9.44 | 6.17 |
 | hybrid.xover_001_ghz | 28 to 29 GHz | 28.62 | 28.46 | 28.50 |
 | hybrid.xover_101_ghz | 32 to 33 GHz | 32.95 | 32.24 | 32.85 |
 | hybrid.loss_in_db (stretch) | at most 2 dB | 1.09 | 1.03 | 1.07 |
-| cell_alone.k_min | above 1 | 1.29 | 1.23 | 1.37 |
-| cell_alone.delta_max | below 1 | 0.86 | 0.83 | 0.86 |
-| cell_alone.ic_ma | | 9.04 | 10.26 | 7.71 |
-| cell_alone.v_iref | | 0.97 | 1.07 | 1.03 |
+| cell_alone.k_min | above 1 | 1.62 | 1.54 | 1.70 |
+| cell_alone.delta_max | below 1 | 0.88 | 0.87 | 0.88 |
+| cell_alone.ic_ma |  | 8.58 | 9.54 | 8.13 |
+| cell_alone.v_iref |  | 0.703 | 0.720 | 0.721 |
 
 The match bench (30 mismatch samples) was not run at the crossings.
