@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it, again with three more cases, and once more before the core was drawn (C1 to C6). The table keeps each finding with its failing case, severity, fix and the test or run that covers it. "Run" says whether that test or run has been carried out on the present design, and where. "CI" is ``signoff run signoff/arl_core.toml`` and ``signoff run signoff/arlbalanced.toml`` as ``.ci/run`` runs them. Their figures are from the extracted core, with arl_term and the kit gate inverters from their netlists. Figures marked "schematic" are from the runs before drawing.
+The plan was reviewed before design work by working concrete cases through it, again with three more cases, and once more before the core was drawn (C1 to C6). A designer's review of the drawn core (W1 to W4) and a review of its repair plan (D1 to D6) followed. The table keeps each finding with its failing case, severity, fix and the test or run that covers it. "Run" says whether that test or run has been carried out on the present design, and where. "CI" is ``signoff run signoff/arl_core.toml`` and ``signoff run signoff/arlbalanced.toml`` as ``.ci/run`` runs them. Their figures are from the extracted core with the wiring model (``spice/arl_parasitics.spice``) and the PMOS reference source in every bench, with arl_term and the kit gate inverters from their netlists. The same figures were read before CI from ``signoff sim signoff/arlbalanced.toml BENCH --corner typical,slow,slow_cold,fast`` on the same decks. Figures marked "schematic" are from the runs before drawing.
 
 .. list-table::
    :header-rows: 1
@@ -36,31 +36,31 @@ The plan was reviewed before design work by working concrete cases through it, a
      - serious
      - Reference drop about 210 mV against 150 mV in the cells.
      - power bench prints each cell's current (typical, its row's only corner); cell-alone bench prints ic_ma at every corner
-     - yes, CI on the extracted core: 9.02 mA typical, 7.40 to 10.31 mA over corners
+     - yes, CI on the extracted core: 8.88 mA a cell at typical in the power bench; 8.21 to 9.44 mA over the corners in the cell-alone bench
    * - R5
      - The slow corner cuts cell gain to about 8.5 dB and S21 to about 5.4 dB.
      - serious
      - Cell gain budget 12.5 dB typical and 10 dB slow at 34 GHz.
      - gain bench s21_high_db at slow; cell-alone S21 at every corner
-     - yes, CI on the extracted core: 7.58 dB (28.5 GHz) and 7.78 dB (32.5 GHz) at slow. The cell alone gives 10.73 dB at 34 GHz typical, under its 12.5 dB budget (doc/failures.md)
+     - yes, CI on the extracted core: 6.96 dB (28.5 GHz) and 6.14 dB (32.5 GHz) at slow. The cell alone gives 9.13 dB at 34 GHz typical, under its 12.5 dB budget (doc/cell_alone.md)
    * - R6
      - An operating point can't clock a flip-flop, so S-parameter benches can't hold a code through the register.
      - serious
      - Static code through kit inverters in arl_driver; arl_ctrl only in arl_top. Every S-parameter deck prints its six gate levels and writes an error line when one is more than 10 % of vdd off its rail.
      - gain, stability, quad and hybrid benches; function bench compares with s21_high_db
-     - yes, CI on the extracted core: function 9.44 dB (its lesser tone) against S21 of 9.49 and 9.57 dB at typical
+     - yes, CI on the extracted core: function 7.81 dB (its lesser tone) against S21 of 8.70 and 7.90 dB at typical
    * - R7
      - The device's own slope makes the current spread 0.43 of the area spread, for a gain-difference sigma up to 0.42 dB.
      - moderate
      - 150 mV of degeneration, one resistor per device.
      - match bench, 30 samples, each cell's current
-     - yes, CI on the extracted core: 0.029 and 0.051 dB. The 300-sample run is not run yet
+     - yes, CI on the extracted core: 0.029 and 0.057 dB worst over the corners. The 300-sample run is not run yet
    * - R8
      - The MIM-bypassed emitter gives a negative base resistance below the band, and a cell's S11 exceeds 1 at 3 and 12 GHz.
      - moderate
      - About 200 ohm resistive base feed, series base resistors and an RC feedback.
      - cell-alone bench, with project rows on K and delta at every corner
-     - yes, CI on the extracted core: K at least 1.196 (fast)
+     - yes, CI on the extracted core: K at least 1.403 (fast)
    * - R9
      - The function bench never loads the low range, so a register that can't load a 0 into bit 2 passes.
      - moderate
@@ -76,9 +76,9 @@ The plan was reviewed before design work by working concrete cases through it, a
    * - R11
      - A simple mirror puts the reference node at VBE plus the drop, about 1.1 V at slow_cold.
      - moderate
-     - No beta helper; the iref voltage is printed and stated.
-     - cell-alone bench prints v_iref at every corner; power bench at typical
-     - yes, CI on the extracted core: 1.135 V at slow_cold
+     - First: no beta helper, the iref voltage printed and stated. Replaced under W4 and D4 by a loop that drives the base line, with the pin at Q1's collector.
+     - power bench rows ``iref_headroom`` and ``bias_current_error`` at every corner; cell-alone bench prints v_iref
+     - yes, CI on the extracted core: 0.716 V at typical, headroom 0.424 V at slow_cold
    * - S1
      - Grounding strips only adds ground capacitance. With k = 0.75 the even mode has a seventh of the odd mode's capacitance, so 001 to 101 moves the equal split by well under 1 GHz.
      - serious
@@ -88,7 +88,7 @@ The plan was reviewed before design work by working concrete cases through it, a
    * - S2
      - Capacitance-only extraction leaves the emitter return ideal, while 10 pH would cost about 2.5 dB of gain.
      - serious
-     - ``arl_return`` sits between the core's gnd_a and gnd_b pins and vss in arl_driver and in every bench that holds the core. It now holds 8.34 pH and 8.49 pH with 0.17 pH mutual, from the drawn planes (``make returns``).
+     - First ``arl_return`` between the core's gnd_a and gnd_b pins and vss. Now ``arl_parasitics`` (``make returns``, W1 and D3) holds every feed and return of the drawn core with its mutuals, in arl_driver and in every bench that holds the core: 11.9 and 12.0 pH a return.
      - every bench that holds a cell
      - yes, CI
    * - S3
@@ -96,25 +96,25 @@ The plan was reviewed before design work by working concrete cases through it, a
      - serious
      - Project rows ``cell_rollett_k`` and ``cell_rollett_delta`` on the cell-alone bench at every corner, now the locked rows ``cell_k`` and ``cell_delta`` of ``signoff/arl_core.toml``.
      - cell-alone bench in CI
-     - yes, CI on the extracted core: K 1.196, delta 0.861 (fast)
+     - yes, CI on the extracted core: K 1.403, delta 0.875 (fast)
    * - C1
      - The cell alone read K = 1.09 at fast, and 2 fF more of base-to-collector wiring would take it below 1.
      - serious
-     - Couplings estimated before drawing and put in as cparasitic at their budget (1 fF base to collector). No base and collector on adjacent layers, vss shields where they pass. Drawn: 0.82 and 0.85 fF.
+     - Couplings estimated before drawing and put in as cparasitic at their budget (1 fF base to collector). No base and collector on adjacent layers, vss shields where they pass. Redrawn feeds: 0.88 and 0.92 fF, with 9.0 pH of base-to-collector mutual in the wiring model.
      - cell_alone at fast with the estimates, then the locked cell_k and cell_delta rows on the extracted core
-     - yes: schematic with estimates K 1.139 (fast); CI on the extracted core K 1.196 (fast)
+     - yes: schematic with estimates K 1.139 (fast); CI on the extracted core with the wiring model K 1.403 (fast)
    * - C2
      - Capacitance between the two cells' bases turns into cell-input imbalance, and 2 to 4 fF would use up the 0.2 dB margin at slow_cold.
      - serious
-     - Common centroid AABBBBAA over BBAAAABB, each cell's buses on its own side with vss shields between the cells. Drawn: 0.000 fF between the base sides, 0.055 fF from a collector to the other base.
+     - Common centroid, first AABBBBAA over BBAAAABB, now one row of ABBA four times; each cell's feed trees on its own side of the row, A above and B below.
      - quad at slow_cold with the estimates, then the imbalance rows on the extracted core
-     - yes: schematic with estimates 1.015 dB at slow_cold, which traced to the return mutual (C3, doc/failures.md); CI on the extracted core 0.51 and 0.66 dB worst
+     - yes: schematic with estimates 1.015 dB at slow_cold, which traced to the return mutual (C3, doc/failures.md). CI on the redrawn core with the wiring model: 2.13 and 4.43 dB worst (fast), missed and pending after three retunes (W1, D1)
    * - C3
      - Interleaved emitter returns exceed 10 pH and couple, and no bench sees it.
      - serious
-     - Wide TopMetal2 return planes with the pins at the array centre, necks across the centre line where the two cells' currents run opposite. Self and mutual from the drawn planes by ``make returns`` (bar self inductance and the staggered-filament mutual of the coupler calculator) into one two-cell arl_return with a K element in arl_driver.
+     - First: TopMetal2 return planes with the pins at the array centre. Now (W3, D2) each cell's Metal5 sheet runs straight from its MIMs to its own edge of the core, and ``make returns`` computes the self and mutual inductance of every feed and return from the drawn bars into ``arl_parasitics``.
      - ``test_staggered_filaments_by_hand``; gain, quad, stability and cell_alone at slow, slow_cold and fast with the two-cell return
-     - yes: with 15 pH and 2 pH the imbalance failed (1.015 dB, schematic); with the drawn 8.34/8.49 pH and 0.17 pH every row is met in CI
+     - yes: with 15 pH and 2 pH the imbalance failed (1.015 dB, schematic). Redrawn: 11.9 and 12.0 pH a return, but -5.56 pH between the returns; the quadrature rows miss in CI and are pending
    * - C4
      - Decks that probe unlabelled inner nets fail to run under a layout fault.
      - serious
@@ -133,6 +133,66 @@ The plan was reviewed before design work by working concrete cases through it, a
      - The hybrid bench takes each hybrid's bank from the extracted core.
      - hybrid bench
      - yes, CI. The two banks are drawn by one procedure, mirrored, and their extractions give the same loss (1.10 dB at slow), so the rows still read alike
+   * - W1
+     - The fingers' feeds were ideal in the benches and long and narrow in the drawing: 0.5 um Metal2 base buses up to 270 um long and TopMetal2 collector buses up to 238 um. The resistances alone took S21 at typical from 9.49 to 8.73 dB (28.5 GHz) and 9.57 to 8.57 dB (32.5 GHz).
+     - serious
+     - One row of sixteen devices at 10.5 um pitch (bypass MIMs 18.75 um by 48 um). Each cell's base and collector reach their eight fingers through binary trees rooted at the cell's port, the base on Metal2 and Metal3, the collector on TopMetal2. ``make returns`` computes every feed's R and L from the drawn bars and writes ``spice/arl_parasitics.spice``, which sits outside the core in arl_driver and in every bench that holds it.
+     - ``make returns`` (port R, finger spread, L against the matching inductor); ``tests/test_returns.py`` against hand figures; every row rerun with the model
+     - yes: ``make returns`` gives 0.82 to 0.91 ohm at each port and at most 10.0 % finger spread, all met. CI with the model: every row met except the four quadrature rows, which stay pending after three retunes (doc/failures.md)
+   * - W2
+     - Half of each cell's collector current ran through a 1 um Metal4 riser: about 10.6 ohm and 4.5 to 5.2 mA per um of width.
+     - serious
+     - The collector tree on TopMetal2, 2.4 um at the leaves to 12 um at the trunk, each finger's riser stacked to TopMetal2.
+     - current density of ``make returns`` at the fast corner's cell current
+     - yes: 0.79 mA per um at 9.45 mA a cell (the power bench at fast), against 1 mA per um
+   * - W3
+     - The ground beyond the return pins was ideal, and the pins sat at the array centre. 20 pH common to both returns took S21 at typical from 9.49 to 7.44 dB.
+     - serious
+     - Each cell's emitters return through a Metal5 sheet straight from its MIMs to its own edge of the core (gnd_a at the top, gnd_b at the bottom); the wiring model runs to that landing.
+     - the return L of ``make returns``; the datasheet's sweep of a common inductance (``make common-return``, typical)
+     - yes: 11.9 and 12.0 pH a return, against 15 pH. The sweep is in the datasheet's integration rules
+   * - W4
+     - The iref pin read 1.135 V at slow_cold on a 1.14 V supply, and every bench fed it from an ideal source.
+     - serious
+     - A loop drives the base line: Q1's collector is the iref pin, a PMOS senses it against vdd and a PMOS feeds the base line (arl_bias). Every bench feeds iref from a kit PMOS mirror off vdd (``benches/iref_source.spice``).
+     - project rows ``iref_headroom`` and ``bias_current_error`` in the power bench at every corner
+     - yes, CI on the extracted core: headroom 0.424 V at worst (slow_cold), current error 0.85 % at worst
+   * - D1
+     - The two cells' emitter currents run 90 deg apart, so an inductance common to both returns adds +w Lc to one cell's emitter and -w Lc to the other's: about 0.11 dB of imbalance per pH.
+     - serious
+     - No path common to both returns: the two sheets land on opposite edges. Any term between the cells counts against a 0.5 pH mutual budget. The datasheet sweeps a common inductance and shows imbalance as well as S21.
+     - quad rows at every corner with the wiring model; the datasheet sweep; the mutual table of ``make returns``
+     - yes: no common path. The partial mutuals between the cells reach 5.56 pH (between the returns), over the budget, though weighted by equal collector and return currents the other cell adds -0.04 pH on an emitter. The quadrature rows miss in CI and are pending
+   * - D2
+     - The drawn return pins could not reach a ground plane: the nearest was an array end about 125 um away, 68 to 91 pH of TopMetal2.
+     - serious
+     - Each return leaves through its own sheet to the edge next to its MIMs; the benches' node 0 is the plane that the ports, hybrids, terminations and matching shunts also reach, stated as an integration rule in the datasheet.
+     - the return model and every row rerun with it
+     - yes, CI with the model; the rule is in the datasheet
+   * - D3
+     - Feeds lumped without their mutual to the returns: an arm along the centre line between both cells' return planes gives 3 to 4 pH between the cells.
+     - serious
+     - One partial-inductance computation over the four feeds and two returns from one geometry (Grover's bar formulas, layers apart by their heights), written as one subcircuit with a K element for every pair above 0.05 pH.
+     - the mutual table of ``make returns``; ``test_pair_of_bars_against_hand_figure``, ``test_small_tree_against_hand_figures``, ``test_netlist_holds_the_computed_figures``; the quad rows
+     - yes: fifteen mutuals printed and netlisted; the cross-cell budget is not met (``signoff/pending``)
+   * - D4
+     - A PMOS source feeding a diode-connected HBT reference had 5 mV of headroom at slow_cold, and the cells fell from 9.3 to about 6 mA.
+     - serious
+     - The loop of W4, with no PMOS that must stay saturated under its saturation voltage; R2 of 21 kohm and a 3 pF MIM on M2's gate give one dominant pole; the power bench starts from a supply ramp.
+     - power bench rows at every corner; ``make bias-loop`` (doc/bias_loop.md), loop broken at M1's gate
+     - yes: CI as in W4; phase margin 59 deg (fast) to 112 deg (slow_cold) on the schematic of arl_bias with both cells
+   * - D5
+     - ``make coupler`` printed an f0 check from the values of equations (1) and (2), which always returned F0, and a capacitance the netlist did not hold; its code plan ignored F0.
+     - serious
+     - Equation (9) printed per mode with the netlisted L and capacitance; the calculator fails when the netlisted four-port splits equally more than 1 % from F0; the plan held as ratios of F0; the default netlist a file target, other values written beside it.
+     - ``test_default_coupler_passes_its_check``, ``test_missized_capacitance_fails_the_check``, ``test_other_f0_sizes_a_coupler``, ``test_other_values_leave_the_default_netlist``
+     - yes, pytest
+   * - D6
+     - A feed tree rooted at the array centre had a trunk of at least 125 um from the port (68 to 91 pH).
+     - moderate
+     - Each tree rooted at its cell's port at the row's middle gap; each feed's L budgeted against the matching inductor that absorbs it.
+     - ``make returns`` prints each port's L beside its matching inductor
+     - yes: 39 pH on a base under the 170 pH input inductor and 42 pH on a collector under the 175 pH feed
 
 Planted faults
 --------------

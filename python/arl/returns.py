@@ -37,9 +37,9 @@ RETURN_L_MAX = 15e-12
 MUTUAL_MAX = 0.5e-12
 MUTUAL_NETLISTED = 0.05e-12
 DENSITY_MAX = 1.0                                     # mA per um of width
-# Cell current at fast: cell_alone on the extracted core, ic_ma
-# (signoff sim signoff/arl_core.toml cell_alone --corner fast).
-CELL_CURRENT_FAST = 10.31e-3
+# Cell current at fast: the power bench on the extracted core, cell_a_ma
+# (signoff sim signoff/arlbalanced.toml power --corner fast).
+CELL_CURRENT_FAST = 9.45e-3
 FINGERS = 8
 
 
