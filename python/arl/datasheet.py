@@ -662,6 +662,9 @@ def render(context):
         "and 0. The nominal codes are 001 (28.5 GHz) and 101 (32.5 GHz).",
         "",
         "The core (both cells, the bias and both switch banks) is drawn and extracted with capacitance only. "
+        "The series R and L of its feeds and emitter returns and the mutuals between them, which that "
+        "extraction can't see, are computed from the drawn geometry (`make returns`) into "
+        "spice/arl_parasitics.spice, which sits outside the core in the driver and in every bench. "
         "The hybrids, the matching, arl_term and the gate inverters are netlists around it.",
         "",
         "## Ports",
@@ -679,7 +682,8 @@ def render(context):
         "| load | input | takes code2..0 at a rising clk edge while high |",
         "| code2, code1, code0 | input | tuning code, code2 selects the range |",
         "| vdd | supply | 1.2 V |",
-        "| vss | ground | substrate, resistor bodies and the emitter returns |",
+        "| vss | ground | the ground plane: substrate, resistor bodies, and each cell's emitter return through "
+        "its own exit (cell A at the core's top edge, cell B at its bottom edge) |",
         "",
         "## Supply and bias",
         "",
@@ -725,8 +729,9 @@ def render(context):
         "names. These are the specification's rows of both limits files and the project's own rows. The "
         "tags say what each figure was simulated on:",
         "",
-        "- extracted: the core as extracted by Magic, with arl_term, the matching, the hybrids and the kit "
-        "gate inverters from their netlists",
+        "- extracted: the core as extracted by Magic with the parasitic model of its feeds and returns "
+        "(spice/arl_parasitics.spice), with arl_term, the matching, the hybrids and the kit gate inverters "
+        "from their netlists",
         "- model: the Verilog-A behavioural model",
         "- RTL, Icarus: the code register's RTL in Icarus",
         "- routed, OpenROAD: the code register through the kit's OpenROAD flow",
@@ -763,8 +768,8 @@ def render(context):
         f"![hybrid split and phase](plots/{PLOTS['hybrid']})",
         "",
         "The hybrid alone at the nominal codes, typical: through (S21) and coupled (S31) transmission and "
-        "their phase difference. The hybrid deck takes the switch bank's schematic, so these curves are "
-        "schematic.",
+        "their phase difference, read from the input hybrid's Touchstone file. The hybrid deck takes each "
+        "hybrid's own switch bank from the extracted core, so these curves are extracted.",
         "",
         f"![stability](plots/{PLOTS['stability']})",
         "",

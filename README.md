@@ -15,7 +15,7 @@ ArlBalanced-driver is a balanced driver amplifier for the transmit chain of a 5G
 
 ## Results
 
-The core (both cells, the bias and both switch banks) is drawn in Magic and extracted with capacitance only. Every figure below is from `signoff run signoff/arlbalanced.toml` and `signoff run signoff/arl_core.toml` as run by `.ci/run`. The circuit rows are on the extracted core, with arl_term, the matching, the hybrids and the kit gate inverters from their netlists. The rows marked model come from the Verilog-A model driver, fitted at each corner from the extracted core, and the register's rows from its RTL in Icarus and from the kit's OpenROAD flow. Worst is the worst over the four corners (typical, slow, slow_cold, fast) unless a corner is named. The [datasheet](doc/datasheet.md) (`make datasheet`) holds every row with its source and run, the main curves and the code table.
+The core (both cells, the bias and both switch banks) is drawn in Magic and extracted with capacitance only. The series R and L of its feeds and emitter returns and every mutual between them, which that extraction can't see, are computed from the drawn geometry by `make returns` into `spice/arl_parasitics.spice`, which sits outside the core in arl_driver and in every bench, and every bench feeds iref from a kit PMOS mirror off vdd. Every figure below is from `signoff run signoff/arlbalanced.toml` and `signoff run signoff/arl_core.toml` as run by `.ci/run`. The circuit rows are on the extracted core with that parasitic model (tagged extracted + model of wiring below), with arl_term, the matching, the hybrids and the kit gate inverters from their netlists. The rows marked model come from the Verilog-A model driver, fitted at each corner from the extracted core, and the register's rows from its RTL in Icarus and from the kit's OpenROAD flow. Worst is the worst over the four corners (typical, slow, slow_cold, fast) unless a corner is named. The [datasheet](doc/datasheet.md) (`make datasheet`) holds every row with its source and run, the main curves and the code table.
 
 | row | limit | worst | at |
 |---|---|---|---|
@@ -54,7 +54,7 @@ The reference pin sits at 1.05 V at typical and 1.14 V at slow_cold, which is th
 
 ![arl_core as drawn](doc/plots/arl_core.png)
 
-The drawn core is 415 um by 143 um: the input bank on the left, the sixteen npn13G2 in two common-centroid rows (AABBBBAA over BBAAAABB) above and below their bypass MIMs, the per-cell capacitors and the bias decoupling on the right, and the output bank mirrored at the right edge. The bias reference is a block of its own (layout/arl_bias.tcl, 48 um by 68 um) right of the array, above the output bank. The gate straps and a vss strap run along the bottom.
+The drawn core is 363 um by 147 um: the input bank on the left, then the bias reference (layout/arl_bias.tcl, 56 um by 60 um, mirrored) between the two cells' bias decoupling MIMs, then the sixteen npn13G2 in one common-centroid row (ABBA four times at 10.5 um pitch) with a 60 um gap in its middle for the DC blocks and the feedback parts, and the output bank mirrored at the right edge. Each cell's base and collector reach its eight fingers through binary trees rooted at the row's middle gap, cell A's above the row and cell B's below, and each cell's emitters return through a Metal5 sheet straight from its bypass MIMs to its own edge of the core: cell A at the top, cell B at the bottom. The gate straps run along the bottom.
 
 ## Use
 
@@ -65,7 +65,7 @@ make sparams     # low range, nominal code 001, typical: Touchstone files in bui
 make test        # builds everything, runs pytest and the whole sign-off
 ```
 
-`make sparams` simulates the driver on the extracted core (`make extract` runs the sign-off's own extraction), while the hybrids' own files take the bank's schematic. `make sparams RANGE=high CODE=101 CORNER=slow` picks another range, code and corner; the corners are those of `signoff/arlbalanced.limits.toml`. `make layout` draws the core and writes `build/layout/arl_core.gds`, `make rules` measures latch-up (LU.b) and the wide-metal spacing rules on it with the project's own script, and `make returns` computes the R and L of the drawn feeds and emitter returns from one geometry, prints them against their budgets, and writes `spice/arl_parasitics.spice` and the generated `layout/arl_floorplan.tcl` that the drawing sources. `make coupler F0=28.5e9 Z0=50 K=0.75` sizes the coupler, writes `build/coupler/arl_coupler.spice` (the netlist that the benches and the sign-off include) and prints its report, which is kept beside it. The report gives the netlisted line L (Grover's 2 Lp - M of the drawn lines), the line-to-line capacitance that the netlist holds (the plate and fringe capacitance of the drawn lines) and the strips' capacitance at code 001, each mode's equation (9) from those, the modal centres and crossover of every code, and the nominal equal split of the netlisted four-port. The command fails when that split is more than 1 % from F0, and it reruns only when the calculator, `mk/hybrid.mk` or the values change. Other values write beside the default, for example `make coupler F0=30e9` writes `build/coupler/arl_coupler_f30e9_z50_k0.75.spice`, which no bench includes. `make ctrl` synthesises the code register to kit standard cells and writes it as SPICE. `make model` compiles the Verilog-A cell model with OpenVAF, `make model-sweep` runs the model over all eight codes at the four corners (`doc/model_sweep.md`), `make logic` runs the register's testbench and reset test, and `make flow` takes the register through the kit's OpenROAD flow. `make datasheet` (after `make test`) simulates the curves and writes `doc/datasheet.md` and its plots.
+The first `make sparams` on a clean clone builds the leaf netlists, the coupler, the layout (`make layout`) and its extraction (`make extract`, the sign-off's own extraction), so it takes a few minutes; later calls only simulate. It simulates the driver on the extracted core with the parasitic model, and each hybrid on its own extracted bank, and writes to `build/sparams/<range>_<code>_<corner>/` (it prints the folder): `driver.s2p`, one four-port for each distinct hybrid circuit (`hybrid_in.s4p`, `hybrid_out.s4p`, whose headers name the through, coupled and isolated ports), `cell_inputs.csv` (the voltages at both cells' inputs, both isolated ports and the RF ports) and each deck with its log. `make sparams RANGE=high CODE=101 CORNER=slow` picks another range, code and corner; the corners are those of `signoff/arlbalanced.limits.toml`. RANGE only repeats bit 2 of CODE, and a RANGE that disagrees with it is refused. `make layout` draws the core and writes `build/layout/arl_core.gds`, `make rules` measures latch-up (LU.b) and the wide-metal spacing rules on it with the project's own script, and `make returns` computes the R and L of the drawn feeds and emitter returns from one geometry, prints them against their budgets, and writes `spice/arl_parasitics.spice` and the generated `layout/arl_floorplan.tcl` that the drawing sources. `make coupler F0=28.5e9 Z0=50 K=0.75` sizes the coupler, writes `build/coupler/arl_coupler.spice` (the netlist that the benches and the sign-off include) and prints its report, which is kept beside it. The report gives the netlisted line L (Grover's 2 Lp - M of the drawn lines) and two capacitances: the line-to-line capacitance that the netlist holds (the plate and fringe capacitance of the drawn lines) and the strips' capacitance at code 001, each mode's equation (9) from those, the modal centres and crossover of every code, and the nominal equal split of the netlisted four-port. The command fails when that split is more than 1 % from F0, and it reruns only when the calculator, `mk/hybrid.mk` or the values change. Other values write beside the default, for example `make coupler F0=30e9` writes `build/coupler/arl_coupler_f30e9_z50_k0.75.spice`, which no bench includes. `make ctrl` synthesises the code register to kit standard cells and writes it as SPICE. `make model` compiles the Verilog-A cell model with OpenVAF, `make model-sweep` runs the model over all eight codes at the four corners (`doc/model_sweep.md`), `make logic` runs the register's testbench and reset test, and `make flow` takes the register through the kit's OpenROAD flow. `make datasheet` (after `make test`) simulates the curves and writes `doc/datasheet.md` and its plots.
 
 ## Tools
 
@@ -79,11 +79,11 @@ The project needs these tools on the machine: `signoff` (the sign-off command), 
 |---|---|
 | `xschem/` | leaf cells: arl_cell, arl_bias, arl_swbank, arl_term |
 | `layout/` | Magic scripts of the core, the EXTBlock step, the rule script and the snapshot |
-| `spice/` | upper levels: arl_core, arl_hybrid, arl_match, arl_driver, arl_top, ind_q15, arl_return, arl_parasitics (generated) |
+| `spice/` | upper levels: arl_core, arl_hybrid, arl_match, arl_driver, arl_top, ind_q15, arl_parasitics (generated by `make returns`) |
 | `rtl/` | arl_ctrl, the code register |
 | `model/` | arl_cell, the Verilog-A cell model |
 | `flow/` | the register's OpenROAD flow configuration, constraints and run script |
-| `python/arl/` | coupler calculator, emitter-return inductance, Touchstone reader, `make sparams`, Verilog-to-SPICE converter, model fits and bench (`model/`), flow report reader, datasheet |
+| `python/arl/` | coupler calculator, feed and return inductance (`returns.py`), common-return sweep, bias loop, Touchstone reader, `make sparams`, Verilog-to-SPICE converter, model fits and bench (`model/`), flow report reader, datasheet |
 | `benches/` | ngspice decks judged by the sign-off |
 | `signoff/` | configuration, locked limits, pending list |
 | `doc/` | datasheet, design review, design failures, model, model sweep, code register, cell-alone notes, corner crossings |
