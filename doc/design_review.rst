@@ -54,7 +54,7 @@ The plan was reviewed before design work by working concrete cases through it, a
      - moderate
      - 150 mV of degeneration, one resistor per device.
      - match bench, 30 samples, each cell's current
-     - yes, CI on the extracted core: 0.029 and 0.057 dB worst over the corners. The 300-sample run is not run yet
+     - yes, CI on the extracted core: 0.024 and 0.049 dB at typical, the rows' corner. The 300-sample run is not run yet
    * - R8
      - The MIM-bypassed emitter gives a negative base resistance below the band, and a cell's S11 exceeds 1 at 3 and 12 GHz.
      - moderate
@@ -120,13 +120,13 @@ The plan was reviewed before design work by working concrete cases through it, a
      - serious
      - Text labels in the core's top cell on the twelve gate and joined nodes of each bank and the sixteen emitters. The decks probe those labelled names.
      - fault_layout (a DC block drawn too small, so the input is open), caught by s21_low
-     - yes, CI: caught. Tried once by hand at slow and fast: s21_low_db moved from 7.58 to -39.8 dB (slow) and every probe resolved
+     - yes, CI: caught on the redrawn core, s21_low_db -23.81 dB at slow against 6.96 dB without the fault. On the first drawing a run by hand at slow and fast resolved every probe under the fault
    * - C5
      - Magic writes rppd without EXTBlock, so the kit deck and LVS do not see the resistors.
      - serious
      - ``make layout`` adds EXTBlock around every rppd in a KLayout step (``layout/extblock.py``).
      - drc and lvs of ``signoff/arl_core.toml``
-     - yes, CI: DRC clean, LVS matches 127 devices with all 63 rppd
+     - yes, CI: DRC clean, LVS matches 131 devices with all 64 rppd
    * - C6
      - The two hybrid stretch rows came from one netlist with two copies of one bank.
      - moderate
@@ -210,15 +210,15 @@ Each fault is a patch that the faults check of ``signoff run signoff/arlbalanced
    * - fault_circuit
      - The output hybrid is wired with its through and coupled ports swapped.
      - s21_low
-     - -14.74 to -11.73 dB over the four corners
+     - -21.64 to -14.12 dB over the four corners
    * - fault_layout
      - A DC block is drawn too small for its input strap, so the cell input is open.
      - s21_low
-     - -39.83 to -35.45 dB
+     - -23.81 to -19.05 dB
    * - fault_circuit_model
      - Cell B's input L-section is instantiated with its ports swapped in arl_driver. The model figure that moves is model.gain_error_db, because the model cells are fitted from cell A and its matching.
      - model_gain
-     - model.gain_error_db 1.33 to 1.48 dB, against 0.26 to 0.44 dB without the patch
+     - model.gain_error_db 1.17 to 1.48 dB, against 0.31 to 0.48 dB without the patch
    * - fault_logic
      - The register resets to 101, so bit 2 is held at 1 after reset.
      - logic_bench

@@ -15,42 +15,44 @@ ArlBalanced-driver is a balanced driver amplifier for the transmit chain of a 5G
 
 ## Results
 
-The core (both cells, the bias and both switch banks) is drawn in Magic and extracted with capacitance only. The series R and L of its feeds and emitter returns and every mutual between them, which that extraction can't see, are computed from the drawn geometry by `make returns` into `spice/arl_parasitics.spice`, which sits outside the core in arl_driver and in every bench, and every bench feeds iref from a kit PMOS mirror off vdd. Every figure below is from `signoff run signoff/arlbalanced.toml` and `signoff run signoff/arl_core.toml` as run by `.ci/run`. The circuit rows are on the extracted core with that parasitic model (tagged extracted + model of wiring below), with arl_term, the matching, the hybrids and the kit gate inverters from their netlists. The rows marked model come from the Verilog-A model driver, fitted at each corner from the extracted core, and the register's rows from its RTL in Icarus and from the kit's OpenROAD flow. Worst is the worst over the four corners (typical, slow, slow_cold, fast) unless a corner is named. The [datasheet](doc/datasheet.md) (`make datasheet`) holds every row with its source and run, the main curves and the code table.
+The core (both cells, the bias and both switch banks) is drawn in Magic and extracted with capacitance only. The series R and L of its feeds and emitter returns and every mutual between them, which that extraction can't see, are computed from the drawn geometry by `make returns` into `spice/arl_parasitics.spice`, which sits outside the core in arl_driver and in every bench, and every bench feeds iref from a kit PMOS mirror off vdd. Every figure below is from `signoff run signoff/arlbalanced.toml` and `signoff run signoff/arl_core.toml` as run by `.ci/run`. The rows tagged extracted are on the extracted core with that parasitic model, with arl_term, the matching, the hybrids and the kit gate inverters from their netlists. The rows marked model come from the Verilog-A model driver, fitted at each corner from the extracted core, and the register's rows from its RTL in Icarus and from the kit's OpenROAD flow. Worst is the worst over the four corners (typical, slow, slow_cold, fast) unless a corner is named. The [datasheet](doc/datasheet.md) (`make datasheet`) holds every row with its source and run, the main curves and the code table.
 
-| row | limit | worst | at |
-|---|---|---|---|
-| S21 at 28.5 GHz, code 001 | at least 6 dB | 7.58 dB | slow |
-| S21 at 32.5 GHz, code 101 | at least 6 dB | 7.78 dB | slow |
-| S21 spread, 27 to 30 GHz | at most 1.5 dB | 0.17 dB | slow |
-| S21 spread, 31 to 34 GHz | at most 1.5 dB | 0.92 dB | slow_cold |
-| S11, 27 to 30 GHz | at most -10 dB | -15.4 dB | fast |
-| S11, 31 to 34 GHz | at most -10 dB | -13.0 dB | fast |
-| cell-input phase error, 27 to 30 GHz | at most 8 deg | 5.5 deg | slow |
-| cell-input phase error, 31 to 34 GHz | at most 8 deg | 5.4 deg | slow |
-| cell-input imbalance, 27 to 30 GHz | at most 1 dB | 0.51 dB | slow_cold |
-| cell-input imbalance, 31 to 34 GHz | at most 1 dB | 0.66 dB | fast |
-| cell gain difference, sigma of 30 samples, 28.5 GHz | at most 0.3 dB | 0.029 dB | typical |
-| cell gain difference, sigma of 30 samples, 32.5 GHz | at most 0.3 dB | 0.051 dB | typical |
-| Rollett K, 1 to 60 GHz, all codes | above 1 | 1.77 | slow_cold |
-| Rollett delta, 1 to 60 GHz, all codes | below 1 | 0.85 | fast |
-| supply power, idle | at most 30 mW | 21.96 mW | typical |
-| tone gain after the register loads each code | at least 6 dB | 9.44 dB typical, 7.53 dB worst | slow |
-| model centre gain against the transistors (model) | at most 0.7 dB | 0.44 dB | slow |
-| register testbench and reset test, failed checks (RTL, Icarus) | 0 | 0 | no corner |
-| register outputs unknown after reset (RTL, Icarus) | 0 | 0 | no corner |
-| register setup slack, 5 % derate (routed, OpenROAD) | at least 0 ns | 5.10 ns | slow and fast Liberty |
-| register hold slack, 5 % derate (routed, OpenROAD) | at least 0 ns | 0.12 ns | slow and fast Liberty |
-| register route violations (routed, OpenROAD) | 0 | 0 | no corner |
-| output P1dB from the model (stretch, model) | at least 2 dBm | 4.44 dBm | slow |
-| one core cell alone, Rollett K, 1 to 60 GHz | above 1 | 1.196 | fast |
-| one core cell alone, Rollett delta, 1 to 60 GHz | below 1 | 0.861 | fast |
-| hybrid loss beyond the split (stretch) | at most 2 dB | 1.10 dB | slow |
-| hybrid equal split at code 001 | 28 to 29 GHz | 28.31 to 28.74 GHz | all corners |
-| hybrid equal split at code 101 | 32 to 33 GHz | 32.26 to 32.73 GHz | all corners |
+| row | limit | worst | at | source |
+|---|---|---|---|---|
+| S21 at 28.5 GHz, code 001 | at least 6 dB | 6.96 dB | slow | extracted with the parasitic model |
+| S21 at 32.5 GHz, code 101 | at least 6 dB | 6.14 dB | slow | extracted with the parasitic model |
+| S21 spread, 27 to 30 GHz | at most 1.5 dB | 0.56 dB | slow_cold | extracted with the parasitic model |
+| S21 spread, 31 to 34 GHz | at most 1.5 dB | 1.32 dB | slow | extracted with the parasitic model |
+| S11, 27 to 30 GHz | at most -10 dB | -15.5 dB | slow | extracted with the parasitic model |
+| S11, 31 to 34 GHz | at most -10 dB | -11.0 dB | slow | extracted with the parasitic model |
+| cell-input phase error, 27 to 30 GHz | at most 8 deg | **17.7 deg, missed (pending)** | fast | extracted with the parasitic model |
+| cell-input phase error, 31 to 34 GHz | at most 8 deg | **13.3 deg, missed (pending)** | fast | extracted with the parasitic model |
+| cell-input imbalance, 27 to 30 GHz | at most 1 dB | **2.13 dB, missed (pending)** | fast | extracted with the parasitic model |
+| cell-input imbalance, 31 to 34 GHz | at most 1 dB | **4.43 dB, missed (pending)** | fast | extracted with the parasitic model |
+| cell gain difference, sigma of 30 samples, 28.5 GHz | at most 0.3 dB | 0.024 dB | typical | extracted with the parasitic model |
+| cell gain difference, sigma of 30 samples, 32.5 GHz | at most 0.3 dB | 0.049 dB | typical | extracted with the parasitic model |
+| Rollett K, 1 to 60 GHz, all codes | above 1 | 3.10 | fast | extracted with the parasitic model |
+| Rollett delta, 1 to 60 GHz, all codes | below 1 | 0.86 | fast | extracted with the parasitic model |
+| supply power, idle | at most 30 mW | 21.69 mW | typical | extracted with the parasitic model |
+| tone gain after the register loads each code | at least 6 dB | 7.81 dB typical, 6.04 dB worst | slow | extracted with the parasitic model, register from kit cells |
+| model centre gain against the transistors | at most 0.7 dB | 0.48 dB | slow | model |
+| register testbench and reset test, failed checks | 0 | 0 | no corner | RTL, Icarus |
+| register outputs unknown after reset | 0 | 0 | no corner | RTL, Icarus |
+| register setup slack, 5 % derate | at least 0 ns | 5.10 ns | slow and fast Liberty | routed, OpenROAD |
+| register hold slack, 5 % derate | at least 0 ns | 0.12 ns | slow and fast Liberty | routed, OpenROAD |
+| register route violations | 0 | 0 | no corner | routed, OpenROAD |
+| output P1dB (stretch) | at least 2 dBm | 4.69 dBm | slow | model |
+| one core cell alone, Rollett K, 1 to 60 GHz | above 1 | 1.403 | fast | extracted with the parasitic model |
+| one core cell alone, Rollett delta, 1 to 60 GHz | below 1 | 0.875 | fast | extracted with the parasitic model |
+| hybrid loss beyond the split (stretch) | at most 2 dB | 1.10 dB | slow | extracted banks |
+| hybrid equal split at code 001 | 28 to 29 GHz | 28.31 to 28.74 GHz | all corners | extracted banks |
+| hybrid equal split at code 101 | 32 to 33 GHz | 32.27 to 32.73 GHz | all corners | extracted banks |
+| iref pin under vdd, idle after a supply ramp | at least 0.25 V | 0.424 V | slow_cold | extracted with the parasitic model |
+| reference and cell currents against an ideal 0.3 mA reference | at most 5 % | 0.85 % | slow_cold | extracted with the parasitic model |
 
-The core passes DRC with the kit deck and matches its schematic in LVS (127 devices, 63 of them rppd, and 36 ports). Both configurations end in SIGNOFF PASS, and `signoff/pending` is empty. The four planted faults are each caught: an output hybrid wired with its through and coupled ports swapped (S21 row), a DC block drawn too small for its input strap (S21 row), cell B's input matching instantiated with its ports swapped, which the model fitted from cell A does not see (model row), and a register that resets to 101 (logic row).
+The core passes DRC with the kit deck and matches its schematic in LVS (131 devices, 64 of them rppd, and 36 ports). `signoff/arl_core.toml` ends in SIGNOFF PASS. `signoff/arlbalanced.toml` ends in SIGNOFF OPEN: the four cell-input quadrature rows (in bold) miss their limits on the redrawn core with the parasitic model in place, and stay in `signoff/pending` with their best figures after three recorded retunes of the matching (doc/failures.md, "Drawn feeds and returns cost quadrature"). Every other row is met. The four planted faults are each caught: an output hybrid wired with its through and coupled ports swapped (S21 row), a DC block drawn too small for its input strap (S21 row), cell B's input matching instantiated with its ports swapped, which the model fitted from cell A does not see (model row), and a register that resets to 101 (logic row).
 
-The reference pin sits at 1.05 V at typical and 1.14 V at slow_cold, which is the compliance the 0.3 mA reference source must meet. The last two rows are the project's own. Three more crossings of process, passives, supply and temperature were run once outside CI on the extracted core (`doc/crossings.md`).
+The reference HBT's collector is the iref pin, and a loop drives the cells' base line from vdd, so the pin sits at 0.72 V at typical and at least 0.42 V under vdd at every corner; every bench feeds it from a kit PMOS mirror off vdd. The last two rows are the project's own. `make returns` prints every feed and return budget met except the 0.5 pH budget of the mutuals between the two cells, which is listed in `signoff/pending`. Three more crossings of process, passives, supply and temperature were run once outside CI on the extracted core (`doc/crossings.md`).
 
 ![arl_core as drawn](doc/plots/arl_core.png)
 

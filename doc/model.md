@@ -30,21 +30,21 @@ The model bench (`python -m arl.model.bench`, bench `model`) runs these fits at 
 
 ## Results
 
-All figures are from one `signoff sim` run of the model bench at the four corners (typical, slow, slow_cold, fast), on the extracted core. The gains are centre gains of the model driver and of the transistor driver. Each corner took about 40 s on one thread, with two corners running at once.
+All figures are from the model bench of the CI run (`signoff run signoff/arlbalanced.toml` as `.ci/run` runs it) at the four corners (typical, slow, slow_cold, fast), on the extracted core with the wiring model (spice/arl_parasitics.spice) and the PMOS reference source. The gains are centre gains of the model driver and of the transistor driver.
 
 | corner | model, 001 (dB) | transistors, 001 (dB) | model, 101 (dB) | transistors, 101 (dB) | gain_error_db | p1db_dbm (model) |
 |---|---|---|---|---|---|---|
-| typical | 9.224 | 9.487 | 9.205 | 9.574 | 0.368 | 6.24 |
-| slow | 7.168 | 7.582 | 7.342 | 7.777 | 0.436 | 4.44 |
-| slow_cold | 8.888 | 9.192 | 8.824 | 9.107 | 0.304 | 6.01 |
-| fast | 11.151 | 11.249 | 10.972 | 11.230 | 0.258 | 7.16 |
+| typical | 8.311 | 8.700 | 8.054 | 7.898 | 0.389 | 5.76 |
+| slow | 6.479 | 6.959 | 6.309 | 6.137 | 0.480 | 4.69 |
+| slow_cold | 7.914 | 8.289 | 7.619 | 7.387 | 0.375 | 5.32 |
+| fast | 10.239 | 10.548 | 9.922 | 9.789 | 0.308 | 7.01 |
 
 The fitted values at each corner are printed in the bench's command.log. At typical they are:
 
 | code | GHz | gm (mS) | g3 (mA/V^3) | rin (ohm) | rout (ohm) |
 |---|---|---|---|---|---|
-| 001 | 28.5 | 210.7 | 3045 | 30.6 | 44.4 |
-| 101 | 32.5 | 127.2 | 685 | 52.9 | 59.9 |
+| 001 | 28.5 | 127.7 | 839 | 39.4 | 69.9 |
+| 101 | 32.5 | 84.6 | 314 | 64.6 | 84.8 |
 
 | bit | Ron at 28.5 GHz (ohm) | Coff at 28.5 GHz (fF) | Ron at 32.5 GHz (ohm) | Coff at 32.5 GHz (fF) |
 |---|---|---|---|---|
@@ -63,9 +63,9 @@ The two banks fit alike to the digits shown. Ron rises to 32.5 ohm (bit 2) at sl
 The model is fitted for the centre gain and the compression at a code's own centre, and we use it for nothing else. It leaves out:
 
 - Phase. S21 of the model is real, so the model driver's phase and group delay mean nothing. The two cells are identical, so the sum at rf_out does not depend on it.
-- The port susceptances. Only the real part of each port admittance is kept, so the model's reflections lack the phase with which they meet the hybrid's own port mismatch. This and the missing reverse transmission are the likely reason that the model driver reads low at every corner. An earlier fit that kept \|S11\| and \|S22\| instead of the conductances, with the shared-node conductance still in the banks, read 0.54 dB (001) and 0.82 dB (101) low at typical, above the 0.7 dB row.
+- The port susceptances. Only the real part of each port admittance is kept, so the model's reflections lack the phase with which they meet the hybrid's own port mismatch. This and the missing reverse transmission are the likely reason that the model driver reads 0.31 to 0.48 dB low at code 001 and 0.13 to 0.23 dB high at code 101 in the CI run. An earlier fit that kept \|S11\| and \|S22\| instead of the conductances, with the shared-node conductance still in the banks, read 0.54 dB (001) and 0.82 dB (101) low at typical, above the 0.7 dB row.
 - Reverse transmission. S12 of the cell is about -20 dB and the model has none, so the model driver's S12, S22 and stability figures are not usable.
-- Frequency dependence between the fit points. gm, rin and rout are constants, so away from the fitted centre the model's S21 is flat. At typical the model driver fitted at 28.5 GHz reads 9.6 dB at 20 GHz, where the transistor driver reads 7.3 dB (`make model-curves`).
+- Frequency dependence between the fit points. gm, rin and rout are constants, so away from the fitted centre the model's S21 is flat. At typical the model driver fitted at 28.5 GHz reads 8.5 dB at 20 GHz, where the transistor driver reads 7.2 dB (`make model-curves` of the CI run's build).
 - Bias shift with drive. Each level of the power sweep lasts 12 periods (0.37 ns at 32.5 GHz), far shorter than the bias network's time constants. The fitted g3 therefore holds the bias fixed, and the model's P1dB is that of a short burst, not of a continuous tone.
 - Harmonics, AM-PM and memory. The output is a resistor at every frequency, so the harmonic terminations of the real matching are absent.
 - Cell B. Both model cells are fitted from cell A with its matching. A difference between the two cells, or between their matching in arl_driver, is invisible to the model, which is what the planted fault fault_circuit_model relies on.
@@ -73,4 +73,4 @@ The model is fitted for the centre gain and the compression at a code's own cent
 
 ## Planted fault
 
-`tests/faults/match_in_b_reversed.patch` instantiates cell B's input L-section in arl_driver with its ports swapped, so the shunt capacitor sits at the base. The transistor driver loses gain and the model does not see it. In the faults check of `signoff run`, with the patch applied, gain_error_db rose from 0.37 dB to 1.34 dB at typical and lay between 1.33 and 1.48 dB at the four corners, so the model_gain row caught it at every corner. The transistor driver's centre gains fell to 7.89 dB (001) and 7.86 dB (101) at typical.
+`tests/faults/match_in_b_reversed.patch` instantiates cell B's input L-section in arl_driver with its ports swapped, so the shunt capacitor sits at the base. The transistor driver loses gain and the model does not see it. In the faults check of the CI run, with the patch applied, gain_error_db rose from 0.39 dB to 1.32 dB at typical and lay between 1.17 and 1.48 dB at the four corners, so the model_gain row caught it at every corner. The transistor driver's centre gains fell to 7.38 dB (001) and 6.73 dB (101) at typical.
