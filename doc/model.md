@@ -54,7 +54,7 @@ The fitted values at each corner are printed in the bench's command.log. At typi
 
 The two banks fit alike to the digits shown. Ron rises to 32.5 ohm (bit 2) at slow and falls to 22.2 ohm at fast, while Coff stays within 0.6 fF of its typical value.
 
-`make model-sweep` runs the same fits for all eight codes at the four corners, each code at its own centre, and writes `doc/model_sweep.md` with the model and transistor gains, the model's P1dB and the compression curves. The model driver reads 0.08 to 0.51 dB below the transistor driver over every code and corner there. The cell's input 1 dB point from its fitted model lies within 0.8 dB of the extracted cell's own, at every code and corner.
+`make model-sweep` runs the same fits for all eight codes at the four corners, each code at its own centre, and writes `doc/model_sweep.md` with the model and transistor gains, the model's P1dB and the compression curves. In the run on the CI build, the model driver reads 0.27 to 0.53 dB below the transistor driver at the low range's codes and 0.01 to 0.49 dB above it at the high range's. The cell's input 1 dB point from its fitted model lies within 0.8 dB of the extracted cell's own, at every code and corner.
 
 `make model-curves` writes `build/model/curves/s21_typical.csv` (S21 of both drivers from 20 to 40 GHz at codes 001 and 101) and `build/model/curves/compression_typical.csv` (the model driver's power sweep at code 001, 28.5 GHz and code 101, 32.5 GHz) for the datasheet, from its own decks at typical.
 
