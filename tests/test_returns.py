@@ -96,3 +96,29 @@ def test_netlist_holds_the_computed_figures():
 
 def test_drawing_is_generated_from_the_model_geometry():
     assert (ROOT / "layout/arl_floorplan.tcl").read_text() == returns.floorplan_tcl()
+
+
+MATCHING_TEXT = """.subckt arl_match_in a b vss
+xc1 a vss cap_cmim w=8u l=8u
+xl1 a b ind_q15 l=170p
+.ends arl_match_in
+.subckt arl_match_out c d vdd vss
+xl1 c vdd ind_q15 l=0.175n
+xc1 c d cap_cmim w=14u l=14u
+.ends arl_match_out
+"""
+
+
+def test_budget_reads_the_matching_inductors():
+    found = returns.matching_inductors(MATCHING_TEXT)
+    assert found["base"] == pytest.approx(170e-12)
+    assert found["collector"] == pytest.approx(175e-12)
+
+
+@pytest.mark.parametrize("text, message", [
+    (MATCHING_TEXT.replace("xl1 a b ind_q15 l=170p\n", ""), "0 ind_q15"),
+    (MATCHING_TEXT.replace(".subckt arl_match_out", ".subckt arl_other"), "no subcircuit arl_match_out"),
+])
+def test_matching_without_its_inductor_fails(text, message):
+    with pytest.raises(ValueError, match=message):
+        returns.matching_inductors(text)

@@ -1,6 +1,7 @@
 """Inductance and resistance of the core's drawn feeds and emitter returns."""
 import argparse
 import math
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -32,7 +33,12 @@ GMD_RATIO = 0.2235
 # BUDGETS
 PORT_R_MAX = 1.0
 SPREAD_MAX = 0.10
-MATCH_L = {"base": 220e-12, "collector": 165e-12}   # arl_match_in l1, arl_match_out l1
+# Each feed's L is held under the matching inductor that absorbs it, read
+# from the matching's own netlist: xl1 of arl_match_in (base) and of
+# arl_match_out (collector).
+MATCHING = PROJECT / "spice/arl_match.spice"
+MATCH_SUBCKT = {"base": "arl_match_in", "collector": "arl_match_out"}
+SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "": 1.0}
 RETURN_L_MAX = 15e-12
 MUTUAL_MAX = 0.5e-12
 MUTUAL_NETLISTED = 0.05e-12
@@ -88,6 +94,22 @@ def bar(points, width, metals):
     """Bars along a polyline of (x, y) corners."""
     return [Bar(x1, y1, x2, y2, width, tuple(metals.split()))
             for (x1, y1), (x2, y2) in zip(points, points[1:])]
+
+
+def matching_inductors(text):
+    """The series or feed inductor xl1 of each matching subcircuit, in H, by feed kind."""
+    found = {}
+    for kind, name in MATCH_SUBCKT.items():
+        body = re.search(rf"^\.subckt\s+{name}\b(.*?)^\.ends", text, re.M | re.S | re.I)
+        if body is None:
+            raise ValueError(f"the matching netlist has no subcircuit {name}")
+        values = re.findall(r"^xl1\s.*\bind_q15\s+l=([0-9.]+(?:e[+-]?[0-9]+)?)([fpnu]?)\s*$",
+                            body.group(1), re.M | re.I)
+        if len(values) != 1:
+            raise ValueError(f"{name} holds {len(values)} ind_q15 inductors named xl1, expected one")
+        number, unit = values[0]
+        found[kind] = float(number) * SPICE_SCALE[unit.lower()]
+    return found
 
 
 # INDUCTANCE
@@ -454,7 +476,7 @@ def verdict(ok):
     return "met" if ok else "NOT MET"
 
 
-def report(figures, mutual, out=sys.stdout):
+def report(figures, mutual, match_l, out=sys.stdout):
     print("FEEDS AND RETURNS (drawn geometry, Grover's bar formulas)", file=out)
     for name, f in figures.items():
         r_spread = max(spread(f["finger_r"]), spread(f["path_r"]))
@@ -466,7 +488,7 @@ def report(figures, mutual, out=sys.stdout):
         if f["kind"] == "return":
             print(f"  return L at most {RETURN_L_MAX * 1e12:.0f} pH: {verdict(f['l'] <= RETURN_L_MAX)}", file=out)
             continue
-        limit = MATCH_L[f["kind"]]
+        limit = match_l[f["kind"]]
         print(f"  port R at most {PORT_R_MAX:.0f} ohm: {verdict(f['r'] <= PORT_R_MAX)}", file=out)
         print(f"  L under the matching's {limit * 1e12:.0f} pH: {verdict(f['l'] < limit)}", file=out)
         print(f"  finger spread R {r_spread:.1%}, L {l_spread:.1%}, at most {SPREAD_MAX:.0%}: "
@@ -513,7 +535,7 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=NETLIST)
     args = parser.parse_args(argv)
     figures, mutual = model()
-    report(figures, mutual)
+    report(figures, mutual, matching_inductors(MATCHING.read_text()))
     args.out.write_text(netlist(figures, mutual))
     TCL.write_text(floorplan_tcl())
     print(f"wrote {TCL.relative_to(PROJECT)}")
