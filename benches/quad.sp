@@ -1,5 +1,7 @@
 quadrature and amplitude balance at the cell inputs, nominal codes
 .include benches/driver_fixture.spice
+.include spice/arl_core.spice
+.include benches/cells_fixture.spice
 vsource source 0 dc 0 ac 1
 rsource source rf_in 50
 rload rf_out 0 50
@@ -34,6 +36,22 @@ foreach code 001 101
   let imbalance = vecmax(abs(db(ratio)))
   set phase_$code = "$&phase_error"
   set imbalance_$code = "$&imbalance"
+
+  * CELL REFLECTION AT THE HYBRID PORTS
+  * Each cell with its matching and wiring, the other ports in 50 ohm
+  if $code = 001
+    sp lin 13 27e9 30e9
+  else
+    sp lin 13 31e9 34e9
+  end
+  let gamma_a = vecmax(mag(s_1_1))
+  let gamma_b = vecmax(mag(s_3_3))
+  let reverse_a = vecmax(db(s_2_1*s_1_2))
+  let reverse_b = vecmax(db(s_4_3*s_3_4))
+  set gamma_a_$code = "$&gamma_a"
+  set gamma_b_$code = "$&gamma_b"
+  set reverse_a_$code = "$&reverse_a"
+  set reverse_b_$code = "$&reverse_b"
 end
 
 let phase_error_low_deg = $phase_001
@@ -44,5 +62,26 @@ print phase_error_low_deg
 print phase_error_high_deg
 print imbalance_low_db
 print imbalance_high_db
+
+let gamma_a_low = $gamma_a_001
+let gamma_b_low = $gamma_b_001
+let gamma_a_high = $gamma_a_101
+let gamma_b_high = $gamma_b_101
+let gamma_low = max(gamma_a_low, gamma_b_low)
+let gamma_high = max(gamma_a_high, gamma_b_high)
+let reverse_a_low_db = $reverse_a_001
+let reverse_b_low_db = $reverse_b_001
+let reverse_a_high_db = $reverse_a_101
+let reverse_b_high_db = $reverse_b_101
+print gamma_a_low
+print gamma_b_low
+print gamma_a_high
+print gamma_b_high
+print gamma_low
+print gamma_high
+print reverse_a_low_db
+print reverse_b_low_db
+print reverse_a_high_db
+print reverse_b_high_db
 .endc
 .end
