@@ -94,20 +94,65 @@ def test_range_step_is_not_a_binary_weight(design):
     assert strips[2] / strips[0] > 4.5
 
 
-def test_floating_set_tunes_the_odd_mode(design):
-    # A joined pair floated removes line-to-line capacitance, which is where
-    # the odd mode is. A set that grounds strips alone changes both modes
-    # equally; this one changes the even mode less than the modal ratio
-    # (1 - k) / (1 + k) of a homogeneous coupler.
+def test_modal_capacitance_without_strips_by_hand(design):
+    # With no strips, the even node holds its line to ground capacitance and
+    # the odd node that plus twice the line to line capacitance.
+    circuit = design.circuit()
+    for name in circuit.values:
+        if name.startswith("cs"):
+            circuit.values[name] = 0.0
+    even, odd = circuit.modal_capacitance(0b000)
+    v = circuit.values
+    assert even == pytest.approx(v["cg1"], rel=1e-6)
+    assert odd == pytest.approx(v["cg1"] + 2 * v["cm13"], rel=1e-6)
+
+
+def test_joined_pairs_tune_the_odd_mode(design):
+    # A joined pair grounds its strips for the odd mode only, so without a
+    # capacitor at its shared node the even mode moves less than the modal
+    # ratio (1 - k) / (1 + k) asks.
+    circuit = design.circuit()
     ratio = (1 - design.k) / (1 + design.k)
-    for s in design.sets:
-        width = coupler.SWITCH_WIDTH[s.bit]
-        on = coupler.set_capacitance(s.strip, s.sub, width, True)
-        off = coupler.set_capacitance(s.strip, s.sub, width, False)
-        odd_change = on[1] - off[1]
-        even_change = on[0] - off[0]
-        assert odd_change > 0
-        assert abs(even_change) < ratio * odd_change
+    for bit in coupler.BITS:
+        assert circuit.shared[bit] == 0.0
+        even, odd = circuit.bit_change(bit)
+        assert odd > 0
+        assert 0 < even < ratio * odd
+
+
+def test_in_step_shared_capacitor_holds_the_modal_ratio(design):
+    circuit = design.circuit()
+    k = design.k
+    for bit in coupler.BITS:
+        shared = coupler.in_step_shared(circuit, bit)
+        assert shared is not None and shared > 0
+        assert circuit.shared[bit] == 0.0  # left as drawn
+        circuit.shared[bit] = shared
+        even, odd = circuit.bit_change(bit)
+        assert (1 + k) * even == pytest.approx((1 - k) * odd, rel=1e-6)
+        circuit.shared[bit] = 0.0
+
+
+def test_shared_capacitor_loads_the_even_mode_only(design):
+    circuit = design.circuit()
+    before = circuit.modal_capacitance(0b001)
+    circuit.shared[2] = 20e-15
+    after = circuit.modal_capacitance(0b001)
+    assert after[0] > before[0] + 1e-15
+    assert after[1] == pytest.approx(before[1], rel=1e-3)
+
+
+def test_modal_centres_are_equation_9(design):
+    circuit = design.circuit()
+    k = design.k
+    ratio = math.sqrt((1 + k) / (1 - k))
+    for code in range(8):
+        even, odd = circuit.modal_capacitance(code)
+        f_even, f_odd = circuit.modal_centres(code)
+        assert f_even == pytest.approx(coupler.centre_frequency(circuit.values["la"], even * ratio, k), rel=1e-9)
+        assert f_odd == pytest.approx(coupler.centre_frequency(circuit.values["la"], odd / ratio, k), rel=1e-9)
+        # the two coincide exactly where (1 + k) Ce = (1 - k) Co
+        assert (f_even / f_odd) ** 2 == pytest.approx((1 - k) * odd / ((1 + k) * even), rel=1e-9)
 
 
 def test_netlist_has_twelve_strip_sets(design):
@@ -175,12 +220,9 @@ def test_report_holds_the_netlisted_values(default_run):
     assert plate + fringe == pytest.approx(line_to_line, abs=0.01)
     assert number(r"line to ground: (\S+) fF", report)[0] == pytest.approx(v["cg1"] * 1e15, abs=0.005)
 
-    strips = {"even": 0.0, "odd": 0.0}
-    for bit in coupler.BITS:
-        width = coupler.SWITCH_WIDTH[bit]
-        even, odd = coupler.set_capacitance(v[f"cs{bit}_1"], v[f"csub{bit}_1"], width, not (0b001 >> bit) & 1)
-        strips["even"] += even
-        strips["odd"] += odd
+    circuit = coupler.read_netlist(text)
+    even_strips, odd_strips = circuit.strips(0b001)
+    strips = {"even": even_strips, "odd": odd_strips}
     lines = {"even": v["cg1"], "odd": v["cg1"] + 2 * v["cm13"]}
     ratio = {"even": math.sqrt((1 + k) / (1 - k)), "odd": math.sqrt((1 - k) / (1 + k))}
     for mode in ("even", "odd"):
@@ -190,6 +232,25 @@ def test_report_holds_the_netlisted_values(default_run):
         expected = [lines[mode] * 1e15, strips[mode] * 1e15, node * 1e15, total * 1e15]
         assert row[:4] == pytest.approx(expected, abs=0.005), mode
         assert row[4] == pytest.approx((2 - k) / (2 * math.pi * math.sqrt(2 * v["la"] * total)) / 1e9, abs=0.005)
+
+
+def test_report_prints_both_modal_centres_of_every_code(default_run):
+    _, text, report = default_run
+    circuit = coupler.read_netlist(text)
+    for code in range(8):
+        row = number(rf"^ {code:03b}\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)$", report)
+        even, odd = circuit.modal_capacitance(code)
+        f_even, f_odd = circuit.modal_centres(code)
+        assert row[0] == pytest.approx(coupler.planned(28.5e9, code) / 1e9, abs=0.005)
+        assert row[1:4] == pytest.approx([f_even / 1e9, f_odd / 1e9, odd / even], abs=0.005)
+
+
+def test_report_prints_the_range_figures(default_run):
+    _, text, report = default_run
+    circuit = coupler.read_netlist(text)
+    for code, (low, high) in coupler.RANGES.items():
+        row = number(rf"^ {code:03b}\s+\d+ to \d+\s+(\S+)\s+(\S+)\s+(\S+)$", report)
+        assert row == pytest.approx(coupler.range_figures(circuit, code, low * 28.5e9, high * 28.5e9), abs=0.005)
 
 
 def test_missized_capacitance_fails_the_check(design, monkeypatch, capsys, tmp_path):

@@ -1,8 +1,9 @@
 import argparse
+import cmath
 import math
 import re
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -43,6 +44,14 @@ OFF_ACROSS_PER_WIDTH = 1.0e-9
 SUB_RATIO = 0.3  # strip to substrate over strip to line, TopMetal1 under TopMetal2
 BUS_CAP = 2e-15  # strip to the switch
 SHARED_CAP = 4e-15  # shared node of two switches, to ground
+# Capacitor from each pair's shared node to vss, as drawn in arl_swbank: none.
+# An on pair then grounds its strips for the odd mode only, and the even mode
+# sees each strip through the shared node's own capacitance. A capacitor here
+# would add even-mode capacitance to each bit's change (see in_step_shared and
+# the report), but every strip, floating or not, already loads the even mode
+# beyond what equal modal phase allows, so the four-port isolates worse with
+# one (doc/failures.md, "Hybrids that isolate").
+SHARED_MIM = {2: 0.0, 1: 0.0, 0: 0.0}
 GROUND_PATH = 20e-12  # strip to switch
 # Switch widths as drawn in arl_swbank. They were sized for a strip branch Q
 # of about 4 (range) and 3 (fine) at 30 GHz, where the four-port's loss is
@@ -72,6 +81,8 @@ CODE_PLAN = {
     0b100: 32.0 / 28.5, 0b101: 32.5 / 28.5, 0b110: 33.0 / 28.5, 0b111: 33.5 / 28.5,
 }
 SPLIT_TOLERANCE = 0.01  # nominal equal split from F0, relative
+# The ranges that the specification holds at each nominal code, relative to F0
+RANGES = {0b001: (27.0 / 28.5, 30.0 / 28.5), 0b101: (31.0 / 28.5, 34.0 / 28.5)}
 
 
 def planned(f0, code):
@@ -228,17 +239,6 @@ def branch_q(strip, width):
     return width / (RON_WIDTH * 2 * math.pi * Q_FREQUENCY * strip)
 
 
-def set_capacitance(strip, sub, width, grounded):
-    """Capacitance that one strip set adds at its line node, (even, odd)."""
-    shared = SHARED_CAP / 2
-    if grounded:
-        ground = sub + ON_GROUND_PER_WIDTH * width
-        return series(strip, ground + shared), strip
-    ground = sub + OFF_GROUND_PER_WIDTH * width
-    across = OFF_ACROSS_PER_WIDTH * width
-    return series(strip, ground + series(across, shared)), series(strip, ground + across)
-
-
 def grounded(code, bit):
     return not (code >> bit) & 1
 
@@ -249,28 +249,68 @@ class Circuit:
     f0: float
     z0: float
     values: dict  # element name: value, as in the netlist
+    shared: dict = field(default_factory=lambda: dict(SHARED_MIM))  # shared-node capacitor of each bit
 
     def strip(self, bit, node):
         strip, sub, _ = STRIP_NAMES[bit, node]
         return self.values[strip], self.values[sub]
 
-    def strips(self, code, node=1):
-        """Even and odd capacitance that the strip sets add at one line node."""
-        even = odd = 0.0
-        for bit in BITS:
-            strip, sub = self.strip(bit, node)
-            e, o = set_capacitance(strip, sub, SWITCH_WIDTH[bit], grounded(code, bit))
-            even += e
-            odd += o
-        return even, odd
+    def modal_capacitance(self, code, f=None):
+        """Even and odd capacitance at one line node, lines and strips.
 
-    def modal_capacitance(self, code, node=1):
-        """Even and odd capacitance at one line node, lines and strips."""
-        partner = {1: 3, 2: 4, 3: 1, 4: 2}[node]
-        mutual = self.values[f"cm{min(node, partner)}{max(node, partner)}"]
-        ground = self.values[f"cg{node}"]
-        even, odd = self.strips(code, node)
-        return ground + even, ground + 2 * mutual + odd
+        Each is the susceptance over omega that the shunt network (line to
+        ground and line to line capacitance, strips, switches and shared
+        nodes) presents at line node 1 when both lines are driven alike (even)
+        or opposite (odd), at F0 unless f is given. The switches' on
+        resistance and off capacitance enter as they are.
+        """
+        f = f or self.f0
+        y = node_admittance(self, code, f)
+        w = 2 * math.pi * f
+        return (y[0, 0] + y[0, 2]).imag / w, (y[0, 0] - y[0, 2]).imag / w
+
+    def strips(self, code):
+        """Even and odd capacitance that the strip sets add at one line node."""
+        even, odd = self.modal_capacitance(code)
+        return even - self.values["cg1"], odd - self.values["cg1"] - 2 * self.values["cm13"]
+
+    def bit_change(self, bit):
+        """Even and odd capacitance that grounding one bit's strips adds."""
+        floating = (1 << len(BITS)) - 1
+        on = self.modal_capacitance(floating & ~(1 << bit))
+        off = self.modal_capacitance(floating)
+        return on[0] - off[0], on[1] - off[1]
+
+    def modal_centres(self, code):
+        """Equation (9) for each mode, each node capacitance taken to Ctot."""
+        k = self.values["kab"]
+        ratio = math.sqrt((1 + k) / (1 - k))
+        even, odd = self.modal_capacitance(code)
+        return (centre_frequency(self.values["la"], even * ratio, k),
+                centre_frequency(self.values["la"], odd / ratio, k))
+
+
+def in_step_shared(circuit, bit):
+    """Capacitor from the shared nodes of one bit to vss that makes the bit's
+    change equal in modal phase, (1 + k) dCe = (1 - k) dCo; None where even
+    no capacitor reaches it."""
+    k = circuit.values["kab"]
+    saved = dict(circuit.shared)
+
+    def excess(shared):
+        circuit.shared[bit] = shared
+        even, odd = circuit.bit_change(bit)
+        return (1 + k) * even - (1 - k) * odd
+
+    try:
+        if excess(0.0) >= 0:
+            return 0.0
+        if excess(1e-12) < 0:
+            return None
+        return bisect(excess, 0.0, 1e-12)
+    finally:
+        circuit.shared.clear()
+        circuit.shared.update(saved)
 
 
 def line_resistance(inductance):
@@ -278,8 +318,12 @@ def line_resistance(inductance):
 
 
 # FOUR-PORT
-def four_port(circuit, code, f):
-    """S-matrix of the lumped coupler with its strip sets and switches, ports p1..p4."""
+def network(circuit, code, f, lines=True):
+    """Nodal admittance matrix of the coupler with its strip sets and switches.
+
+    Nodes 0 to 3 are the ports p1 to p4; without lines, only the shunt network
+    hangs on them.
+    """
     v = circuit.values
     w = 2 * math.pi * f
     nodes = 4 + 12 + 12 + 6  # line nodes, strips, switch pins, shared nodes
@@ -292,13 +336,14 @@ def four_port(circuit, code, f):
             y[a, b] -= admittance
             y[b, a] -= admittance
 
-    mutual = v["kab"] * math.sqrt(v["la"] * v["lb"])
-    z_lines = 1j * w * np.array([[v["la"], mutual], [mutual, v["lb"]]]) + np.diag([v["ra"], v["rb"]])
-    y_lines = np.linalg.inv(z_lines)
-    incidence = np.zeros((nodes, 2))
-    incidence[0, 0], incidence[1, 0] = 1, -1
-    incidence[2, 1], incidence[3, 1] = 1, -1
-    y += incidence @ y_lines @ incidence.T
+    if lines:
+        mutual = v["kab"] * math.sqrt(v["la"] * v["lb"])
+        z_lines = 1j * w * np.array([[v["la"], mutual], [mutual, v["lb"]]]) + np.diag([v["ra"], v["rb"]])
+        y_lines = np.linalg.inv(z_lines)
+        incidence = np.zeros((nodes, 2))
+        incidence[0, 0], incidence[1, 0] = 1, -1
+        incidence[2, 1], incidence[3, 1] = 1, -1
+        y += incidence @ y_lines @ incidence.T
     for node in range(4):
         branch(node, None, 1j * w * v[f"cg{node + 1}"])
     branch(0, 2, 1j * w * v["cm13"])
@@ -314,7 +359,7 @@ def four_port(circuit, code, f):
             across = 1j * w * OFF_ACROSS_PER_WIDTH * width
         for end, pair in enumerate(((0, 2), (1, 3))):
             mid = 28 + 2 * index + end
-            branch(mid, None, 1j * w * SHARED_CAP)
+            branch(mid, None, 1j * w * (SHARED_CAP + circuit.shared[bit]))
             for node in pair:
                 strip_node = 4 + 4 * index + node
                 pin = 16 + 4 * index + node
@@ -325,12 +370,36 @@ def four_port(circuit, code, f):
                 branch(strip_node, pin, 1 / (1j * w * path + line_resistance(path)))
                 branch(pin, None, 1j * w * ground)
                 branch(pin, mid, across)
+    return y
 
-    # Reduce to the four ports.
-    a, b = slice(0, 4), slice(4, nodes)
-    y_ports = y[a, a] - y[a, b] @ np.linalg.solve(y[b, b], y[b, a])
+
+def reduce_to_ports(y):
+    a, b = slice(0, 4), slice(4, len(y))
+    return y[a, a] - y[a, b] @ np.linalg.solve(y[b, b], y[b, a])
+
+
+def node_admittance(circuit, code, f):
+    """Admittance matrix of the shunt network alone at the four line nodes."""
+    return reduce_to_ports(network(circuit, code, f, lines=False))
+
+
+def four_port(circuit, code, f):
+    """S-matrix of the lumped coupler with its strip sets and switches, ports p1..p4."""
+    y_ports = reduce_to_ports(network(circuit, code, f))
     unit = np.eye(4)
     return (unit - circuit.z0 * y_ports) @ np.linalg.inv(unit + circuit.z0 * y_ports)
+
+
+def range_figures(circuit, code, low, high, points=31):
+    """Worst isolation (through to coupled and input to isolated port), split
+    amplitude and distance of the split phase from 90 deg across a range."""
+    isolation = amplitude = phase = -math.inf
+    for f in np.linspace(low, high, points):
+        s = four_port(circuit, code, f)
+        isolation = max(isolation, 20 * math.log10(max(abs(s[2, 1]), abs(s[3, 0]))))
+        amplitude = max(amplitude, abs(20 * math.log10(abs(s[1, 0]) / abs(s[2, 0]))))
+        phase = max(phase, abs(abs(math.degrees(cmath.phase(s[1, 0] / s[2, 0]))) - 90))
+    return isolation, amplitude, phase
 
 
 def split(circuit, code, f):
@@ -431,8 +500,8 @@ def fit_lines(d, c_even, c_odd):
     The over-coupled section splits equally at a second, higher frequency
     too, so the smallest line to line capacitance that gives a root is kept.
     """
-    even = sum(set_capacitance(s.strip, s.sub, SWITCH_WIDTH[s.bit], grounded(NOMINAL_CODE, s.bit))[0]
-               for s in d.sets)
+    d.line_ground = 0.0
+    even = d.circuit().strips(NOMINAL_CODE)[0]
     d.line_ground = max(c_even - even, LINE_GROUND_MIN)
     root = first_root(lambda m: split_at(d, NOMINAL_CODE, d.f0, line_mutual=m), 0.0, c_odd)
     if root is None or split_at(d, NOMINAL_CODE, d.f0, line_mutual=0.0) < 0:
@@ -568,24 +637,45 @@ def report(circuit, lines):
     out.append(f"equal split at code {NOMINAL_CODE:03b} in the netlisted four-port: {nominal / 1e9:.3f} GHz, "
                f"{100 * abs(nominal / circuit.f0 - 1):.2f} % from F0 (limit {100 * SPLIT_TOLERANCE:g} %)")
 
-    out += ["", "bit  strip_fF  switch_um  branch_Q  odd_change_fF  even_change_fF"]
+    # Equal phase in both modes needs (1 + k) Ce = (1 - k) Co at every code,
+    # so that each bit's change must hold the same ratio.
+    in_step = (1 + k) / (1 - k)
+    out += ["", "each bit's change when its strips are grounded, at F0 "
+            "(shared_fF: drawn capacitor from each pair's shared node to vss; "
+            "in_step_fF: the one that would make the change itself hold (1 + k) dCe = (1 - k) dCo)",
+            "bit  strip_fF  switch_um  branch_Q  odd_change_fF  even_change_fF  shared_fF  in_step_fF"]
     for bit in BITS:
-        strip, sub = circuit.strip(bit, 1)
+        strip, _ = circuit.strip(bit, 1)
         width = SWITCH_WIDTH[bit]
-        on = set_capacitance(strip, sub, width, True)
-        off = set_capacitance(strip, sub, width, False)
+        even_change, odd_change = circuit.bit_change(bit)
+        needed = in_step_shared(circuit, bit)
+        needed = "none" if needed is None else f"{needed * 1e15:.2f}"
         out.append(f"{bit:3d}  {strip * 1e15:8.2f}  {width * 1e6:9.1f}  {branch_q(strip, width):8.2f}  "
-                   f"{(on[1] - off[1]) * 1e15:13.2f}  {(on[0] - off[0]) * 1e15:14.2f}")
+                   f"{odd_change * 1e15:13.2f}  {even_change * 1e15:14.2f}  "
+                   f"{circuit.shared[bit] * 1e15:9.2f}  {needed:>10s}")
 
-    out += ["", f"modal centres scale with each mode's node capacitance from code {NOMINAL_CODE:03b} at F0",
-            "code  plan_GHz  even_GHz  odd_GHz  crossover_GHz"]
-    even_nominal, odd_nominal = circuit.modal_capacitance(NOMINAL_CODE)
+    out += ["", "modal centres, equation (9) of each mode at each code "
+            f"(they coincide where odd_over_even is (1 + k) / (1 - k) = {in_step:.2f})",
+            "code  plan_GHz  even_GHz  odd_GHz  odd_over_even  crossover_GHz"]
     for code in range(8):
         even, odd = circuit.modal_capacitance(code)
-        out.append(f" {code:03b}  {planned(circuit.f0, code) / 1e9:8.2f}  "
-                   f"{circuit.f0 * math.sqrt(even_nominal / even) / 1e9:8.2f}  "
-                   f"{circuit.f0 * math.sqrt(odd_nominal / odd) / 1e9:7.2f}  "
-                   f"{crossover(circuit, code) / 1e9:13.2f}")
+        f_even, f_odd = circuit.modal_centres(code)
+        out.append(f" {code:03b}  {planned(circuit.f0, code) / 1e9:8.2f}  {f_even / 1e9:8.2f}  "
+                   f"{f_odd / 1e9:7.2f}  {odd / even:13.2f}  {crossover(circuit, code) / 1e9:13.2f}")
+    floating = (1 << len(BITS)) - 1
+    even, odd = circuit.modal_capacitance(floating)
+    out.append(f"with every strip floating (code {floating:03b}) the even node holds {even * 1e15:.2f} fF, "
+               f"{circuit.strips(floating)[0] * 1e15:.2f} fF of it through the strips; equal modal phase "
+               f"with that code's odd node ({odd * 1e15:.2f} fF) allows {odd / in_step * 1e15:.2f} fF")
+
+    out += ["", "four-port across each range at its nominal code (isolation: worse of through to coupled "
+            "and input to isolated port)",
+            "code  range_GHz  isolation_dB  split_dB  phase_from_90_deg"]
+    for code, (low, high) in RANGES.items():
+        low, high = low * circuit.f0, high * circuit.f0
+        isolation, amplitude, phase = range_figures(circuit, code, low, high)
+        out.append(f" {code:03b}  {low / 1e9:4.0f} to {high / 1e9:2.0f}  {isolation:12.2f}  "
+                   f"{amplitude:8.2f}  {phase:17.2f}")
     return "\n".join(out) + "\n"
 
 
