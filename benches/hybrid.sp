@@ -13,6 +13,11 @@ v5 o2 0 dc 0 ac 1 portnum 5 z0 50
 v6 o3 0 dc 0 ac 1 portnum 6 z0 50
 xterm_out o4 0 arl_term
 
+* A THIRD TERMINATION, PORT 7
+* Its reflection is the return loss that both isolated ports see.
+v7 term_probe 0 dc 0 ac 1 portnum 7 z0 50
+xterm_probe term_probe 0 arl_term
+
 .control
 set num_threads=1
 
@@ -22,6 +27,8 @@ op
 let supply = v(vdd)
 set supply = "$&supply"
 set suffix = _ghz
+set db_suffix = _db
+set deg_suffix = _deg
 
 foreach code 000 001 010 011 100 101 110 111
   .include benches/set_code.ctl
@@ -73,7 +80,92 @@ foreach code 000 001 010 011 100 101 110 111
     set loss_high_in = "$&loss_high_in"
     set loss_high_out = "$&loss_high_out"
   end
+
+  * TERMINATION
+  * Worst return loss over both ranges, 27 to 34 GHz (points 70 to 140).
+  if $code = 001
+    let term_rl = -db(s_7_7)
+    let term_rl_db = vecmin(term_rl[70,140])
+    set term_rl_db = "$&term_rl_db"
+  end
+
+  * SPLIT AND ISOLATION ACROSS EACH RANGE AT ITS NOMINAL CODE
+  * Points 70 to 100 are 27 to 30 GHz and points 110 to 140 are 31 to 34 GHz.
+  * The split is taken into the 50 ohm ports at the through and coupled
+  * ports, and the isolation between through and coupled ports with the
+  * isolated port on its own termination.
+  let first = 0
+  if $code = 001
+    let first = 70
+    set range = low
+  end
+  if $code = 101
+    let first = 110
+    set range = high
+  end
+  if first > 0
+    let last = first + 30
+    let amp_in = abs(db(s_2_1) - db(s_3_1))
+    let amp_out = abs(db(s_5_4) - db(s_6_4))
+    let phase_in = abs(abs(180/pi*ph(s_2_1/s_3_1)) - 90)
+    let phase_out = abs(abs(180/pi*ph(s_5_4/s_6_4)) - 90)
+    let thru_in = db(s_3_2)
+    let thru_out = db(s_6_5)
+    let amp_in_db = vecmax(amp_in[first,last])
+    let amp_out_db = vecmax(amp_out[first,last])
+    let phase_in_deg = vecmax(phase_in[first,last])
+    let phase_out_deg = vecmax(phase_out[first,last])
+    let thru_in_db = vecmax(thru_in[first,last])
+    let thru_out_db = vecmax(thru_out[first,last])
+    echo split_amp_in_$range$db_suffix = $&amp_in_db
+    echo split_amp_out_$range$db_suffix = $&amp_out_db
+    echo split_phase_in_$range$deg_suffix = $&phase_in_deg
+    echo split_phase_out_$range$deg_suffix = $&phase_out_deg
+    echo thru_to_coupled_in_$range$db_suffix = $&thru_in_db
+    echo thru_to_coupled_out_$range$db_suffix = $&thru_out_db
+    set thru_in_db = "$&thru_in_db"
+    set thru_out_db = "$&thru_out_db"
+
+    * Input to isolated port: each hybrid driven alone at its input from 1 V
+    * behind 50 ohm, so twice the voltage on its termination is the wave that
+    * reaches it (S41 for a 50 ohm termination).
+    let start = 20e9 + 0.1e9*first
+    let stop = start + 3e9
+    set start = "$&start"
+    set stop = "$&stop"
+    alter v2 ac = 0
+    alter v3 ac = 0
+    alter v4 ac = 0
+    alter v5 ac = 0
+    alter v6 ac = 0
+    alter v7 ac = 0
+    ac lin 31 $start $stop
+    let iso_in_db = vecmax(db(2*v(i4)))
+    echo input_to_isolated_in_$range$db_suffix = $&iso_in_db
+    let worst = vector(2)
+    let worst[0] = $thru_in_db
+    let worst[1] = iso_in_db
+    let isolation = vecmax(worst)
+    echo isolation_in_$range$db_suffix = $&isolation
+    alter v1 ac = 0
+    alter v4 ac = 1
+    ac lin 31 $start $stop
+    let iso_out_db = vecmax(db(2*v(o4)))
+    echo input_to_isolated_out_$range$db_suffix = $&iso_out_db
+    let worst = vector(2)
+    let worst[0] = $thru_out_db
+    let worst[1] = iso_out_db
+    let isolation = vecmax(worst)
+    echo isolation_out_$range$db_suffix = $&isolation
+    alter v1 ac = 1
+    alter v2 ac = 1
+    alter v3 ac = 1
+    alter v5 ac = 1
+    alter v6 ac = 1
+    alter v7 ac = 1
+  end
 end
+echo term_return_loss_db = $term_rl_db
 
 let loss_in = vector(2)
 let loss_in[0] = $loss_low_in
