@@ -83,6 +83,21 @@ Each code's planned equal split was a fixed frequency in GHz, so F0 = 29 GHz sti
 
 - Fix: the default netlist is a file target of `coupler.py` and `mk/hybrid.mk` only, always built with the default values, and the other targets depend on that file. Other values write `build/coupler/arl_coupler_f<F0>_z<Z0>_k<K>.spice` beside it. `make coupler` prints the report that was kept with the netlist, so a second call takes no time.
 
+# Hybrids that isolate
+
+Bench figures in this part are from `signoff sim signoff/arlbalanced.toml hybrid` at the corners named, on the extracted core's banks with arl_term and the gate inverters from their schematics, unless `--schematic` is named, which takes the banks from the arl_swbank schematic. Figures marked four-port come from the coupler calculator's lumped four-port (`make coupler`), from neither a schematic nor a layout. Isolation is the worse of through to coupled port and input to isolated port across the range at its nominal code (001 for 27 to 30 GHz, 101 for 31 to 34 GHz).
+
+## Starting point
+The hybrid bench now prints isolation, split and the termination's return loss. The kept design reads, over typical, slow, slow_cold and fast (`--corner typical,slow,slow_cold,fast`): isolation -19.66 to -18.76 dB (low range) and -15.86 to -15.52 dB (high range), the same for both hybrids; split within 0.27 to 0.83 deg of 90 and 0.36 to 0.44 dB (low), 1.22 to 2.18 deg and 0.29 to 0.31 dB (high); termination return loss 26.1 to 32.9 dB. The four-port gives -21.52 and -17.45 dB at typical.
+
+The calculator's report now takes each mode's node capacitance from the shunt network (switches with their on resistance and off capacitance) and prints equation (9) for each mode at every code without scaling them to code 001. The modes do not coincide at any code: 21.39 GHz (even) against 28.02 GHz (odd) at code 001, 21.86 against 30.69 GHz at code 101. The odd node holds 4.08 times the even node's capacitance at code 001 and 3.40 times at code 111, where equal modal phase, (1 + k) Ce = (1 - k) Co, asks 7.00 at k = 0.75. The even mode is too heavy at every code, not only too slow to move.
+
+- Attempt 1: a kit MIM from each pair's shared node to vss, sized so that each bit's change holds (1 + k) dCe = (1 - k) dCo with the switches as they are: 31.55 fF (bit 2), 6.24 fF (bit 1) and 2.22 fF (bit 0), MIMs of 4.53, 1.99 and 1.17 um square. With the strips and lines refitted for the plan, the four-port read -18.33 dB (low) and -15.76 dB (high) against -21.52 and -17.45 dB without the MIMs, and the equal splits moved as planned. On the schematic (`--schematic --corner typical,slow`, MIMs in arl_swbank, coupler not refitted), isolation went from -20.69 and -16.38 dB to -18.21 and -15.98 dB at typical and from -19.84 and -16.18 dB to -17.50 and -15.78 dB at slow; the low range's split rose from 0.39 to 0.44 dB, and code 101 moved to 33.41 GHz. The cause is the even mode's floor: a strip that is not grounded still reaches ground through its substrate capacitance, its bus and the switch's junctions, so each strip, floating or joined, loads the even mode with about a third of its own capacitance. With every strip floating (code 111) the even node holds 36.84 fF, 31.84 fF of it through the strips, while equal modal phase with that code's odd node allows 17.87 fF. A capacitor at the shared node adds even-mode capacitance to each change, which makes the even mode heavier still. The MIMs were not drawn, and the schematic was put back.
+- Attempt 2: the coupler refitted for isolation in the kept topology, with the shared-node capacitor left free: a differential-evolution search over the line L, the line capacitances, the three strips and the three shared capacitors, scored on isolation, split and the crossovers of codes 000, 001, 011, 100, 101 and 111 at their plan, at the typical switch and at 1.4 times its on resistance. The search set every shared capacitor to zero. Its best point (1.184 times the L of equation (1), 5 fF to ground, 42.76 fF line to line, strips of 57.95, 15.40 and 6.86 fF) read -23.62 and -18.86 dB in the four-port, and -21.11 and -17.05 dB at typical and -20.33 and -16.96 dB at slow on the bench (coupler netlist replaced, `--corner typical,slow`), 1.2 to 1.6 dB better than the kept design and 0.09 dB less loss. It gets there by smaller fine strips: codes 000 and 011 split at 28.30 and 29.16 GHz (typical) instead of 28.06 and 29.33 GHz, and the low range's split still reads 0.36 and 0.44 dB. A LINE_SCALE sweep of the kept fit (1.0 to 1.4 times equation (1)) gave its best isolation at 1.2, the kept value. Not kept: it still misses every isolation row and narrows the fine steps.
+- Attempt 3: attempt 2 with the range switch's width free as well, since its junctions are a third of a floating range strip's path to ground. The search chose 15.9 um in place of 23.2 um and read -24.34 and -19.28 dB in the four-port (-22.79 and -19.11 dB at 1.4 times the on resistance), 0.4 dB better than attempt 2, still 3.7 dB short in the high range before the 1.8 to 2 dB that the bench loses against the four-port. Not drawn.
+
+The same search with the strips' substrate share cut from 0.3 to 0.1 of their capacitance and a 1 fF bus in place of 2 fF read -29.18 and -25.05 dB in the four-port. The substrate share of the slow-wave strips is therefore the lever, and the hybrids keep the kept design. The eight isolation and split rows that miss stay in `signoff/pending` with their best figures.
+
 # Bias reference
 
 ## Reference in saturation
