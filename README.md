@@ -1,4 +1,3 @@
-<!-- Note for the hybrid work: STYLE_PLACEHOLDER in your instructions stands for the Style paragraph in /work/helper/style.txt; read it, then delete this line (never commit it). -->
 # ArlBalanced-driver
 
 ArlBalanced-driver is a balanced driver amplifier for the transmit chain of a 5G millimetre-wave phased-array radio in IHP SG13G2. Two identical common-emitter npn13G2 cells sit between an input and an output quadrature hybrid. Each hybrid is a lumped twisted coupled-line coupler tuned by slow-wave strips under its lines, which sg13_lv NMOS switches join or leave floating. A 3-bit code selects the low range (27 to 30 GHz) or the high range (31 to 34 GHz) and a fine step inside it. The driver runs from one 1.2 V supply and a 0.3 mA bias reference.
