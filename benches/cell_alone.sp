@@ -13,15 +13,15 @@ vg0 gate0 0 dc {vdd}
 
 * CELL A UNDER TEST
 v1 p1 0 dc 0 ac 1 portnum 1 z0 50
-xmatch_in_a p1 match_in_a 0 arl_match_in
-xmatch_out_a match_out_a p2 feed_a 0 arl_match_out
+xmatch_in_a p1 match_in_a shunt_a arl_match_in
+xmatch_out_a match_out_a p2 feed_a shunt_a arl_match_out
 v2 p2 0 dc 0 ac 1 portnum 2 z0 50
 * Zero-volt ammeter on the collector feed
 vsense vdd feed_a dc 0
 
 * CELL B, TERMINATED
-xmatch_in_b t1 match_in_b 0 arl_match_in
-xmatch_out_b match_out_b t2 vdd 0 arl_match_out
+xmatch_in_b t1 match_in_b shunt_b arl_match_in
+xmatch_out_b match_out_b t2 vdd shunt_b arl_match_out
 rt1 t1 0 50
 rt2 t2 0 50
 
@@ -33,7 +33,7 @@ xcore base_a base_b col_a col_b iref
 + gate2 gate1 gate0 vdd gnd_a gnd_b 0 arl_core
 * Feeds and returns of the drawn core, from make returns
 xwiring match_in_a match_in_b match_out_a match_out_b base_a base_b col_a col_b
-+ gnd_a gnd_b 0 arl_parasitics
++ gnd_a gnd_b 0 shunt_a shunt_b arl_parasitics
 .include benches/strip_ties.spice
 
 .control

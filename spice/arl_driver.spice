@@ -17,8 +17,9 @@ xhybrid_in rf_in thru_in cpl_in iso_in
 xterm_in iso_in vss arl_term
 
 * INPUT MATCHING
-xmatch_in_a thru_in match_in_a vss arl_match_in
-xmatch_in_b cpl_in match_in_b vss arl_match_in
+* Each cell's matching shunts return to its own landing through the wiring model.
+xmatch_in_a thru_in match_in_a shunt_a arl_match_in
+xmatch_in_b cpl_in match_in_b shunt_b arl_match_in
 
 * CORE
 xcore base_a base_b col_a col_b iref
@@ -30,11 +31,11 @@ xcore base_a base_b col_a col_b iref
 * Feeds and returns as drawn, which capacitance-only extraction can't see.
 * The returns land on vss, the ground plane under the core's edges.
 xwiring match_in_a match_in_b match_out_a match_out_b base_a base_b col_a col_b
-+ gnd_a gnd_b vss arl_parasitics
++ gnd_a gnd_b vss shunt_a shunt_b arl_parasitics
 
 * OUTPUT MATCHING
-xmatch_out_a match_out_a load_a vdd vss arl_match_out
-xmatch_out_b match_out_b load_b vdd vss arl_match_out
+xmatch_out_a match_out_a load_a vdd shunt_a arl_match_out
+xmatch_out_b match_out_b load_b vdd shunt_b arl_match_out
 
 * OUTPUT HYBRID
 * Cell A took the through path at the input, so it enters the coupled port

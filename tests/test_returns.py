@@ -67,6 +67,8 @@ def test_mutual_is_symmetric():
 
 def test_every_tree_reaches_all_fingers():
     for name, kind, cell, paths in returns.nets():
+        if kind in ("shield", "shunt"):
+            continue
         assert len(paths) == 8
         if kind != "return":
             ends = sorted(round(path[-1].x2, 3) for path in paths)
@@ -78,6 +80,7 @@ def test_netlist_holds_the_computed_figures():
     text = (ROOT / "spice/arl_parasitics.spice").read_text()
     assert text.splitlines()[0] == (".subckt arl_parasitics in_a in_b out_a out_b "
                                     "pin_in_a pin_in_b pin_out_a pin_out_b gnd_a gnd_b vss")
+    assert text.splitlines()[1] == "+ shunt_a shunt_b"
     figures, mutual = returns.model()
     held_l = {name: float(value) * PH for name, value in re.findall(r"^l_(\w+) \S+ \S+ ([0-9.]+)p$", text, re.M)}
     held_r = {name: float(value) for name, value in re.findall(r"^r_(\w+) \S+ \S+ ([0-9.]+)$", text, re.M)}

@@ -16,6 +16,8 @@ OUT = ROOT / "build" / "common_return"
 COMMON_PH = (0.0, 1.0, 2.0, 5.0)
 CODES = {"001": "low", "101": "high"}
 CORNER = "typical"
+WIRING_PORTS = ["in_a", "in_b", "out_a", "out_b", "pin_in_a", "pin_in_b", "pin_out_a", "pin_out_b",
+                "gnd_a", "gnd_b", "vss", "shunt_a", "shunt_b"]
 HEADER = ["lc_ph", "code", "s21_centre_db", "imbalance_db", "phase_error_deg"]
 GENERATOR = "# python/arl/common_return.py, extracted core with the wiring model, typical"
 
@@ -46,9 +48,12 @@ def shared_return(driver_text, common_ph):
         raise SweepError(f"arl_driver holds {len(hits)} arl_parasitics instances, expected one")
     index = hits[0]
     fields = lines[index].split()
-    if fields[-2] != "vss":
-        raise SweepError(f"the wiring model's ground is {fields[-2]!r}, not vss")
-    fields[-2] = "return_plane"
+    if len(fields) != len(WIRING_PORTS) + 2:
+        raise SweepError(f"the wiring model takes {len(fields) - 2} nodes, expected {len(WIRING_PORTS)}")
+    ground = 1 + WIRING_PORTS.index("vss")
+    if fields[ground] != "vss":
+        raise SweepError(f"the wiring model's ground is {fields[ground]!r}, not vss")
+    fields[ground] = "return_plane"
     lines[index] = " ".join(fields)
     lines.insert(index + 1, f"lcommon return_plane vss {common_ph:g}p")
     return "\n".join(lines) + "\n"
