@@ -548,8 +548,9 @@ def wiring_section(figures, mutual, common):
     worst = max(across, key=lambda pair: abs(across[pair]))
     out += [
         "",
-        f"The largest mutual inductance between the two cells' nets is {across[worst] * 1e12:.2f} pH "
-        f"({worst[0]} and {worst[1]}), against the plan's 0.5 pH. The model holds every pair above "
+        f"The largest partial mutual inductance between the two cells' nets is {across[worst] * 1e12:.2f} pH "
+        f"({worst[0]} and {worst[1]}). Partial pairs are for diagnosis only: the coupling rows weigh them "
+        "by the branch currents of a driver simulation. The model holds every pair above "
         f"{returns.MUTUAL_NETLISTED * 1e12:.2f} pH as a K element, so the rows above include it.",
     ]
     return out

@@ -39,7 +39,7 @@ SPREAD_MAX = 0.10
 MATCHING = PROJECT / "spice/arl_match.spice"
 MATCH_SUBCKT = {"base": "arl_match_in", "collector": "arl_match_out"}
 SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "": 1.0}
-RETURN_L_MAX = 15e-12
+RETURN_L_MAX = 8e-12                                  # about 0.25 dB of gain at 34 GHz a pH
 MUTUAL_NETLISTED = 0.05e-12
 DENSITY_MAX = 1.0                                     # mA per um of width
 # Cell current at fast: the power bench on the extracted core, cell_a_ma

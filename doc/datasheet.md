@@ -63,7 +63,7 @@ Capacitance-only extraction sees no R or L in the core's wiring. `make returns` 
 | out_b | 41.5 | 0.815 | 0.815 to 0.815 | 40.6 to 42.5 |
 | gnd_b | 12.0 | 0.094 | 0.094 to 0.094 | 11.1 to 12.7 |
 
-The largest mutual inductance between the two cells' nets is -5.56 pH (gnd_a and gnd_b), against the plan's 0.5 pH. The model holds every pair above 0.05 pH as a K element, so the rows above include it.
+The largest partial mutual inductance between the two cells' nets is -5.56 pH (gnd_a and gnd_b). Partial pairs are for diagnosis only: the coupling rows weigh them by the branch currents of a driver simulation. The model holds every pair above 0.05 pH as a K element, so the rows above include it.
 
 ## Results
 
