@@ -333,7 +333,7 @@ def test_datasheet_written(project, capsys):
     assert "| slow | 0.716 | 0.430 | 0.2987 | 8.88 | 8.90 | 0.48 | 1.000 |" in text
     assert "with at least 0.43 V between the pin and vdd" in text
     assert "| 5 | 8.50 | 0.55 | 8.50 | 0.55 | 5.00 |" in text
-    assert "| gnd_a |" in text and "against the plan's 0.5 pH" in text
+    assert "| gnd_a |" in text and "Partial pairs are for diagnosis only" in text
     assert "| 101 | high | nominal | 32.5 | 30.50 | 30.50 to 30.50 |" in text
     # base_b leads base_a by 90 deg and is 0.25 dB larger; iso_out is 10 log(1/900) under rf_out
     assert "| 27 to 30 GHz | typical | 001 | 0.00 | 0.25 | 9.54 to 9.54 | 4.0 | 0.1 |" in text
