@@ -149,3 +149,41 @@ The three retunes below ran in a scratch grid that is not kept in the project: t
 - Attempt 3: each cell's input section sized on its own (150 to 210 pH and 8 to 14 um for each cell, 185 pH, 14 um, 0.8 um), since the cross-cell terms push the two cells' input impedances apart, then a local grid around the point that missed the fewest rows (170 to 190 pH, 7 to 9 um, 175 to 195 pH, 14 um, trim 0.8 and 1.2 um). No unequal pair missed fewer rows than equal sections. The kept matching, 170 pH, 8 um, 175 pH, 14 um and 0.8 um, meets every gain, spread and S11 row at every corner in `signoff sim signoff/arlbalanced.toml gain quad match stability function hybrid power model --corner typical,slow,slow_cold,fast` (6.14 dB worst S21 and 6.04 dB worst tone gain, both at slow) and misses the four quadrature rows: 17.73 and 13.33 deg, 2.13 and 4.43 dB, all at fast.
 
 The four rows and the cross-cell mutual budget stay in `signoff/pending`. The next lever is the layout: a lighter base tree, and return exits placed so that the partial mutuals between the cells cancel pair by pair rather than only after weighting.
+
+# Core in bundles
+
+## Partial pairs weighted by equal currents hid the coupling between the cells
+`make returns` held every partial mutual between the two cells to 0.5 pH and, weighted by equal collector and return currents, found at most 0.46 pH on a branch. Both figures miss the physics: two parallel runs 60 um long and 40 um apart carry 7.9 pH whatever the drawing, and only the voltage that the other cell induces on a branch acts. The 0.5 pH verdict is gone and `make returns` prints the partial pairs for diagnosis only. The wiring model now also holds each cell's vss shield (the vss spine at the row's left end, a loop closed on vss at both ends) and the ground run of its matching shunts and decoupling to the return's landing (shunt_a and shunt_b, new ports at the end of arl_parasitics). The coupling bench (`python/arl/coupling.py`) simulates the driver at 27, 28.5 and 30 GHz (code 001) and 31, 32.5 and 34 GHz (code 101), reads the current of every branch, and prints for each base feed, collector feed and return abs(sum M I) over the other cell's branches, divided by the branch's own current. On the ABBA core, extracted, `signoff sim signoff/arlbalanced.toml coupling --corner typical,slow,slow_cold,fast` reads:
+
+| corner | coupling_low_ph | coupling_high_ph | worst branch |
+|---|---|---|---|
+| typical | 6.68 | 11.12 | gnd_a |
+| slow | 7.98 | 12.38 | gnd_a |
+| slow_cold | 7.27 | 11.48 | gnd_a |
+| fast | 5.74 | 9.89 | gnd_a |
+
+At typical the branches read 2.66 and 2.76 pH (in_a, low and high range), 3.46 and 5.84 pH (out_a), 6.68 and 11.12 pH (gnd_a), 2.74 and 3.14 pH (in_b), 2.69 and 3.09 pH (out_b) and 5.07 and 8.44 pH (gnd_b). The shield loop and the matching ground runs move the other benches a little: `signoff run signoff/arl_core.toml` reads K = 1.25 at fast (1.40 before), and the quad bench at fast 16.50 and 12.73 deg, 1.95 and 4.19 dB (17.73, 13.33 deg, 2.13, 4.43 dB before). The worst S21 is 6.04 dB (slow, 32.5 GHz).
+
+## The feeds' net current returns through vss
+A bundle only helps when the currents in it cancel. Summed at each cell, the base feed plus the collector feed less the return carries 0.7 to 1.4 times the return's current (the coupling bench at typical). That current leaves the cell through the core's single vss port, which no branch of the model holds, so from the other cell the bundle looks like one conductor with about the return's current, and the 5.5 pH partial mutual between the cells' runs acts in full. We checked the cause on a copy of the coupling deck at typical with the extracted capacitors moved:
+- the collectors' wiring capacitance to vss (about 40 fF a cell) moved onto each cell's own return: 1.76 and 3.69 pH (70 % of it: 2.95 and 6.68 pH; 40 %: 4.42 and 9.60 pH);
+- the bases' (104 fF and 90 fF to vss) moved as well: 3.10 and 9.55 pH, and the bases' alone: 9.87 and 15.46 pH, since the base's current to vss partly cancels the collector's.
+
+## The collector's capacitance to vss sits in the fingers
+A copy of the core cut into pieces and extracted in Magic puts cell A's 37.6 fF from collector to vss at 2.6 fF in each finger's stack and riser below the leaf arms (20.8 fF), 13.2 fF in the tree over the MIMs and 3.6 fF in the trunk above the strip. Taking away the substrate ring's side and the rail next to one finger's collector removed 0.35 fF of its 2.6 fF, so most of it is the stack's own fringe to the substrate, which no return metal can screen there. Metal5 of the return under each collector riser (between the collector stack and R2's strip) and under the trunk up to the edge moved 1.2 fF (40.1 to 38.9 fF from out_a to vss in the extraction), and that drawing was not kept.
+
+## The grouping of the fingers
+Each grouping was simulated with the coupling deck at typical on today's extraction, with its wiring model built by the tree rules of `make returns` (each finger's return as a strip up its MIM column):
+
+| grouping | coupling_low_ph | coupling_high_ph | return L (pH) |
+|---|---|---|---|
+| ABBA x4, as drawn | 6.47 | 10.86 | 12.9 |
+| A4 B8 A4 | 6.24 | 10.27 | 15.1 and 16.2 |
+| A8 and B8 in separate halves (not common-centroid, a bound) | 3.88 | 6.57 | 19.7 |
+| ABBA x4, cell A's left half and cell B's right half above the row, the others below (a cross-quad folded into one row), each half-cell with its own trunk to its own edge | 1.69 | 2.37 | 8.3 and 8.4 |
+
+Moving the collector's L1 arm to 34, 40 or 66 um changed the figure by under 2 %. The folded cross-quad is the only grouping that comes near 1 pH: each cell's two halves exit at opposite corners with opposite currents, so the far field of each cell is a quadrupole, and the two halves' returns cancel part of each other's L. It needs each cell's feeds to reach two edges, which one pin per feed can't do without a trunk through the middle gap, and such a trunk carries the full feed current past the other cell. We kept ABBA x4 and the row-middle drawing.
+
+## Open
+The coupling rows, both returns (11.9 and 12.0 pH against 8 pH) and the three base-wiring rows (185.3 and 162.2 fF, 23.1 fF apart) stay in `signoff/pending`. The bases differ because ABBA gives cell A the outer pair of each group of four (leaf arms 19.55 um long) and cell B the inner pair (3.65 um). Both the coupling and the return point at the folded cross-quad with a second connection for each cell's feeds and return, and the coupling at a path for each cell's substrate current back to its own landing.
+
