@@ -181,8 +181,9 @@ Each grouping was simulated with the coupling deck at typical on today's extract
 | A4 B8 A4 | 6.24 | 10.27 | 15.1 and 16.2 |
 | A8 and B8 in separate halves (not common-centroid, a bound) | 3.88 | 6.57 | 19.7 |
 | ABBA x4, cell A's left half and cell B's right half above the row, the others below (a cross-quad folded into one row), each half-cell with its own trunk to its own edge | 1.69 | 2.37 | 8.3 and 8.4 |
+| the same, each cell's two halves joined by a trunk down the middle gap to one pin | 28.85 | 16.57 | 8.3 and 8.4 |
 
-Moving the collector's L1 arm to 34, 40 or 66 um changed the figure by under 2 %. The folded cross-quad is the only grouping that comes near 1 pH: each cell's two halves exit at opposite corners with opposite currents, so the far field of each cell is a quadrupole, and the two halves' returns cancel part of each other's L. It needs each cell's feeds to reach two edges, which one pin per feed can't do without a trunk through the middle gap, and such a trunk carries the full feed current past the other cell. We kept ABBA x4 and the row-middle drawing.
+Moving the collector's L1 arm to 34, 40 or 66 um changed the figure by under 2 %. The folded cross-quad is the only grouping that comes near 1 pH: each cell's two halves exit at opposite corners with opposite currents, so the far field of each cell is a quadrupole, and the two halves' returns cancel part of each other's L. It needs each cell's feeds to reach two edges. Joined to one pin by a trunk down the middle gap, the far half's feed current runs past the other cell's trunk: the figure rises to 28.85 pH, and the feeds reach 69 to 81 pH with their fingers between 46 and 110 pH. We kept ABBA x4 and the row-middle drawing.
 
 ## Open
 The coupling rows, both returns (11.9 and 12.0 pH against 8 pH) and the three base-wiring rows (185.3 and 162.2 fF, 23.1 fF apart) stay in `signoff/pending`. The bases differ because ABBA gives cell A the outer pair of each group of four (leaf arms 19.55 um long) and cell B the inner pair (3.65 um). Both the coupling and the return point at the folded cross-quad with a second connection for each cell's feeds and return, and the coupling at a path for each cell's substrate current back to its own landing.
