@@ -14,7 +14,7 @@ The figures are from the schematic, written by `make bias-loop`.
 | typical | 33.4 | 8.08 | 67 | 0.716 |
 | slow | 33.3 | 3.78 | 77 | 0.710 |
 | slow_cold | 8.5 | 0.12 | 112 | 0.715 |
-| fast | 31.8 | 12.68 | 59 | 0.742 |
+| fast | 31.8 | 12.67 | 59 | 0.742 |
 
 At slow_cold M2 works in triode with under 10 mV across it, so the loop gain is low and the
 crossover falls to a few hundred kHz. Start-up from a 100 ns supply ramp is shown by the power
