@@ -324,9 +324,11 @@ def return_paths(cell):
 
 
 # SHIELD AND MATCHING GROUND
-# The vss spine at the row's left end runs from each side's edge to the row.
-# Each cell's matching shunts and decoupling sit beyond its edge, past its
-# ports, and their ground current runs along the edge to the return's landing.
+# Each cell's shield is its half of the vss spine at the row's left end, from
+# the row to its edge, taken as a loop closed on vss at the row and on the
+# plane under the edge. Each cell's matching shunts and decoupling sit beyond
+# its edge, past its ports, and their ground current runs along the edge to
+# the return's landing.
 SHIELD_X = -3.0
 SHIELD_WIDTH = 2.0
 MATCH_GROUND = ((ROOT + 23.0, 82.0), (ROOT - 70.0, 82.0))
