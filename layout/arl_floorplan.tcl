@@ -41,12 +41,12 @@ set ::arl_fingers {
 # A bar on Metal2 and Metal3 takes Via2 only at its ends, so that the
 # cut arrays of bars meeting at a node never overlap.
 proc arl_floorplan_feeds {} {
-    rect metal2 115.75 29.5 121.75 47.5
-    rect metal3 115.75 29.5 121.75 47.5
-    rect metal2 45.75 41 122.25 48
-    rect metal3 45.75 41 122.25 48
-    rect metal2 45.75 17 47.75 45.5
-    rect metal3 45.75 17 47.75 45.5
+    rect metal2 115.75 29.5 121.75 46.5
+    rect metal3 115.75 29.5 121.75 46.5
+    rect metal2 45 42.5 120.75 46.5
+    rect metal3 45 42.5 120.75 46.5
+    rect metal2 45 17 48.5 46.25
+    rect metal3 45 17 48.5 46.25
     rect metal2 25 17 47.75 19
     rect metal3 25 17 47.75 19
     rect metal2 25 13.4 26.5 18.75
@@ -75,10 +75,10 @@ proc arl_floorplan_feeds {} {
     rect metal2 85.7 6.5 86.7 14.5
     rect metal3 85.7 6.5 86.7 14.5
     rect metal2 85.7 5.69 86.7 7.5
-    rect metal2 115.25 41 191.75 48
-    rect metal3 115.25 41 191.75 48
-    rect metal2 189.75 17 191.75 45.5
-    rect metal3 189.75 17 191.75 45.5
+    rect metal2 116.75 42.5 192.5 46.5
+    rect metal3 116.75 42.5 192.5 46.5
+    rect metal2 189 17 192.5 46.25
+    rect metal3 189 17 192.5 46.25
     rect metal2 169 17 191.75 19
     rect metal3 169 17 191.75 19
     rect metal2 169 13.4 170.5 18.75
@@ -107,8 +107,8 @@ proc arl_floorplan_feeds {} {
     rect metal2 229.7 6.5 230.7 14.5
     rect metal3 229.7 6.5 230.7 14.5
     rect metal2 229.7 5.69 230.7 7.5
-    stack 2 3 115.75 41.5 121.75 47.5
-    stack 2 3 45.75 43.5 47.75 45.5
+    stack 2 3 116.75 42.5 120.75 46.5
+    stack 2 3 45 42.75 48.5 46.25
     stack 2 3 45.75 17 47.75 19
     stack 2 3 25 17.25 26.5 18.75
     stack 2 3 25.15 13.4 26.35 14.6
@@ -122,7 +122,7 @@ proc arl_floorplan_feeds {} {
     stack 2 3 48.8 6.5 49.8 7.5
     stack 2 3 85.7 13.5 86.7 14.5
     stack 2 3 85.7 6.5 86.7 7.5
-    stack 2 3 189.75 43.5 191.75 45.5
+    stack 2 3 189 42.75 192.5 46.25
     stack 2 3 189.75 17 191.75 19
     stack 2 3 169 17.25 170.5 18.75
     stack 2 3 169.15 13.4 170.35 14.6
@@ -165,12 +165,12 @@ proc arl_floorplan_feeds {} {
     rect metal7 197.8 0 200.2 17.2
     rect metal7 210.55 14.8 225.7 17.2
     rect metal7 223.3 0 225.7 17.2
-    rect metal2 115.75 -47.5 121.75 -29.5
-    rect metal3 115.75 -47.5 121.75 -29.5
-    rect metal2 45.75 -48 122.25 -41
-    rect metal3 45.75 -48 122.25 -41
-    rect metal2 45.75 -45.5 47.75 -17
-    rect metal3 45.75 -45.5 47.75 -17
+    rect metal2 115.75 -46.5 121.75 -29.5
+    rect metal3 115.75 -46.5 121.75 -29.5
+    rect metal2 45 -46.5 120.75 -42.5
+    rect metal3 45 -46.5 120.75 -42.5
+    rect metal2 45 -46.25 48.5 -17
+    rect metal3 45 -46.25 48.5 -17
     rect metal2 25 -19 47.75 -17
     rect metal3 25 -19 47.75 -17
     rect metal2 25 -18.75 26.5 -13.4
@@ -199,10 +199,10 @@ proc arl_floorplan_feeds {} {
     rect metal2 69.8 -14.5 70.8 -6.5
     rect metal3 69.8 -14.5 70.8 -6.5
     rect metal2 69.8 -7.5 70.8 -5.69
-    rect metal2 115.25 -48 191.75 -41
-    rect metal3 115.25 -48 191.75 -41
-    rect metal2 189.75 -45.5 191.75 -17
-    rect metal3 189.75 -45.5 191.75 -17
+    rect metal2 116.75 -46.5 192.5 -42.5
+    rect metal3 116.75 -46.5 192.5 -42.5
+    rect metal2 189 -46.25 192.5 -17
+    rect metal3 189 -46.25 192.5 -17
     rect metal2 169 -19 191.75 -17
     rect metal3 169 -19 191.75 -17
     rect metal2 169 -18.75 170.5 -13.4
@@ -231,8 +231,8 @@ proc arl_floorplan_feeds {} {
     rect metal2 213.8 -14.5 214.8 -6.5
     rect metal3 213.8 -14.5 214.8 -6.5
     rect metal2 213.8 -7.5 214.8 -5.69
-    stack 2 3 115.75 -47.5 121.75 -41.5
-    stack 2 3 45.75 -45.5 47.75 -43.5
+    stack 2 3 116.75 -46.5 120.75 -42.5
+    stack 2 3 45 -46.25 48.5 -42.75
     stack 2 3 45.75 -19 47.75 -17
     stack 2 3 25 -18.75 26.5 -17.25
     stack 2 3 25.15 -14.6 26.35 -13.4
@@ -246,7 +246,7 @@ proc arl_floorplan_feeds {} {
     stack 2 3 64.7 -7.5 65.7 -6.5
     stack 2 3 69.8 -14.5 70.8 -13.5
     stack 2 3 69.8 -7.5 70.8 -6.5
-    stack 2 3 189.75 -45.5 191.75 -43.5
+    stack 2 3 189 -46.25 192.5 -42.75
     stack 2 3 189.75 -19 191.75 -17
     stack 2 3 169 -18.75 170.5 -17.25
     stack 2 3 169.15 -14.6 170.35 -13.4

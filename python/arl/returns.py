@@ -204,7 +204,7 @@ MIM_BOTTOM = 12.6
 
 # Tree levels: (y, width) of each level's arms and the stub that rises to it.
 BASE_METALS = "metal2 metal3"
-BASE_LEVELS = ((14.0, 1.2, 1.0), (18.0, 2.0, 1.5), (44.5, 7.0, 2.0))
+BASE_LEVELS = ((14.0, 1.2, 1.0), (18.0, 2.0, 1.5), (44.5, 4.0, 3.5))
 HOP = 1.0                             # a drop's Metal4 reach past the arm it passes
 BASE_TRUNK = 6.0
 COLLECTOR_LEVELS = ((16.0, 2.4, 2.4), (24.0, 3.0, 3.0), (58.0, 6.0, 6.0))

@@ -42,17 +42,17 @@ The core (both cells, the bias and both switch banks) is drawn in Magic and extr
 | register hold slack, 5 % derate | at least 0 ns | 0.12 ns | slow and fast Liberty | routed, OpenROAD |
 | register route violations | 0 | 0 | no corner | routed, OpenROAD |
 | output P1dB (stretch) | at least 2 dBm | 4.69 dBm | slow | model |
-| one core cell alone, Rollett K, 1 to 60 GHz | above 1 | 1.248 | fast | extracted with the parasitic model |
-| one core cell alone, Rollett delta, 1 to 60 GHz | below 1 | 0.875 | fast | extracted with the parasitic model |
+| one core cell alone, Rollett K, 1 to 60 GHz | above 1 | 1.227 | fast | extracted with the parasitic model |
+| one core cell alone, Rollett delta, 1 to 60 GHz | below 1 | 0.874 | fast | extracted with the parasitic model |
 | hybrid loss beyond the split (stretch) | at most 2 dB | 1.10 dB | slow | extracted banks |
 | hybrid equal split at code 001 | 28 to 29 GHz | 28.31 to 28.74 GHz | all corners | extracted banks |
 | hybrid equal split at code 101 | 32 to 33 GHz | 32.27 to 32.73 GHz | all corners | extracted banks |
 | iref pin under vdd, idle after a supply ramp | at least 0.25 V | 0.424 V | slow_cold | extracted with the parasitic model |
 | reference and cell currents against an ideal 0.3 mA reference | at most 5 % | 0.85 % | slow_cold | extracted with the parasitic model |
 
-The core passes DRC with the kit deck and matches its schematic in LVS (131 devices, 64 of them rppd, and 36 ports). `signoff/arl_core.toml` ends in SIGNOFF OPEN: DRC, LVS and the cell-alone rows pass, and the three rows on the drawn base wiring (185.3 fF and 162.2 fF on the two bases, 23.1 fF apart, against 100 fF and 1.5 fF) stay in `signoff/pending`. `signoff/arlbalanced.toml` ends in SIGNOFF OPEN: the four cell-input quadrature rows (in bold) miss their limits on the redrawn core with the parasitic model in place, and stay in `signoff/pending` with their best figures after three recorded retunes of the matching (doc/failures.md, "Drawn feeds and returns cost quadrature"). Every other row is met. The four planted faults are each caught: an output hybrid wired with its through and coupled ports swapped (S21 row), a DC block drawn too small for its input strap (S21 row), cell B's input matching instantiated with its ports swapped, which the model fitted from cell A does not see (model row), and a register that resets to 101 (logic row).
+The core passes DRC with the kit deck and matches its schematic in LVS (131 devices, 64 of them rppd, and 36 ports). `signoff/arl_core.toml` ends in SIGNOFF OPEN: DRC, LVS and the cell-alone rows pass, and the three rows on the drawn base wiring (170.0 fF and 146.9 fF on the two bases, 23.1 fF apart, against 100 fF and 1.5 fF) stay in `signoff/pending`. `signoff/arlbalanced.toml` ends in SIGNOFF OPEN: the four cell-input quadrature rows (in bold) miss their limits on the redrawn core with the parasitic model in place, and stay in `signoff/pending` with their best figures after three recorded retunes of the matching (doc/failures.md, "Drawn feeds and returns cost quadrature"). Every other row is met. The four planted faults are each caught: an output hybrid wired with its through and coupled ports swapped (S21 row), a DC block drawn too small for its input strap (S21 row), cell B's input matching instantiated with its ports swapped, which the model fitted from cell A does not see (model row), and a register that resets to 101 (logic row).
 
-The reference HBT's collector is the iref pin, and a loop drives the cells' base line from vdd, so the pin sits at 0.72 V at typical and at least 0.42 V under vdd at every corner; every bench feeds it from a kit PMOS mirror off vdd. The last two rows are the project's own. `make returns` prints every feed budget met and both returns over their 8 pH budget (11.9 and 12.0 pH). The partial mutuals between the two cells are printed for diagnosis only. The coupling bench weighs them by the branch currents of a driver simulation at the edges and the centre of each range, and its rows (at most 1 pH) read 5.74 to 7.98 pH over 27 to 30 GHz and 9.89 to 12.38 pH over 31 to 34 GHz (`signoff sim signoff/arlbalanced.toml coupling`, extracted with the parasitic model), so they stay in `signoff/pending` (doc/failures.md, "Core in bundles"). The cell-alone K above is from `signoff run signoff/arl_core.toml` on the wiring model with each cell's vss shield and matching ground run, which the other rows predate. Three more crossings of process, passives, supply and temperature were run once outside CI on the extracted core (`doc/crossings.md`).
+The reference HBT's collector is the iref pin, and a loop drives the cells' base line from vdd, so the pin sits at 0.72 V at typical and at least 0.42 V under vdd at every corner; every bench feeds it from a kit PMOS mirror off vdd. The last two rows are the project's own. `make returns` prints every feed budget met and both returns over their 8 pH budget (11.9 and 12.0 pH). The partial mutuals between the two cells are printed for diagnosis only. The coupling bench weighs them by the branch currents of a driver simulation at the edges and the centre of each range, and its rows (at most 1 pH) read 5.70 to 7.83 pH over 27 to 30 GHz and 9.75 to 12.12 pH over 31 to 34 GHz (`signoff sim signoff/arlbalanced.toml coupling`, extracted with the parasitic model), so they stay in `signoff/pending` (doc/failures.md, "Core in bundles"). The cell-alone rows above are from `signoff run signoff/arl_core.toml` on the wiring model with each cell's vss shield and matching ground run, which the other rows predate. Three more crossings of process, passives, supply and temperature were run once outside CI on the extracted core (`doc/crossings.md`).
 
 ![arl_core as drawn](doc/plots/arl_core.png)
 

@@ -56,10 +56,10 @@ Capacitance-only extraction sees no R or L in the core's wiring. `make returns` 
 
 | net | L (pH) | R (ohm) | finger R (ohm) | finger L (pH) |
 |---|---|---|---|---|
-| in_a | 39.0 | 0.910 | 0.910 to 0.910 | 37.3 to 41.2 |
+| in_a | 41.2 | 0.955 | 0.955 to 0.955 | 39.5 to 43.4 |
 | out_a | 41.5 | 0.817 | 0.817 to 0.817 | 40.5 to 42.6 |
 | gnd_a | 11.9 | 0.094 | 0.094 to 0.094 | 10.8 to 12.6 |
-| in_b | 38.7 | 0.837 | 0.837 to 0.837 | 37.5 to 40.0 |
+| in_b | 41.0 | 0.882 | 0.882 to 0.882 | 39.7 to 42.3 |
 | out_b | 41.5 | 0.815 | 0.815 to 0.815 | 40.6 to 42.5 |
 | gnd_b | 12.0 | 0.094 | 0.094 to 0.094 | 11.1 to 12.7 |
 

@@ -185,6 +185,9 @@ Each grouping was simulated with the coupling deck at typical on today's extract
 
 Moving the collector's L1 arm to 34, 40 or 66 um changed the figure by under 2 %. The folded cross-quad is the only grouping that comes near 1 pH: each cell's two halves exit at opposite corners with opposite currents, so the far field of each cell is a quadrupole, and the two halves' returns cancel part of each other's L. It needs each cell's feeds to reach two edges. Joined to one pin by a trunk down the middle gap, the far half's feed current runs past the other cell's trunk: the figure rises to 28.85 pH, and the feeds reach 69 to 81 pH with their fingers between 46 and 110 pH. We kept ABBA x4 and the row-middle drawing.
 
+## The base tree's long arm was wider than its share of R needed
+The base L1 arm was 7 um of Metal2 and Metal3 on stubs 2 um wide, about 1070 um2 of each cell's 1640 um2. It is now 4 um wide on stubs 3.5 um wide, 1290 um2 in all: the port R rises from 0.910 to 0.955 ohm (cell A) and the fingers' L spread to 9.4 %, and the extraction reads 170.0 and 146.9 fF on the bases (185.3 and 162.2 fF before). The lighter base helps the match a little: `signoff sim signoff/arlbalanced.toml gain --corner slow` reads 6.95 and 6.15 dB (6.81 and 6.04 dB before), quad at fast 16.45 and 12.78 deg, 1.92 and 4.15 dB, and `signoff run signoff/arl_core.toml` K = 1.227 at fast. The coupling rows read 5.70 to 7.83 pH (low range) and 9.75 to 12.12 pH (high range) over the corners.
+
 ## Open
-The coupling rows, both returns (11.9 and 12.0 pH against 8 pH) and the three base-wiring rows (185.3 and 162.2 fF, 23.1 fF apart) stay in `signoff/pending`. The bases differ because ABBA gives cell A the outer pair of each group of four (leaf arms 19.55 um long) and cell B the inner pair (3.65 um). Both the coupling and the return point at the folded cross-quad with a second connection for each cell's feeds and return, and the coupling at a path for each cell's substrate current back to its own landing.
+The coupling rows, both returns (11.9 and 12.0 pH against 8 pH) and the three base-wiring rows (170.0 and 146.9 fF, 23.1 fF apart) stay in `signoff/pending`. The bases differ because ABBA gives cell A the outer pair of each group of four (leaf arms 19.55 um long) and cell B the inner pair (3.65 um). Both the coupling and the return point at the folded cross-quad with a second connection for each cell's feeds and return, and the coupling at a path for each cell's substrate current back to its own landing.
 
