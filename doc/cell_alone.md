@@ -9,7 +9,7 @@ The bias arrives at the bias pin, which is decoupled to vss by a 40 um x 40 um M
 - a 75 ohm rppd in series with each base
 - an RC feedback from collector to base (about 956 ohm and a 10 um x 10 um MIM)
 
-The cell is drawn in the core, and its wiring capacitance comes from the extraction: 170.0 fF on cell A's base net (146.9 fF on cell B's) in the extraction and the collector tree's load. Each cell's base and collector reach their eight fingers through binary trees rooted at the cell's port, and each cell's emitters return through a Metal5 sheet to its own edge of the core (gnd_a at the top, gnd_b at the bottom). Their series R and L and the mutuals between them, which a capacitance-only extraction can't see, are computed from the drawn geometry by `make returns` into `spice/arl_parasitics.spice`, which sits between the core's ports and the matching in this bench as in arl_driver (about 39 pH and 0.9 ohm on a base, 42 pH and 0.8 ohm on a collector, 12 pH on a return).
+The cell is drawn in the core, and its wiring capacitance comes from the extraction: 170.0 fF on cell A's base net (146.9 fF on cell B's) and the collector tree's load. Each cell's base and collector reach their eight fingers through binary trees rooted at the cell's port, and each cell's emitters return through a Metal5 sheet to its own edge of the core (gnd_a at the top, gnd_b at the bottom). Their series R and L and the mutuals between them, which a capacitance-only extraction can't see, are computed from the drawn geometry by `make returns` into `spice/arl_parasitics.spice`, which sits between the core's ports and the matching in this bench as in arl_driver (about 39 pH and 0.9 ohm on a base, 42 pH and 0.8 ohm on a collector, 12 pH on a return).
 
 arl_bias holds the reference loop: Q1 (one npn13G2, R1 690 ohm in its emitter) takes iref at its collector, a PMOS M1 senses that node against vdd, and M2 feeds the base line from vdd, with a 3 pF MIM on M2's gate as the loop's dominant pole. The iref pin sits 0.42 V (slow_cold) to 0.52 V (fast) under vdd in the power bench (`signoff sim signoff/arlbalanced.toml power --corner typical,slow,slow_cold,fast`), and the bench feeds it from a kit PMOS mirror off vdd (`benches/iref_source.spice`), as every bench that holds the core does. The cells' base current comes from M2, not from iref. Each cell's bias line leaves through its own 330 ohm rppd.
 
