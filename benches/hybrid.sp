@@ -13,6 +13,18 @@ v5 o2 0 dc 0 ac 1 portnum 5 z0 50
 v6 o3 0 dc 0 ac 1 portnum 6 z0 50
 xterm_out o4 0 arl_term
 
+* CELLS
+* Each cell's input (t1, t2) and output (t3, t4) through 50 ohm from a
+* source that the output path's runs drive one at a time.
+vcell1 cell1 0 dc 0 ac 0
+vcell2 cell2 0 dc 0 ac 0
+vcell3 cell3 0 dc 0 ac 0
+vcell4 cell4 0 dc 0 ac 0
+rcell1 t1 cell1 50
+rcell2 t2 cell2 50
+rcell3 t3 cell3 50
+rcell4 t4 cell4 50
+
 * A THIRD TERMINATION, PORT 7
 * Its reflection is the return loss that both isolated ports see.
 v7 term_probe 0 dc 0 ac 1 portnum 7 z0 50
@@ -126,6 +138,10 @@ foreach code 000 001 010 011 100 101 110 111
     set thru_in_db = "$&thru_in_db"
     set thru_out_db = "$&thru_out_db"
 
+    let leak_out = db(s_6_5)
+    let leak = leak_out[first,last]
+    set hybrid_plot = $curplot
+
     * Input to isolated port: each hybrid driven alone at its input from 1 V
     * behind 50 ohm, so twice the voltage on its termination is the wave that
     * reaches it (S41 for a 50 ohm termination).
@@ -157,6 +173,36 @@ foreach code 000 001 010 011 100 101 110 111
     let worst[1] = iso_out_db
     let isolation = vecmax(worst)
     echo isolation_out_$range$db_suffix = $&isolation
+
+    * OUTPUT PATH
+    * A wave that leaves one cell's output leaks through the output hybrid
+    * from its coupled to its through port and back through the other cell.
+    * Each cell is driven alone from 1 V behind 50 ohm, so twice the voltage
+    * at its far port is its S21 or S12.
+    alter v4 ac = 0
+    alter vcell1 ac = 1
+    ac lin 31 $start $stop
+    let forward = db(2*v(t3))
+    set forward_a = $curplot
+    alter vcell1 ac = 0
+    alter vcell2 ac = 1
+    ac lin 31 $start $stop
+    let forward = db(2*v(t4))
+    set forward_b = $curplot
+    alter vcell2 ac = 0
+    alter vcell3 ac = 1
+    ac lin 31 $start $stop
+    let reverse = db(2*v(t1))
+    set reverse_a = $curplot
+    alter vcell3 ac = 0
+    alter vcell4 ac = 1
+    ac lin 31 $start $stop
+    let reverse = db(2*v(t2))
+    alter vcell4 ac = 0
+    let path_ab = {$forward_a}.forward + {$hybrid_plot}.leak + reverse
+    let path_ba = {$forward_b}.forward + {$hybrid_plot}.leak + {$reverse_a}.reverse
+    let output_path = max(vecmax(path_ab), vecmax(path_ba))
+    echo output_path_$range$db_suffix = $&output_path
     alter v1 ac = 1
     alter v2 ac = 1
     alter v3 ac = 1

@@ -27,7 +27,8 @@ xhybrid_out o1 o2 o3 o4
 
 * CORE, CELLS IDLE
 * Each hybrid takes its own bank of the core. The cells are biased and
-* terminated in 50 ohm through their matching.
+* reach t1 and t2 (inputs) and t3 and t4 (outputs) through their matching,
+* where the deck terminates them in 50 ohm.
 xiref iref vdd 0 arl_iref_source
 xcore base_a base_b col_a col_b iref
 + a2_1 a2_2 a2_3 a2_4 a1_1 a1_2 a1_3 a1_4 a0_1 a0_2 a0_3 a0_4
@@ -39,7 +40,3 @@ xmatch_in_a t1 match_in_a shunt_a arl_match_in
 xmatch_in_b t2 match_in_b shunt_b arl_match_in
 xmatch_out_a match_out_a t3 vdd shunt_a arl_match_out
 xmatch_out_b match_out_b t4 vdd shunt_b arl_match_out
-rt1 t1 0 50
-rt2 t2 0 50
-rt3 t3 0 50
-rt4 t4 0 50

@@ -222,7 +222,9 @@ def hybrid_deck(corner, code, data):
     input hybrid's and 5 to 8 the output hybrid's."""
     title = f"arl_hybrid S-parameters on the core's banks, code {code}, corner {corner['name']}"
     lines = preamble(title, corner, NETLISTS)
-    lines += [f".include {HYBRID_FIXTURE}", "", "* PORTS"]
+    lines += [f".include {HYBRID_FIXTURE}", "", "* CELL TERMINATIONS"]
+    lines += [f"rt{index} t{index} 0 50" for index in (1, 2, 3, 4)]
+    lines += ["", "* PORTS"]
     nodes = [f"i{port}" for port in (1, 2, 3, 4)] + [f"o{port}" for port in (1, 2, 3, 4)]
     lines += [f"vp{index} {node} 0 dc 0 ac 1 portnum={index} z0=50" for index, node in enumerate(nodes, 1)]
     start, stop, points = SWEEP
