@@ -1,4 +1,4 @@
-cell-alone stability, match and gain, cell A of arl_core with its matching in 50 ohm
+cell-alone stability, match and gain, both cells of arl_core with their matching between 50 ohm ports
 .include spice/arl_parasitics.spice
 .include spice/arl_core.spice
 .include spice/arl_match.spice
@@ -11,7 +11,7 @@ vg2 gate2 0 dc 0
 vg1 gate1 0 dc 0
 vg0 gate0 0 dc {vdd}
 
-* CELL A UNDER TEST
+* CELL A, PORTS 1 AND 2
 v1 p1 0 dc 0 ac 1 portnum 1 z0 50
 xmatch_in_a p1 match_in_a 0 arl_match_in
 xmatch_out_a match_out_a p2 feed_a 0 arl_match_out
@@ -19,11 +19,12 @@ v2 p2 0 dc 0 ac 1 portnum 2 z0 50
 * Zero-volt ammeter on the collector feed
 vsense vdd feed_a dc 0
 
-* CELL B, TERMINATED
-xmatch_in_b t1 match_in_b 0 arl_match_in
-xmatch_out_b match_out_b t2 vdd 0 arl_match_out
-rt1 t1 0 50
-rt2 t2 0 50
+* CELL B, PORTS 3 AND 4
+* Each cell's two-port is read with the other cell's ports in 50 ohm.
+v3 p3 0 dc 0 ac 1 portnum 3 z0 50
+xmatch_in_b p3 match_in_b 0 arl_match_in
+xmatch_out_b match_out_b p4 vdd 0 arl_match_out
+v4 p4 0 dc 0 ac 1 portnum 4 z0 50
 
 * CORE
 * The strip nodes stand alone here, so each is tied down for the operating point.
@@ -61,31 +62,56 @@ print v_iref
 * STABILITY, 1 TO 60 GHZ
 destroy all
 sp lin 119 1e9 60e9
-let delta = s_1_1*s_2_2 - s_1_2*s_2_1
-let rollett = (1 - mag(s_1_1)^2 - mag(s_2_2)^2 + mag(delta)^2) / (2*mag(s_1_2*s_2_1))
-let k_min = vecmin(rollett)
-let delta_max = vecmax(mag(delta))
+let delta_a = s_1_1*s_2_2 - s_1_2*s_2_1
+let delta_b = s_3_3*s_4_4 - s_3_4*s_4_3
+let k_a = (1 - mag(s_1_1)^2 - mag(s_2_2)^2 + mag(delta_a)^2) / (2*mag(s_1_2*s_2_1))
+let k_b = (1 - mag(s_3_3)^2 - mag(s_4_4)^2 + mag(delta_b)^2) / (2*mag(s_3_4*s_4_3))
+let k_min = min(vecmin(k_a), vecmin(k_b))
+let delta_max = max(vecmax(mag(delta_a)), vecmax(mag(delta_b)))
 print k_min
 print delta_max
 
-* INPUT MATCH, 27 TO 34 GHZ
-destroy all
-sp lin 15 27e9 34e9
-let s11_max_db = vecmax(db(s_1_1))
-print s11_max_db
+* REFLECTION AND REVERSE TRANSFER AT THE HYBRID PORTS
+* The output path is the cell's abs(S21 S12) plus the output hybrid's
+* isolation at its -23 dB limit.
+* Band 0 is the low range, band 1 the high range.
+foreach band 0 1
+  destroy all
+  if $band = 0
+    sp lin 13 27e9 30e9
+  else
+    sp lin 13 31e9 34e9
+  end
+  let gamma = max(vecmax(mag(s_1_1)), vecmax(mag(s_3_3)))
+  let reverse = max(vecmax(db(s_2_1*s_1_2)), vecmax(db(s_4_3*s_3_4)))
+  set gamma_$band = "$&gamma"
+  set reverse_$band = "$&reverse"
+end
+let gamma_low = $gamma_0
+let gamma_high = $gamma_1
+let reverse_low_db = $reverse_0
+let reverse_high_db = $reverse_1
+let output_path_low_db = reverse_low_db - 23
+let output_path_high_db = reverse_high_db - 23
+print gamma_low
+print gamma_high
+print reverse_low_db
+print reverse_high_db
+print output_path_low_db
+print output_path_high_db
 
-* GAIN AT THE RANGE CENTRES AND THE TOP EDGE
+* GAIN AT THE RANGE CENTRES AND THE TOP EDGE, WEAKER CELL
 destroy all
 sp lin 1 28.5e9 28.5e9
-let s21_low_db = db(s_2_1)
+let s21_low_db = min(db(s_2_1), db(s_4_3))
 print s21_low_db
 destroy all
 sp lin 1 32.5e9 32.5e9
-let s21_high_db = db(s_2_1)
+let s21_high_db = min(db(s_2_1), db(s_4_3))
 print s21_high_db
 destroy all
 sp lin 1 34e9 34e9
-let s21_34_db = db(s_2_1)
+let s21_34_db = min(db(s_2_1), db(s_4_3))
 print s21_34_db
 
 .endc

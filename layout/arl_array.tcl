@@ -77,7 +77,7 @@ proc arl_finger {cell n x flip side} {
     arl_tag xcell_${cell}_e$n metal2 -0.7 1.5 0.7 2.5
     arl_stack 2 6 -1.5 7.5 1.5 11.0
     arl_rect metal6 -1.5 7.5 1.5 14.0
-    device rppd xcell_${cell}_r2$n 2.9 [arl_y 5.4] 0 w 2 l 0.8 bar 0
+    device rppd xcell_${cell}_r2$n 2.9 [arl_y 5.4] 0 w 4 l 0.5 bar 0
     arl_rect metal2 0.7 4.575 2.2 4.945
     arl_rect metal2 1.97 5.855 3.83 7.6
     arl_stack 2 5 2.1 6.2 3.7 7.6

@@ -25,7 +25,7 @@ proc arl_bias {inst} {
     device sg13_lv_pmos ${inst}_m1 19.5 12.5 0 w 2 l 2 nf 1 botc 0
     place npn13G2 ${inst}_q1 27.5 11.0 90
     arl_ring 27.5 11.0
-    device rppd ${inst}_r1 27.5 5.4 90 w 1 l 2.4 bar 0
+    device rppd ${inst}_r1 27.5 5.4 90 w 1 l 1.25 bar 0
     device sg13_lv_nmos ${inst}_m3 38.5 5.5 0 w 0.15 l 8 nf 1 botc 0 polycov 50 viagate 50
 
     # C1 keeps the 3.0 pF of a 45 um square in a block 60 um tall
@@ -43,8 +43,8 @@ proc arl_bias {inst} {
     stack 1 3 0.0 0.5 3.5 2.5
     rect metal1 6.7 2.4 7.1 9.8
     rect metal1 27.3 2.4 27.7 4.4
-    rect metal1 25.3 6.4 25.7 8.0
-    rect metal1 25.23 5.2 26.0 5.6
+    rect metal1 25.3 6.4 25.965 8.0
+    rect metal1 25.805 5.2 26.6 5.6
     rect metal1 42.57 2.4 42.87 5.4
 
     # VDD
@@ -76,8 +76,8 @@ proc arl_bias {inst} {
 
     # EMITTER
     rect metal2 26.8 6.6 28.2 11.0
-    rect metal2 26.8 6.6 29.125 7.4
-    rect metal2 28.755 5.4 29.125 7.4
+    rect metal2 26.8 6.6 28.55 7.4
+    rect metal2 28.18 5.4 28.55 7.4
 
     # GATE
     # M2's gate row, M1's drain and the M3 diode meet on a Metal4 spine that

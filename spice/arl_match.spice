@@ -1,25 +1,19 @@
 .subckt arl_match_in a b vss
-* SHUNT CAPACITOR, 50 OHM SIDE
-* Sized with the drawn core's base wiring (about 185 fF on each base) and the
-* hybrid's ports: 8 um keeps S11 under -11 dB over both ranges at every corner.
-xc1 a vss cap_cmim w=8u l=8u
-* SERIES INDUCTOR TO THE CELL
-* Absorbs the 39 pH of the base feed (spice/arl_parasitics.spice); 170 pH
-* holds the high range's S21 at slow above 6 dB with a flat low range.
-xl1 a b ind_q15 l=170p
+* One L-section can't hold abs(gamma) under 0.25 from 27 to 34 GHz at the
+* base's Q, so the input match is a T with a shunt L at the cell side, which
+* gives a second match point near 33 GHz. The cell's DC block keeps that L
+* off the base line.
+xl3 a m ind_q15 l=74p                 ; series, hybrid side
+xc1 m vss cap_cmim w=8.94u l=8.94u    ; 121 fF shunt
+xl1 m b ind_q15 l=142p                ; series to the cell, absorbs the base feed's 39 pH
+xl2 b vss ind_q15 l=90p               ; shunt, cell side
 .ends arl_match_in
 
 .subckt arl_match_out c d vdd vss
 * COLLECTOR FEED
-* With the collector's 42 pH feed, resonates the collector and its drawn
-* tree near the high range's top, which keeps the 31 to 34 GHz spread
-* under 1.4 dB at slow.
-xl1 c vdd ind_q15 l=175p
+xl1 c vdd ind_q15 l=110p              ; resonates the collector and its tree near 34 GHz
 * DC BLOCK AND SHUNT TRIM
-* 14 um (about 0.3 pF, 20 ohm at 27 GHz) is part of the output match and
-* keeps the low range flat; the trim moved no row between 0.4 and 1.2 um in
-* the retune on the extracted core, and 0.8 um was its best.
-xc1 c d cap_cmim w=14u l=14u
+xc1 c d cap_cmim w=14u l=14u          ; 0.3 pF, 19 ohm at 28.5 GHz, part of the output match
 xc2 d vss cap_cmim w=0.8u l=0.8u
 * SUPPLY DECOUPLING
 xc3 vdd vss cap_cmim w=30u l=30u

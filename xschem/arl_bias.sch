@@ -20,7 +20,7 @@ C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=emit}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 20 200 0 0 {name=R1
 w=1e-6
-l=2.4e-6
+l=1.25e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -124,7 +124,7 @@ C {lab_pin.sym} 600 -30 0 0 {name=l25 sig_type=std_logic lab=base}
 C {lab_pin.sym} 600 30 0 0 {name=l26 sig_type=std_logic lab=bias_b}
 T {Q1's collector is the iref pin and its base sits on the base line. M1 senses the collector against vdd, M3 turns that into M2's gate, and M2 feeds the base line from vdd, in triode where the supply leaves it no more room.} 0 -240 0 0 0.3 0.3 {}
 T {The cells' base current comes from M2, not from iref. The pin sits about 0.36 V (slow_cold) to 0.51 V (fast) under vdd.} 0 -200 0 0 0.3 0.3 {}
-T {R1, rppd 1 um by 2.4 um (690 ohm): about 215 mV at Q1's 0.315 mA, which sets the cells at about 9 mA} 0 400 0 0 0.3 0.3 {}
+T {R1, rppd 1 um by 1.25 um (390 ohm): about 120 mV at Q1's 0.315 mA, which sets the cells at about 9 mA over their 56 mV emitter drop} 0 400 0 0 0.3 0.3 {}
 T {R2, rppd 0.5 um by 40 um (21 kohm): lowers the collector node to about 8 kohm, so the loop has one dominant pole; its 15 uA from the base line adds to Q1's current and is part of R1's sizing} 0 440 0 0 0.3 0.3 {}
 T {M1, 2 um by 2 um: sub-uA sense device, its gate 0.36 V or more under vdd at every corner} 0 480 0 0 0.3 0.3 {}
 T {M3, 0.15 um by 8 um: weak diode load, so M2's gate reaches 0.83 V at fast on 2 uA} 0 520 0 0 0.3 0.3 {}

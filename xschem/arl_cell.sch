@@ -79,8 +79,8 @@ C {lab_pin.sym} 180 400 0 0 {name=l18 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 220 430 0 0 {name=l19 sig_type=std_logic lab=e1}
 C {lab_pin.sym} 220 400 0 0 {name=l20 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 200 600 0 0 {name=R21
-w=2e-6
-l=0.8e-6
+w=4e-6
+l=0.5e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -119,8 +119,8 @@ C {lab_pin.sym} 380 400 0 0 {name=l30 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 420 430 0 0 {name=l31 sig_type=std_logic lab=e2}
 C {lab_pin.sym} 420 400 0 0 {name=l32 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 400 600 0 0 {name=R22
-w=2e-6
-l=0.8e-6
+w=4e-6
+l=0.5e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -159,8 +159,8 @@ C {lab_pin.sym} 580 400 0 0 {name=l42 sig_type=std_logic lab=b3}
 C {lab_pin.sym} 620 430 0 0 {name=l43 sig_type=std_logic lab=e3}
 C {lab_pin.sym} 620 400 0 0 {name=l44 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 600 600 0 0 {name=R23
-w=2e-6
-l=0.8e-6
+w=4e-6
+l=0.5e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -199,8 +199,8 @@ C {lab_pin.sym} 780 400 0 0 {name=l54 sig_type=std_logic lab=b4}
 C {lab_pin.sym} 820 430 0 0 {name=l55 sig_type=std_logic lab=e4}
 C {lab_pin.sym} 820 400 0 0 {name=l56 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 800 600 0 0 {name=R24
-w=2e-6
-l=0.8e-6
+w=4e-6
+l=0.5e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -239,8 +239,8 @@ C {lab_pin.sym} 980 400 0 0 {name=l66 sig_type=std_logic lab=b5}
 C {lab_pin.sym} 1020 430 0 0 {name=l67 sig_type=std_logic lab=e5}
 C {lab_pin.sym} 1020 400 0 0 {name=l68 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 1000 600 0 0 {name=R25
-w=2e-6
-l=0.8e-6
+w=4e-6
+l=0.5e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -279,8 +279,8 @@ C {lab_pin.sym} 1180 400 0 0 {name=l78 sig_type=std_logic lab=b6}
 C {lab_pin.sym} 1220 430 0 0 {name=l79 sig_type=std_logic lab=e6}
 C {lab_pin.sym} 1220 400 0 0 {name=l80 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 1200 600 0 0 {name=R26
-w=2e-6
-l=0.8e-6
+w=4e-6
+l=0.5e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -319,8 +319,8 @@ C {lab_pin.sym} 1380 400 0 0 {name=l90 sig_type=std_logic lab=b7}
 C {lab_pin.sym} 1420 430 0 0 {name=l91 sig_type=std_logic lab=e7}
 C {lab_pin.sym} 1420 400 0 0 {name=l92 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 1400 600 0 0 {name=R27
-w=2e-6
-l=0.8e-6
+w=4e-6
+l=0.5e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -359,8 +359,8 @@ C {lab_pin.sym} 1580 400 0 0 {name=l102 sig_type=std_logic lab=b8}
 C {lab_pin.sym} 1620 430 0 0 {name=l103 sig_type=std_logic lab=e8}
 C {lab_pin.sym} 1620 400 0 0 {name=l104 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 1600 600 0 0 {name=R28
-w=2e-6
-l=0.8e-6
+w=4e-6
+l=0.5e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -381,7 +381,7 @@ C {lab_pin.sym} 1660 630 0 0 {name=l108 sig_type=std_logic lab=ret}
 T {Each device has its own emitter resistor, so every HBT is ballasted on its own and draws its own area.} 0 -200 0 0 0.3 0.3 {}
 T {R1 is the low-band base load (about 200 ohm to the decoupled bias pin). R11-R18 and R2/C3 hold K above 1 at 15 to 25 GHz.} 0 -160 0 0 0.3 0.3 {}
 T {C1, 30 um by 20.8 um MIM (0.94 pF, as a 25 um square): DC block, 6 ohm at 27 GHz; kept low under the collector tree} 0 400 0 0 0.3 0.3 {}
-T {R21-R28, rppd 2 um by 0.8 um (140 ohm): 150 mV at 1.125 mA} 0 440 0 0 0.3 0.3 {}
+T {R21-R28, rppd 4 um by 0.5 um (50 ohm): 56 mV at 1.125 mA, low enough that the base line stays 0.1 V under vdd at slow_cold; the mismatch rows have room for the smaller drop} 0 440 0 0 0.3 0.3 {}
 T {C11-C18, 18.75 um by 48 um MIM (1.36 pF each, as a 30 um square): emitter bypass, 4 ohm at 30 GHz; the narrow plate sets the 21 um pitch of a cell's fingers} 0 480 0 0 0.3 0.3 {}
 T {C2, 40 um square MIM (2.4 pF): decouples the bias pin} 0 520 0 0 0.3 0.3 {}
 T {R1, rppd 0.983 um by 0.5 um (202 ohm): base feed from the bias pin, the resistive base load of at most 200 ohm from 1 to 15 GHz} 0 560 0 0 0.3 0.3 {}
