@@ -39,12 +39,15 @@ set num_threads=1
 * At slow_cold the bias loop settles in about 6 us, since M2's gate then
 * discharges through M3 at tens of nA.
 save v(vdd) v(iref) v(iref_ideal) i(vsup) i(vfeed)
+* The base line (M2's drain) is probed by its extracted name.
+save v(xdut.xcore.xbias_base)
 save @r.xdut.xwiring.r_gnd_a[i] @r.xdut.xwiring.r_gnd_b[i]
 save @r.xideal.xwiring.r_gnd_a[i] @r.xideal.xwiring.r_gnd_b[i]
 tran 1n 8u 0 2n
 meas tran supply_a avg i(vsup) from=7.5u to=8u
 meas tran supply_v avg v(vdd) from=7.5u to=8u
 meas tran reference_v avg v(iref) from=7.5u to=8u
+meas tran base_v avg v(xdut.xcore.xbias_base) from=7.5u to=8u
 meas tran feed_a avg i(vfeed) from=7.5u to=8u
 meas tran return_a avg @r.xdut.xwiring.r_gnd_a[i] from=7.5u to=8u
 meas tran return_b avg @r.xdut.xwiring.r_gnd_b[i] from=7.5u to=8u
@@ -56,6 +59,7 @@ let cell_a_ma = 1e3*return_a
 let cell_b_ma = 1e3*return_b
 let v_iref = reference_v
 let iref_headroom_v = supply_v - reference_v
+let base_headroom_v = supply_v - base_v
 let iref_error_pct = 100*abs(feed_a/0.3e-3 - 1)
 let error_a = 100*abs(return_a/ideal_a - 1)
 let error_b = 100*abs(return_b/ideal_b - 1)
@@ -66,6 +70,7 @@ print cell_a_ma
 print cell_b_ma
 print v_iref
 print iref_headroom_v
+print base_headroom_v
 print iref_error_pct
 print bias_error_pct
 .endc

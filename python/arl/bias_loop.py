@@ -12,6 +12,7 @@ BIAS = ROOT / "build" / "xschem" / "arl_bias.spice"
 LOADS = ["build/xschem/arl_cell.spice", "spice/arl_parasitics.spice", "benches/iref_source.spice"]
 SENSE = "XM1"  # the device whose gate senses iref
 MARGIN_MIN = 45.0
+GAIN_MIN = 20.0                                       # dB at 1 kHz, M2 saturated
 
 
 # OPEN LOOP
@@ -128,8 +129,9 @@ def report(rows):
         text.append(f"| {name} | {values['dc_db']:.1f} | {crossover} | {margin} | {values['v_iref']:.3f} |")
     text += [
         "",
-        "At slow_cold M2 works in triode with under 10 mV across it, so the loop gain is low and the",
-        "crossover falls to a few hundred kHz. Start-up from a 100 ns supply ramp is shown by the power",
+        "M2 stays saturated at every corner, because the cells' 56 mV emitter drop leaves the base line",
+        "at least 0.11 V under vdd (the power bench's base_headroom row). A loop gain under 20 dB would",
+        "show M2 in triode, and the command then fails. Start-up from a 100 ns supply ramp is shown by the power",
         "bench at every corner (`signoff sim signoff/arlbalanced.toml power --corner CORNER`), whose",
         "headroom and current-error rows fail if the loop does not settle.",
         "",
@@ -151,11 +153,15 @@ def main(argv=None):
         return 1
     args.doc.write_text(report(rows))
     failed = [name for name, values in rows if "phase" in values and 180 + values["phase"] < MARGIN_MIN]
+    weak = [name for name, values in rows if values["dc_db"] < GAIN_MIN]
     for name, values in rows:
         margin = 180 + values["phase"] if "phase" in values else float("nan")
         print(f"{name}: loop gain {values['dc_db']:.1f} dB, phase margin {margin:.0f} deg")
     if failed:
         print(f"bias_loop: phase margin under {MARGIN_MIN:g} deg at {', '.join(failed)}", file=sys.stderr)
+    if weak:
+        print(f"bias_loop: loop gain under {GAIN_MIN:g} dB at {', '.join(weak)}", file=sys.stderr)
+    if failed or weak:
         return 1
     return 0
 

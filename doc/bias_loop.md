@@ -11,12 +11,13 @@ The figures are from the schematic, written by `make bias-loop`.
 
 | corner | loop gain at 1 kHz (dB) | crossover (MHz) | phase margin (deg) | iref (V) |
 |---|---|---|---|---|
-| typical | 33.4 | 8.08 | 67 | 0.716 |
-| slow | 33.3 | 3.78 | 77 | 0.710 |
-| slow_cold | 8.5 | 0.12 | 112 | 0.715 |
-| fast | 31.8 | 12.68 | 59 | 0.742 |
+| typical | 33.7 | 8.60 | 72 | 0.713 |
+| slow | 35.0 | 4.84 | 77 | 0.704 |
+| slow_cold | 34.4 | 5.48 | 77 | 0.662 |
+| fast | 31.5 | 12.77 | 69 | 0.740 |
 
-At slow_cold M2 works in triode with under 10 mV across it, so the loop gain is low and the
-crossover falls to a few hundred kHz. Start-up from a 100 ns supply ramp is shown by the power
+M2 stays saturated at every corner, because the cells' 56 mV emitter drop leaves the base line
+at least 0.11 V under vdd (the power bench's base_headroom row). A loop gain under 20 dB would
+show M2 in triode, and the command then fails. Start-up from a 100 ns supply ramp is shown by the power
 bench at every corner (`signoff sim signoff/arlbalanced.toml power --corner CORNER`), whose
 headroom and current-error rows fail if the loop does not settle.
