@@ -122,12 +122,12 @@ m=1
 }
 C {lab_pin.sym} 600 -30 0 0 {name=l25 sig_type=std_logic lab=base}
 C {lab_pin.sym} 600 30 0 0 {name=l26 sig_type=std_logic lab=bias_b}
-T {Q1's collector is the iref pin and its base sits on the base line. M1 senses the collector against vdd, M3 turns that into M2's gate, and M2 feeds the base line from vdd, in triode where the supply leaves it no more room.} 0 -240 0 0 0.3 0.3 {}
-T {The cells' base current comes from M2, not from iref. The pin sits about 0.36 V (slow_cold) to 0.51 V (fast) under vdd.} 0 -200 0 0 0.3 0.3 {}
+T {Q1's collector is the iref pin and its base sits on the base line. M1 senses the collector against vdd, M3 turns that into M2's gate, and M2 feeds the base line from vdd, saturated at every corner.} 0 -240 0 0 0.3 0.3 {}
+T {The cells' base current comes from M2, not from iref. The pin sits about 0.44 V (slow) to 0.52 V (fast) under vdd.} 0 -200 0 0 0.3 0.3 {}
 T {R1, rppd 1 um by 1.25 um (390 ohm): about 120 mV at Q1's 0.315 mA, which sets the cells at about 9 mA over their 56 mV emitter drop} 0 400 0 0 0.3 0.3 {}
 T {R2, rppd 0.5 um by 40 um (21 kohm): lowers the collector node to about 8 kohm, so the loop has one dominant pole; its 15 uA from the base line adds to Q1's current and is part of R1's sizing} 0 440 0 0 0.3 0.3 {}
 T {M1, 2 um by 2 um: sub-uA sense device, its gate 0.36 V or more under vdd at every corner} 0 480 0 0 0.3 0.3 {}
 T {M3, 0.15 um by 8 um: weak diode load, so M2's gate reaches 0.83 V at fast on 2 uA} 0 520 0 0 0.3 0.3 {}
-T {M2, 40 um by 0.13 um in 8 fingers: 30 uA with under 10 mV across it at slow_cold, its gate still 0.4 V up} 0 560 0 0 0.3 0.3 {}
+T {M2, 40 um by 0.13 um in 8 fingers: saturated with 0.11 V or more across it at every corner, 31 dB of loop gain or more} 0 560 0 0 0.3 0.3 {}
 T {C1, 54.14 um by 37.4 um MIM (3.0 pF, a 45 um square's within 0.01 %) from M2's gate to vdd: dominant pole, and M2 starts off while vdd ramps} 0 600 0 0 0.3 0.3 {}
-T {R4, R5, rppd 1 um square (330 ohm): keep the cells' bias lines apart at RF} 0 640 0 0 0.3 0.3 {}
+T {R4, R5, rppd 1 um square (330 ohm): keep the cells' bias lines apart at RF; at the 1 dB point the cell currents still rise, so their drop needs no cut} 0 640 0 0 0.3 0.3 {}

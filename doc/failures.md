@@ -149,3 +149,30 @@ The three retunes below ran in a scratch grid that is not kept in the project: t
 - Attempt 3: each cell's input section sized on its own (150 to 210 pH and 8 to 14 um for each cell, 185 pH, 14 um, 0.8 um), since the cross-cell terms push the two cells' input impedances apart, then a local grid around the point that missed the fewest rows (170 to 190 pH, 7 to 9 um, 175 to 195 pH, 14 um, trim 0.8 and 1.2 um). No unequal pair missed fewer rows than equal sections. The kept matching, 170 pH, 8 um, 175 pH, 14 um and 0.8 um, meets every gain, spread and S11 row at every corner in `signoff sim signoff/arlbalanced.toml gain quad match stability function hybrid power model --corner typical,slow,slow_cold,fast` (6.14 dB worst S21 and 6.04 dB worst tone gain, both at slow) and misses the four quadrature rows: 17.73 and 13.33 deg, 2.13 and 4.43 dB, all at fast.
 
 The four rows and the cross-cell mutual budget stay in `signoff/pending`. The next lever is the layout: a lighter base tree, and return exits placed so that the partial mutuals between the cells cancel pair by pair rather than only after weighting.
+
+# Cell gain and match
+
+Figures in this part come from a cascade, in Python, of each cell's two-port with the matching's elements (ind_q15 and the kit's MIM capacitance per corner), unless a bench is named. The two-ports were simulated in ngspice at all four corners between the hybrid-side pins of the wiring model, first on the schematic with the drawn cell's extracted capacitance lumped into arl_cell and the returns at 8 pH (the estimate), then on the extracted core with the returns at 12 pH and at 8 pH. The estimate read 9.50 dB at 34 GHz at typical and 7.74 dB at slow with the first cut's matching and 12 pH returns, 0.36 dB above the extracted core. None of these scratch decks is kept in the project.
+
+## One L-section held the cell at abs(gamma) 0.55
+The first cut's shunt MIM and series inductor left the cell at 0.53 to 0.56 in the low range and 9.13 dB at 34 GHz (typical). The cell seen through its wiring is about 7.6 - j13 ohm across 27 to 34 GHz.
+- Attempt 1: a topology fit on the estimate, each point scored by its worst margin over the four figures at the four corners. The best single L-section reached 0.31 to 0.33 and 9.66 dB, and two L-sections reached 0.27 with 8.70 dB at slow. A T ending in a shunt inductor at the cell side met all four on the cascade, but the fit held the MIMs at their typical value. The kit moves them by 10 % (cap wcs and bcs), and the cell-alone deck read 0.284 at slow.
+- Attempt 2: the same T fitted with the MIMs scaled per corner, after the emitter drop was lowered for the bias (next part). The schematic run with the estimated wiring (doc/cell_alone.md) met all four, but `signoff run signoff/arl_core.toml` missed the output path at fast, -33.60 dB. The bench now reads both cells, and cell B's reverse product is 0.8 dB above cell A's, while the estimate had taken cell A's wiring. In copies of the extracted decks, R2 at twice its length gave -32.86 dB, R2 at half gave -34.12 dB for 1.24 dB less gain, returns at 8 pH gave -33.62 dB, and base resistors of 100 ohm gave -34.39 dB but 8.71 dB at slow. 90 ohm raised gamma at slow to 0.259.
+- Attempt 3: the match fitted on the extracted two-ports of both cells, with 12 pH and 8 pH returns, at all four corners: 74 pH, 121 fF, 142 pH, 90 pH and a 110 pH collector feed. `signoff run signoff/arl_core.toml` ends in SIGNOFF PASS with 11.03 dB (typical), 9.15 dB (slow), gamma 0.229 and -34.10 dB as the worst figures, and the 8 pH copy meets all four as well.
+
+## The shorter return gave little gain
+Scaling l_gnd_a and l_gnd_b from 12 pH to 8 pH in the wiring model raised S21 at 34 GHz by 0.04 dB on the estimate and by 0.12 dB on the extracted core (typical), not the 1 dB that 0.25 dB a pH predicts. The bypass was therefore left at 1.36 pF a finger. Base resistors of 50 ohm were tried on the estimate and raised the reverse product (-11.07 dB at fast against -11.81 dB) and gamma, so the 75 ohm resistors stay.
+
+## The collector feed that meets the cell rows costs quadrature (open)
+With the new cell and input match, `signoff sim signoff/arlbalanced.toml quad` reads 17.0 deg of high-range phase error at slow and 33.8 deg at fast, against 13.3 deg before. A copy of the slow deck with the first cut's 175 pH collector feed read 5.6 deg and 1.71 dB, so the cell's output reflection through the output hybrid's present isolation is the cause. The cascade fit with the feed held at 130, 150 and 175 pH could not meet the cell rows (worst gamma 0.252 to 0.262, output path down to -33.6 dB, 8.54 dB at slow for 175 pH), so the 110 pH feed is kept. The driver's gain rows are met with more margin than before (7.05 dB worst S21 at slow, 0.59 dB spread). The output reflection has no budget of its own, and the hybrids' isolation rows are the lever.
+
+# Bias headroom and drive
+
+## Base line at the supply at slow_cold
+With 150 mV of emitter drop the base line sat 10 mV under vdd at slow_cold and M2 worked in triode (8.5 dB of loop gain). In the scratch DC runs of the cell and bias schematics, a 69 ohm emitter resistor with a 1.5 um reference resistor left 0.090 V, and 50 ohm with 1.2 um left 0.117 V but only 7.63 mA a cell at slow. The kept pair is 50 ohm (rppd 4 um by 0.5 um) with a 1.25 um reference resistor (390 ohm): `signoff sim signoff/arlbalanced.toml power` reads 0.113 V at slow_cold and 0.22 V or more elsewhere on the extracted core, and `make bias-loop` 31.5 to 35.0 dB of loop gain with 69 deg of phase margin or more.
+
+## The drive deck failed its second operating point
+An operating point taken after a driven transient, for the drive run and for the next code, failed in gmin stepping. The deck now reads the circuit again (`reset`) before each code and before the drive run, and sets the code and tone anew.
+
+## The drive transient was too slow at the sign-off's tolerance
+At reltol 1e-4 the extracted driver ran at about 8 s per ns. reltol 1e-3 gave cell currents within 1 % of it at 3.6 s per ns, while trtol 20 on top lost 2.7 %, so the deck sets reltol 1e-3 alone. Two ranges with a 3.6 ns compression staircase and a 13 ns drive run still take about 4 minutes a corner.
