@@ -130,4 +130,4 @@ T {M1, 2 um by 2 um: sub-uA sense device, its gate 0.36 V or more under vdd at e
 T {M3, 0.15 um by 8 um: weak diode load, so M2's gate reaches 0.83 V at fast on 2 uA} 0 520 0 0 0.3 0.3 {}
 T {M2, 40 um by 0.13 um in 8 fingers: saturated with 0.11 V or more across it at every corner, 31 dB of loop gain or more} 0 560 0 0 0.3 0.3 {}
 T {C1, 54.14 um by 37.4 um MIM (3.0 pF, a 45 um square's within 0.01 %) from M2's gate to vdd: dominant pole, and M2 starts off while vdd ramps} 0 600 0 0 0.3 0.3 {}
-T {R4, R5, rppd 1 um square (330 ohm): keep the cells' bias lines apart at RF; at the 1 dB point the cell currents still rise, so their drop needs no cut} 0 640 0 0 0.3 0.3 {}
+T {R4, R5, rppd 1 um square (330 ohm): keep the cells' bias lines apart at RF; at the 1 dB point the cell currents fall by 1.5 % at most, so their drop needs no cut} 0 640 0 0 0.3 0.3 {}

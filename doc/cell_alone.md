@@ -68,7 +68,27 @@ The figures come from `signoff run signoff/arl_core.toml`, which runs the same d
 
 A copy of the same decks with l_gnd_a and l_gnd_b at 8 pH reads 11.15 dB (typical) and 9.24 dB (slow) at 34 GHz, K of 1.15 at fast, gamma of 0.237 (slow, low range) and an output path of -34.13 dB (fast, low range), so the match holds on the redrawn returns as well.
 
+## Bias under drive
+
+`signoff sim signoff/arlbalanced.toml drive --corner CORNER` runs the driver on the extracted core with the wiring model, fed from the PMOS mirror as in the power bench. For each range's nominal code it first drives a staircase of -20 to 4 dBm available power (0.45 ns a step) and takes the fundamental at rf_out over the last nine periods of each step. The input 1 dB point is interpolated where the gain falls 1 dB under the -20 dBm step, and the deck then drives that level for 20 ns. Each cell's current is averaged over the last 4 ns in whole periods and compared with the operating point before the drive, and the iref pin and the base line are taken at their highest over the run.
+
+| figure | limit | typical | slow | slow_cold | fast |
+|---|---|---|---|---|---|
+| input 1 dB point, 28.5 GHz (dBm) | | -3.91 | -3.22 | -3.62 | -5.05 |
+| input 1 dB point, 32.5 GHz (dBm) | | -3.08 | -2.03 | -3.06 | -4.00 |
+| output 1 dB point, 28.5 GHz (dBm) | | 4.31 | 2.84 | 4.21 | 5.37 |
+| output 1 dB point, 32.5 GHz (dBm) | | 5.62 | 4.67 | 5.05 | 6.67 |
+| cell current change, 28.5 GHz (%) | | 7.13 | 0.92 | 3.17 | 9.29 |
+| cell current change, 32.5 GHz (%) | | 2.52 | -1.17 | -1.50 | 3.79 |
+| drive_current_pct, worse cell and range | >= -5 % | 2.52 | -1.17 | -1.50 | 3.79 |
+| drive_iref_headroom_v | >= 0.25 V | 0.356 | 0.253 | 0.359 | 0.497 |
+| drive_base_headroom_v | >= 0.1 V | 0.251 | 0.223 | 0.113 | 0.270 |
+
+The cells draw more current under drive with the 56 mV emitter drop, and this outweighs the base line's droop, so the feed resistance and the loop's slew were left as they are. The iref pin rises 0.17 V at slow while M2's gate slews, and ends 2.5 mV inside its row there.
+
 ## Open points
 
 - The output path at fast is 0.1 dB (12 pH returns) and 0.13 dB (8 pH) inside its limit, and cell B, whose base carries 23 fF less wiring than cell A's, sets it. The low-range gamma at slow is 0.02 inside its limit.
+- The iref pin under drive at slow is 0.2525 V under vdd against 0.25 V. A base-line reservoir or a faster gate node is the lever.
+- The drive bench takes about 7 minutes a corner.
 - The cell current spreads from 7.87 mA (slow) to 10.52 mA (fast), against 8.21 to 9.44 mA with the 150 mV drop, because the reference runs at a quarter of a finger's current density and its VBE step is a larger share of the smaller drops.

@@ -175,4 +175,7 @@ With 150 mV of emitter drop the base line sat 10 mV under vdd at slow_cold and M
 An operating point taken after a driven transient, for the drive run and for the next code, failed in gmin stepping. The deck now reads the circuit again (`reset`) before each code and before the drive run, and sets the code and tone anew.
 
 ## The drive transient was too slow at the sign-off's tolerance
-At reltol 1e-4 the extracted driver ran at about 8 s per ns. reltol 1e-3 gave cell currents within 1 % of it at 3.6 s per ns, while trtol 20 on top lost 2.7 %, so the deck sets reltol 1e-3 alone. Two ranges with a 3.6 ns compression staircase and a 13 ns drive run still take about 4 minutes a corner.
+At reltol 1e-4 the extracted driver ran at about 8 s per ns. reltol 1e-3 gave cell currents within 1 % of it at 3.6 s per ns, while trtol 20 on top lost 2.7 %, so the deck sets reltol 1e-3 alone. A first drive run of 13 ns read the iref pin 10 mV low at slow: a 40 ns copy of the deck put its peak 24 to 28 ns into the drive (0.257 V under vdd), so the run is now 20 ns. Two ranges with a 3.6 ns compression staircase and a 20 ns drive run take about 7 minutes a corner, over the 2 minute aim.
+
+## The iref pin under drive is at its limit at slow (open)
+At the 1 dB point the cells' average current falls by at most 1.5 % (slow_cold, 32.5 GHz) and rises by up to 9.3 % (fast, 28.5 GHz), because the lower emitter drop makes the cells draw more current under drive and this outweighs the base line's droop. The iref pin still rises: the base line droops by about 10 mV while M2's gate slews (2 uA into 3 pF), Q1 loses about 20 uA, and the 8 kohm iref node turns that into 0.17 V. At slow it reaches 0.2525 V under vdd, 2.5 mV inside its row. A base-line reservoir or a faster gate node is the next lever, and neither was drawn in this cut.
