@@ -118,6 +118,11 @@ def test_budget_reads_the_matching_inductors():
     assert found["collector"] == pytest.approx(175e-12)
 
 
+def test_budget_reads_an_inductor_with_a_line_comment():
+    text = MATCHING_TEXT.replace("xl1 a b ind_q15 l=170p\n", "xl1 a b ind_q15 l=142p          ; to the cell\n")
+    assert returns.matching_inductors(text)["base"] == pytest.approx(142e-12)
+
+
 @pytest.mark.parametrize("text, message", [
     (MATCHING_TEXT.replace("xl1 a b ind_q15 l=170p\n", ""), "0 ind_q15"),
     (MATCHING_TEXT.replace(".subckt arl_match_out", ".subckt arl_other"), "no subcircuit arl_match_out"),

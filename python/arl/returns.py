@@ -44,7 +44,7 @@ MUTUAL_NETLISTED = 0.05e-12
 DENSITY_MAX = 1.0                                     # mA per um of width
 # Cell current at fast: the power bench on the extracted core, cell_a_ma
 # (signoff sim signoff/arlbalanced.toml power --corner fast).
-CELL_CURRENT_FAST = 9.45e-3
+CELL_CURRENT_FAST = 10.53e-3
 FINGERS = 8
 
 
@@ -102,7 +102,7 @@ def matching_inductors(text):
         body = re.search(rf"^\.subckt\s+{name}\b(.*?)^\.ends", text, re.M | re.S | re.I)
         if body is None:
             raise ValueError(f"the matching netlist has no subcircuit {name}")
-        values = re.findall(r"^xl1\s.*\bind_q15\s+l=([0-9.]+(?:e[+-]?[0-9]+)?)([fpnu]?)\s*$",
+        values = re.findall(r"^xl1\s.*\bind_q15\s+l=([0-9.]+(?:e[+-]?[0-9]+)?)([fpnu]?)\s*(?:;.*)?$",
                             body.group(1), re.M | re.I)
         if len(values) != 1:
             raise ValueError(f"{name} holds {len(values)} ind_q15 inductors named xl1, expected one")
