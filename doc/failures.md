@@ -249,7 +249,7 @@ Copies of the quad deck and of the quad_loads deck (the output hybrid replaced b
 | typical | 6.43, 20.71 deg, 1.64, 1.63 dB | 6.68, 8.81 deg, 1.07, 0.60 dB | 4.20, 8.36 deg, 0.85, 0.62 dB | 4.74, 1.00 deg, 0.46, 0.37 dB |
 | fast | 8.18, 29.26 deg, 2.13, 2.16 dB | 7.03, 10.87 deg, 1.13, 0.70 dB | 5.72, 12.01 deg, 1.11, 0.77 dB | 4.79, 0.88 deg, 0.42, 0.46 dB |
 
-The coupling between the cells (6.8 to 9.4 pH in the high range, the coupling row) and the output path through the output hybrid (-28.2 to -32.2 dB against -34 dB, its leakage of -15.5 dB in the high range) each hold most of the error, and what is left with both removed sits inside the allocation's 5.1 deg and 0.82 dB. The input path is small now that both cells reflect at most 0.29.
+The coupling between the cells (6.8 to 9.4 pH in the high range, the coupling row) and the output path through the output hybrid (-28.2 to -32.2 dB against -34 dB, its leakage of -15.5 dB in the high range) each hold most of the error, and what is left with both removed sits inside the allocation's 5.1 deg and 0.82 dB.
 
 ## Collector feed and DC block grid
-The collector feed sets how much of a cell's output reflection the output hybrid sends back. The decks that `signoff run` wrote for the gain and quad benches at all four corners were run with the feed at 110, 130, 140, 150, 160, 175 and 200 pH, the DC block at 11, 14, 17 and 20 um and the trim at 0.8, 2, 4 and 6 um (a subset of the grid, not every combination). Feeds of 175 and 200 pH brought the phase rows under 8 deg at every corner (200 pH, 20 um: 7.71 and 5.68 deg at fast), but put the high range's spread at 1.57 to 1.85 dB at typical or slow, against the 1.5 dB row that the kept design meets with 0.72 dB. Every point read 2.05 to 3.25 dB of high-range imbalance at fast, and 130 pH, the largest feed that keeps the spread row, read 23.35 deg. The 110 pH feed is kept. The rows stay in `signoff/pending`, and the coupling figure and the hybrids' isolation are the levers, neither of which the matching reaches.
+The collector feed sets how much of a cell's output reflection the output hybrid sends back. The decks that `signoff run` wrote for the gain and quad benches at all four corners were run with the feed at 110, 130, 140, 150, 160, 175 and 200 pH, the DC block at 11, 14, 17 and 20 um and the trim at 0.8, 2, 4 and 6 um (a subset of the grid, not every combination). A 200 pH feed brought the phase rows under 8 deg at every corner (with a 20 um DC block, 7.71 and 5.68 deg at fast), but feeds of 175 and 200 pH put the high range's spread at 1.57 to 1.85 dB at typical or slow, against the 1.5 dB row that the kept design meets with 0.72 dB. Every point read 2.05 to 3.25 dB of high-range imbalance at fast, and 130 pH, the largest feed that keeps the spread row, read 23.35 deg. The 110 pH feed is kept. The rows stay in `signoff/pending`, and the coupling figure and the hybrids' isolation are the levers, neither of which the matching reaches.
