@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it, again with three more cases, and once more before the core was drawn (C1 to C6). A designer's review of the drawn core (W1 to W4) and a review of its repair plan (D1 to D6) followed. The table keeps each finding with its failing case, severity, fix and the test or run that covers it. "Run" says whether that test or run has been carried out on the present design, and where. "CI" is ``signoff run signoff/arl_core.toml`` and ``signoff run signoff/arlbalanced.toml`` as ``.ci/run`` runs them. Their figures are from the extracted core with the wiring model (``spice/arl_parasitics.spice``) and the PMOS reference source in every bench, with arl_term and the kit gate inverters from their netlists. The same figures were read before CI from ``signoff sim signoff/arlbalanced.toml BENCH --corner typical,slow,slow_cold,fast`` on the same decks. Figures marked "schematic" are from the runs before drawing.
+The plan was reviewed before design work by working concrete cases through it, again with three more cases, and once more before the core was drawn (C1 to C6). A designer's review of the drawn core (W1 to W4) and a review of its repair plan (D1 to D6) followed, then a review of the quadrature lost on the redrawn core (E1 to E7) and of its repair plan (F1 to F5). The table keeps each finding with its failing case, severity, fix and the test or run that covers it. "Run" says whether that test or run has been carried out on the present design, and where. "CI" is ``signoff run signoff/arl_core.toml`` and ``signoff run signoff/arlbalanced.toml`` as ``.ci/run`` runs them. Their figures are from the extracted core with the wiring model (``spice/arl_parasitics.spice``) and the PMOS reference source in every bench, with arl_term and the kit gate inverters from their netlists. The same figures were read before CI from ``signoff sim signoff/arlbalanced.toml BENCH --corner typical,slow,slow_cold,fast`` on the same decks. Figures marked "schematic" are from the runs before drawing.
 
 .. list-table::
    :header-rows: 1
@@ -138,13 +138,13 @@ The plan was reviewed before design work by working concrete cases through it, a
      - serious
      - One row of sixteen devices at 10.5 um pitch (bypass MIMs 18.75 um by 48 um). Each cell's base and collector reach their eight fingers through binary trees rooted at the cell's port, the base on Metal2 and Metal3, the collector on TopMetal2. ``make returns`` computes every feed's R and L from the drawn bars and writes ``spice/arl_parasitics.spice``, which sits outside the core in arl_driver and in every bench that holds it.
      - ``make returns`` (port R, finger spread, L against the matching inductor); ``tests/test_returns.py`` against hand figures; every row rerun with the model
-     - yes: ``make returns`` gives 0.82 to 0.91 ohm at each port and at most 10.0 % finger spread, all met. CI with the model: every row met except the four quadrature rows, which stay pending after three retunes (doc/failures.md)
+     - yes: ``make returns`` gives 0.82 to 0.96 ohm at each port and at most 10.0 % finger spread, all met. CI with the model: every row met except the four quadrature rows, which stay pending after three retunes (doc/failures.md)
    * - W2
      - Half of each cell's collector current ran through a 1 um Metal4 riser: about 10.6 ohm and 4.5 to 5.2 mA per um of width.
      - serious
      - The collector tree on TopMetal2, 2.4 um at the leaves to 12 um at the trunk, each finger's riser stacked to TopMetal2.
      - current density of ``make returns`` at the fast corner's cell current
-     - yes: 0.79 mA per um at 9.45 mA a cell (the power bench at fast), against 1 mA per um
+     - yes: 0.88 mA per um at 10.53 mA a cell (the power bench at fast), against 1 mA per um
    * - W3
      - The ground beyond the return pins was ideal, and the pins sat at the array centre. 20 pH common to both returns took S21 at typical from 9.49 to 7.44 dB.
      - serious
@@ -174,7 +174,7 @@ The plan was reviewed before design work by working concrete cases through it, a
      - serious
      - One partial-inductance computation over the four feeds and two returns from one geometry (Grover's bar formulas, layers apart by their heights), written as one subcircuit with a K element for every pair above 0.05 pH.
      - the mutual table of ``make returns``; ``test_pair_of_bars_against_hand_figure``, ``test_small_tree_against_hand_figures``, ``test_netlist_holds_the_computed_figures``; the quad rows
-     - yes: fifteen mutuals printed and netlisted; the cross-cell budget is not met (``signoff/pending``)
+     - yes: every mutual between the feeds, returns, shields and matching ground runs printed and netlisted; the partial-pair budget between the cells is withdrawn for the coupling row of E1
    * - D4
      - A PMOS source feeding a diode-connected HBT reference had 5 mV of headroom at slow_cold, and the cells fell from 9.3 to about 6 mA.
      - serious
@@ -192,7 +192,79 @@ The plan was reviewed before design work by working concrete cases through it, a
      - moderate
      - Each tree rooted at its cell's port at the row's middle gap; each feed's L budgeted against the matching inductor that absorbs it.
      - ``make returns`` prints each port's L beside its matching inductor
-     - yes: 39 pH on a base under the 170 pH input inductor and 42 pH on a collector under the 175 pH feed
+     - yes: 41 pH on a base under the 142 pH series inductor of the T input match and 42 pH on a collector under the 110 pH feed
+   * - E1
+     - Cross-cell partial mutuals weighted by equal currents hid the coupling: weighted by the simulated branch currents, cell A's return sees 5.5 and 11 pH from cell B, and removing the nine cross-cell K elements took typical from 15.3, 9.9 deg, 1.65, 3.51 dB to 9.1, 5.5 deg, 0.75, 2.34 dB.
+     - serious
+     - The 0.5 pH partial-pair budget is withdrawn (F3). The wiring model holds each cell's vss shield and matching ground run, and the coupling bench prints the voltage induced on each branch by the other cell's conductors over the branch's current and j w, at 1 pH.
+     - project rows ``coupling_low`` and ``coupling_high`` at every corner; ``tests/test_coupling.py``; the quad rows
+     - yes, CI: 3.28 to 3.91 pH (low) and 6.83 to 9.41 pH (high), missed and pending. No grouping with one port a cell net came near 1 pH (doc/failures.md, "Core in bundles")
+   * - E2
+     - The cells reflected 0.56 (low range) and 0.43 (high range) at their hybrid ports into hybrids of 20 and 16 dB isolation.
+     - serious
+     - A T input match with a shunt inductor at the cell side; each cell's abs(gamma) at most 0.25 across each range at every corner; hybrid isolation at most -23 dB.
+     - project rows ``gamma_low`` and ``gamma_high`` on the cell-alone bench; the quad bench prints both cells' gamma; the hybrid's isolation rows
+     - yes, CI: gamma 0.26 to 0.29 (low, pending) and 0.10 to 0.14 (high, met); isolation -18.8 to -19.7 and -15.5 to -15.9 dB, pending
+   * - E3
+     - The output hybrid's isolation reached the cell inputs through the cells' reverse transfer: with the output hybrid replaced by 50 ohm, typical moved from 15.3, 9.9 deg, 1.65, 3.51 dB to 10.7, 6.5 deg, 1.08, 2.33 dB.
+     - serious
+     - An output-path row on the product of both cells' transfer and the output hybrid's leakage, and a row on each cell's own share.
+     - ``quad_loads`` bench (the quad bench's circuit with the output hybrid replaced by 50 ohm loads); project rows ``output_path_low``, ``output_path_high``, ``cell_reverse_low``, ``cell_reverse_high``
+     - yes, ``signoff sim signoff/arlbalanced.toml quad quad_loads --corner typical,fast`` on the present design, phase error low and high, imbalance low and high: typical 6.43, 20.71 deg, 1.64, 1.63 dB with the hybrid and 4.20, 8.36 deg, 0.85, 0.62 dB without; fast 8.18, 29.26 deg, 2.13, 2.16 dB and 5.72, 12.01 deg, 1.11, 0.77 dB. CI: output path -31.6 to -32.2 dB (low) and -28.2 to -29.9 dB (high), pending; the cells' share -11.85 to -13.31 dB, met
+   * - E4
+     - No gain was left to buy a match: worst S21 6.14 dB at slow, the cell 9.13 dB at 34 GHz at typical.
+     - serious
+     - Emitter drop from 150 to 56 mV (50 ohm rppd), the T input match and a 110 pH collector feed. A shorter return gave 0.12 dB for 4 pH and was not the lever.
+     - project rows ``cell_gain_typical`` and ``cell_gain_slow``; the S21 rows
+     - yes, CI: 10.99 dB at typical and 9.12 dB at slow; S21 at least 6.84 dB at every corner (7 dB aim missed at slow, low range)
+   * - E5
+     - The bias pass device sat in triode at slow_cold (base line 10 mV under vdd), and the iref pin rose to 0.13 V under vdd under drive.
+     - serious
+     - The lower emitter drop with a 390 ohm reference resistor; a drive transient at each range's 1 dB point.
+     - project rows ``base_headroom``, ``drive_current``, ``drive_iref_headroom``, ``drive_base_headroom``; ``make bias-loop``
+     - yes, CI: base line 0.113 V under vdd at worst (slow_cold); under drive the cells' current moves -1.5 to +3.8 %, the iref pin 0.252 V under vdd at slow (2 mV inside its row); loop gain 31.5 to 35.0 dB
+   * - E6
+     - The two bases carried 185 fF and 162 fF in a drawing meant to mirror one cell onto the other.
+     - moderate
+     - The base tree's long arm narrowed to 4 um; a command bench reads both bases and collectors from the extraction.
+     - project rows ``base_wiring_a``, ``base_wiring_b``, ``base_wiring_difference`` in ``signoff/arl_core.toml``
+     - yes, CI: 170.0 and 146.9 fF, 23.1 fF apart, pending. ABBA gives cell A the outer pair of each group of four
+   * - E7
+     - The strips tune the odd mode alone: at code 101 the modal centres sat at 29.1 and 31.6 GHz, and the hybrids isolated -16 dB in the high range.
+     - serious
+     - Not fixed. A floating strip loads the even mode through its substrate capacitance, so the odd node holds 3.4 to 4.1 times the even node's capacitance where 7 is needed. A shared-node MIM made isolation worse and was not drawn. The calculator prints both modal centres and the even-mode floor of every code.
+     - hybrid bench isolation rows at every corner; the calculator's report and ``tests/test_coupler.py``
+     - yes, CI: missed and pending after three recorded attempts (doc/failures.md, "Hybrids that isolate")
+   * - F1
+     - The quadrature budget left out the output path.
+     - serious
+     - The allocation table with the output path, hybrid split, isolation, termination and base-difference shares, each a project row.
+     - the rows of E2, E3 and E6; ``split_*`` and ``term_return_loss`` in the hybrid bench
+     - yes, CI: split 0.27 to 2.18 deg and 0.29 to 0.44 dB (two of eight rows missed, pending), terminations 26.1 dB of return loss or more
+   * - F2
+     - The cell gain row left no room for the match.
+     - serious
+     - The cell budget held between the hybrid-side ports with its matching and wiring, 10.5 dB at typical and 8.8 dB at slow.
+     - ``cell_gain_typical`` and ``cell_gain_slow``
+     - yes, CI, as E4
+   * - F3
+     - A 0.5 pH limit on every cross-cell pair could not be met and is not the physics.
+     - serious
+     - The induced voltage on each branch, from a driver simulation at the edges and the centre of each range, at 1 pH; partial pairs printed for diagnosis only.
+     - the coupling bench, as E1
+     - yes, CI, as E1
+   * - F4
+     - Lowering the degeneration drop does not fix the drive case.
+     - serious
+     - The drive transient with its rows at every corner.
+     - the rows of E5
+     - yes, CI, as E5. The cells' current rises under drive with the lower drop, so no reservoir was added
+   * - F5
+     - Reflection and isolation were held at typical and fast only.
+     - moderate
+     - Every gamma, isolation, split and output-path row at all four corners, and every retune judged there.
+     - the rows above
+     - yes, CI, four corners; the collector-feed grid was judged at all four corners (doc/failures.md, "Quadrature on the new cell")
 
 Planted faults
 --------------
@@ -210,15 +282,15 @@ Each fault is a patch that the faults check of ``signoff run signoff/arlbalanced
    * - fault_circuit
      - The output hybrid is wired with its through and coupled ports swapped.
      - s21_low
-     - -21.64 to -14.12 dB over the four corners
+     - -18.91 to -9.92 dB over the four corners
    * - fault_layout
      - A DC block is drawn too small for its input strap, so the cell input is open.
      - s21_low
-     - -23.81 to -19.05 dB
+     - -33.46 to -29.66 dB
    * - fault_circuit_model
      - Cell B's input L-section is instantiated with its ports swapped in arl_driver. The model figure that moves is model.gain_error_db, because the model cells are fitted from cell A and its matching.
      - model_gain
-     - model.gain_error_db 1.17 to 1.48 dB, against 0.31 to 0.48 dB without the patch
+     - model.gain_error_db 3.71 to 3.94 dB, against 0.34 to 0.43 dB without the patch
    * - fault_logic
      - The register resets to 101, so bit 2 is held at 1 after reset.
      - logic_bench
