@@ -58,6 +58,14 @@ def make_runs(root):
             "supply_mw = 21.7\niref_ma = 0.2987\ncell_a_ma = 8.88\ncell_b_ma = 8.9\nv_iref = 0.716\n"
             f"iref_headroom_v = {0.484 if corner == 'typical' else 0.43}\nbias_error_pct = 0.48\n"
         )
+    for corner in CORNERS:
+        deck(driver / "spec" / "drive" / corner)
+        (driver / "spec" / "drive" / corner / "run.log").write_text(
+            "".join(f"{name} = 1.5\n" for name in datasheet.DRIVE_FIGURES))
+        (driver / "spec" / "coupling" / corner).mkdir(parents=True)
+        (driver / "spec" / "coupling" / corner / "command.log").write_text(
+            "".join(f"coupling_{branch}_{band}_ph = 2.5\n" for branch in datasheet.COUPLING_BRANCHES
+                    for band in ("low", "high")))
     return runs
 
 
@@ -365,6 +373,8 @@ def test_model_limits_taken_from_model_doc(project, capsys):
         ("signoff/pending", "cannot read"),
         ("build/common_return/figures.csv", "make common-return"),
         ("build/signoff/arlbalanced/spec/power/slow/run.log", "cannot read"),
+        ("build/signoff/arlbalanced/spec/drive/fast/run.log", "cannot read"),
+        ("build/signoff/arlbalanced/spec/coupling/slow_cold/command.log", "cannot read"),
     ],
 )
 def test_missing_input_fails_and_writes_nothing(project, capsys, remove, message):

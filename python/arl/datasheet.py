@@ -318,6 +318,31 @@ def bias(driver_dir, driver, core_dir, core):
     return table
 
 
+DRIVE_FIGURES = tuple(f"{name}_{band}_{unit}" for band in ("low", "high") for name, unit in (
+    ("p1db_in", "dbm"), ("p1db_out", "dbm"), ("drive_current", "pct"),
+    ("drive_iref_headroom", "v"), ("drive_base_headroom", "v")))
+COUPLING_BRANCHES = tuple(f"{kind}_{cell}" for cell in "ab" for kind in ("in", "out", "gnd"))
+
+
+def drive(run_dir, config):
+    """What the drive bench printed at each range's 1 dB point, at each corner."""
+    table = {}
+    for corner in config.corners:
+        log = run_dir / "spec" / "drive" / corner / "run.log"
+        table[corner] = {name: printed(log, name) for name in DRIVE_FIGURES}
+    return table
+
+
+def coupling(run_dir, config):
+    """Each branch's coupling from the other cell, over each range, at each corner."""
+    table = {}
+    for corner in config.corners:
+        log = run_dir / "spec" / "coupling" / corner / "command.log"
+        table[corner] = {(branch, band): printed(log, f"coupling_{branch}_{band}_ph")
+                         for branch in COUPLING_BRANCHES for band in ("low", "high")}
+    return table
+
+
 def crossovers(run_dir, config):
     table = {}
     for corner in config.corners:
@@ -718,6 +743,45 @@ def render(context):
         "(`make bias-loop`, schematic).",
     ]
 
+    out += [
+        "",
+        "### Bias under drive",
+        "",
+        "The drive bench (`benches/drive.sp`) finds each range's input 1 dB point at its centre "
+        "(28.5 GHz at code 001, 32.5 GHz at code 101) from a staircase of tones, then drives the "
+        "driver there for 20 ns from 50 ohm. The current change is each cell's average over the "
+        "last 4 ns against its idle value (the worse cell), and the headroom figures are the "
+        "least over the run. Extracted core with the wiring model, every corner:",
+        "",
+        "| corner | range | input 1 dB point (dBm) | output 1 dB point (dBm) | cell current change (%) "
+        "| iref pin under vdd (V) | base line under vdd (V) |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for corner, figures in context["drive"].items():
+        for band in ("low", "high"):
+            out.append(
+                f"| {corner} | {band} | {figures[f'p1db_in_{band}_dbm']:.1f} "
+                f"| {figures[f'p1db_out_{band}_dbm']:.1f} | {figures[f'drive_current_{band}_pct']:+.1f} "
+                f"| {figures[f'drive_iref_headroom_{band}_v']:.3f} | {figures[f'drive_base_headroom_{band}_v']:.3f} |"
+            )
+    out += [
+        "",
+        "## Coupling between the cells",
+        "",
+        "The coupling bench (`python/arl/coupling.py`) simulates the driver at 27, 28.5 and 30 GHz "
+        "(code 001) and 31, 32.5 and 34 GHz (code 101), reads the current of every branch of the "
+        "wiring model, and gives for each base feed (in), collector feed (out) and return (gnd) the "
+        "voltage that the other cell's conductors induce on it over its own current and j w, the "
+        "worst over each range in pH. The rows hold every branch at 1 pH.",
+        "",
+        "| corner | range | " + " | ".join(COUPLING_BRANCHES) + " |",
+        "|---|---|" + "---|" * len(COUPLING_BRANCHES),
+    ]
+    for corner, figures in context["coupling"].items():
+        for band in ("low", "high"):
+            out.append(f"| {corner} | {band} | "
+                       + " | ".join(f"{figures[(branch, band)]:.2f}" for branch in COUPLING_BRANCHES) + " |")
+
     out += wiring_section(*context["wiring"], context["common"])
 
     pending = [row for row in rows if row.status == "pending"]
@@ -936,6 +1000,8 @@ def build(args):
         "core": core,
         "verdicts": verdicts,
         "bias": bias(driver_dir, driver, core_dir, core),
+        "drive": drive(driver_dir, driver),
+        "coupling": coupling(driver_dir, driver),
         "crossovers": crossovers(driver_dir, driver),
         "tuning": tuning(args.sparams),
         "broadband": broadband(args.sparams),
