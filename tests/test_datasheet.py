@@ -373,8 +373,8 @@ def test_model_limits_taken_from_model_doc(project, capsys):
         ("signoff/pending", "cannot read"),
         ("build/common_return/figures.csv", "make common-return"),
         ("build/signoff/arlbalanced/spec/power/slow/run.log", "cannot read"),
-        ("build/signoff/arlbalanced/spec/drive/fast/run.log", "cannot read"),
-        ("build/signoff/arlbalanced/spec/coupling/slow_cold/command.log", "cannot read"),
+        ("build/signoff/arlbalanced/spec/drive/slow/run.log", "cannot read"),
+        ("build/signoff/arlbalanced/spec/coupling/typical/command.log", "cannot read"),
     ],
 )
 def test_missing_input_fails_and_writes_nothing(project, capsys, remove, message):
