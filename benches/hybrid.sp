@@ -206,6 +206,7 @@ foreach code 000 001 010 011 100 101 110 111
     alter v1 ac = 1
     alter v2 ac = 1
     alter v3 ac = 1
+    alter v4 ac = 1
     alter v5 ac = 1
     alter v6 ac = 1
     alter v7 ac = 1

@@ -76,9 +76,9 @@ The project's own rows, which hold the plan's budgets:
 
 The core passes DRC with the kit deck and matches its schematic in LVS (131 devices, 64 of them rppd, and 36 ports), and `make rules` is clean. Both configurations end in SIGNOFF OPEN, and every row that misses is listed in `signoff/pending` with its best figure and its analysis. `signoff/arl_core.toml` misses the three base-wiring rows and the low range's cell reflection. `signoff/arlbalanced.toml` misses the four cell-input quadrature rows (in bold), the coupling, hybrid isolation, hybrid split and output-path rows. Every gain, spread, S11, match, stability, power, function, model, register, bias and drive row is met. The four planted faults are each caught: an output hybrid wired with its through and coupled ports swapped (S21 row), a DC block drawn too small for its input strap (S21 row), cell B's input matching instantiated with its ports swapped, which the model fitted from cell A does not see (model row), and a register that resets to 101 (logic row).
 
-The cells run with a 56 mV emitter drop and a T input match (a shunt inductor at the cell side gives a second match point near 33 GHz), which brought the low range's phase error from 17.7 to 8.2 deg and the high range's imbalance from 4.43 to 2.16 dB, and left more gain. The high range's phase error rose from 13.3 to 29.3 deg. On copies of the decks, taking the nine cross-cell K elements out of the wiring model and replacing the output hybrid by 50 ohm loads brings fast to 4.8 and 0.9 deg and 0.42 and 0.46 dB, so the coupling between the cells and the output path through the output hybrid hold what is left (doc/failures.md, "Quadrature on the new cell"). The coupling bench weighs the wiring model's mutuals by the branch currents of a driver simulation at the edges and the centre of each range. Each cell's feeds carry a net current that leaves through the core's single vss port, so the bundles do not cancel and the coupling stays at 3.3 to 9.4 pH. The hybrids' strips load the even mode through their substrate capacitance whether they float or not, so no strip arrangement makes the two modes move in step, and the isolation stays at -15.5 dB in the high range (doc/failures.md, "Hybrids that isolate"). The lower emitter drop costs matching: the gain difference's sigma at 28.5 GHz rose from 0.024 to 0.192 dB, still inside its 0.3 dB row.
+The cells run with a 56 mV emitter drop and a T input match (a shunt inductor at the cell side gives a second match point near 33 GHz), which brought the low range's phase error from 17.7 to 8.2 deg and the high range's imbalance from 4.43 to 2.16 dB, and left more gain (worst corners of this CI run against the last one, extracted with the parasitic model). The high range's phase error rose from 13.3 to 29.3 deg. On copies of the quad and quad_loads decks that this run wrote for the extracted core, taking the nine cross-cell K elements out of the wiring model and replacing the output hybrid by 50 ohm loads brings fast to 4.8 and 0.9 deg and 0.42 and 0.46 dB, so the coupling between the cells and the output path through the output hybrid hold what is left (doc/failures.md, "Quadrature on the new cell"). The coupling bench weighs the wiring model's mutuals by the branch currents of a driver simulation at the edges and the centre of each range. Each cell's feeds carry a net current that leaves through the core's single vss port, so the bundles do not cancel and the coupling stays at 3.3 to 9.4 pH. The hybrids' strips load the even mode through their substrate capacitance whether they float or not, so no strip arrangement makes the two modes move in step, and the isolation stays at -15.5 dB in the high range (doc/failures.md, "Hybrids that isolate"). The lower emitter drop costs matching: the gain difference's sigma at 28.5 GHz rose from 0.024 to 0.192 dB in the match bench's 30 samples on the extracted core, still inside its 0.3 dB row.
 
-The reference HBT's collector is the iref pin, and a loop drives the cells' base line from vdd, so the pin sits at least 0.43 V under vdd at every corner when idle and 0.25 V at the 1 dB point; every bench feeds it from a kit PMOS mirror off vdd. `make returns` prints every feed budget met and both returns over their 8 pH budget (11.9 and 12.0 pH), and the partial mutuals between the two cells for diagnosis only. Three more crossings of process, passives, supply and temperature were run once outside CI on the extracted core before the cell changed (`doc/crossings.md`).
+The reference HBT's collector is the iref pin, and a loop drives the cells' base line from vdd, so the pin sits at least 0.43 V under vdd at every corner when idle and 0.25 V at the 1 dB point; every bench feeds it from a kit PMOS mirror off vdd. `make returns` prints every feed budget met and both returns over their 8 pH budget (11.9 and 12.0 pH, from the drawn geometry), and the partial mutuals between the two cells for diagnosis only. Three more crossings of process, passives, supply and temperature were run once outside CI on the extracted core before the cell changed (`doc/crossings.md`).
 
 ![arl_core as drawn](doc/plots/arl_core.png)
 

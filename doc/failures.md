@@ -253,3 +253,9 @@ The coupling between the cells (6.8 to 9.4 pH in the high range, the coupling ro
 
 ## Collector feed and DC block grid
 The collector feed sets how much of a cell's output reflection the output hybrid sends back. The decks that `signoff run` wrote for the gain and quad benches at all four corners were run with the feed at 110, 130, 140, 150, 160, 175 and 200 pH, the DC block at 11, 14, 17 and 20 um and the trim at 0.8, 2, 4 and 6 um (a subset of the grid, not every combination). A 200 pH feed brought the phase rows under 8 deg at every corner (with a 20 um DC block, 7.71 and 5.68 deg at fast), but feeds of 175 and 200 pH put the high range's spread at 1.57 to 1.85 dB at typical or slow, against the 1.5 dB row that the kept design meets with 0.72 dB. Every point read 2.05 to 3.25 dB of high-range imbalance at fast, and 130 pH, the largest feed that keeps the spread row, read 23.35 deg. The 110 pH feed is kept. The rows stay in `signoff/pending`, and the coupling figure and the hybrids' isolation are the levers, neither of which the matching reaches.
+
+## Cell ports on the hybrid bench hung its second operating point
+The output path first took each cell's S21 and S12 from four more RF ports (ports 8 to 11) on the cells' hybrid-side pins in the hybrid bench. ngspice converged on the first operating point and then stalled in the operating point of the first code for more than 25 minutes (`signoff sim signoff/arlbalanced.toml hybrid --corner typical`), while the same deck with 50 ohm resistors in place of the ports reached its gate check in seconds. The cells now keep 50 ohm terminations, each behind a source that stays at zero except in the output path's own AC runs, and the bench reads each cell's transfer as twice the voltage at its far port.
+
+## make returns stopped on the new matching
+`make returns` reads the matching's inductors from spice/arl_match.spice to set each feed's budget, and its pattern wanted nothing after the value. The T input match carries its reason as a comment at the end of each line, so the command stopped with "arl_match_in holds 0 ind_q15 inductors named xl1". The pattern now takes a trailing comment, and a test holds that case.
