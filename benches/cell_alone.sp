@@ -14,7 +14,7 @@ vg0 gate0 0 dc {vdd}
 * CELL A, PORTS 1 AND 2
 v1 p1 0 dc 0 ac 1 portnum 1 z0 50
 xmatch_in_a p1 match_in_a shunt_a arl_match_in
-xmatch_out_a match_out_a p2 feed_a shunt_a arl_match_out
+xmatch_out_a match_out_a p2 feed_a shunt_a decap_a arl_match_out
 v2 p2 0 dc 0 ac 1 portnum 2 z0 50
 * Zero-volt ammeter on the collector feed
 vsense vdd feed_a dc 0
@@ -23,7 +23,7 @@ vsense vdd feed_a dc 0
 * Each cell's two-port is read with the other cell's ports in 50 ohm.
 v3 p3 0 dc 0 ac 1 portnum 3 z0 50
 xmatch_in_b p3 match_in_b shunt_b arl_match_in
-xmatch_out_b match_out_b p4 vdd shunt_b arl_match_out
+xmatch_out_b match_out_b p4 vdd shunt_b decap_b arl_match_out
 v4 p4 0 dc 0 ac 1 portnum 4 z0 50
 
 * CORE
@@ -34,7 +34,7 @@ xcore base_a base_b col_a col_b iref
 + gate2 gate1 gate0 vdd gnd_a gnd_b 0 arl_core
 * Feeds and returns of the drawn core, from make returns
 xwiring match_in_a match_in_b match_out_a match_out_b base_a base_b col_a col_b
-+ gnd_a gnd_b 0 shunt_a shunt_b arl_parasitics
++ gnd_a gnd_b 0 shunt_a shunt_b decap_a decap_b arl_parasitics
 .include benches/strip_ties.spice
 
 .control

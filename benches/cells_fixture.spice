@@ -12,13 +12,13 @@ vcells_g0 cells_gate0 0 dc {vdd}
 * CELL A, PORTS 1 AND 2
 v1 p1 0 dc 0 ac 1 portnum 1 z0 50
 xmatch_in_a p1 match_in_a shunt_a arl_match_in
-xmatch_out_a match_out_a p2 vdd shunt_a arl_match_out
+xmatch_out_a match_out_a p2 vdd shunt_a decap_a arl_match_out
 v2 p2 0 dc 0 ac 1 portnum 2 z0 50
 
 * CELL B, PORTS 3 AND 4
 v3 p3 0 dc 0 ac 1 portnum 3 z0 50
 xmatch_in_b p3 match_in_b shunt_b arl_match_in
-xmatch_out_b match_out_b p4 vdd shunt_b arl_match_out
+xmatch_out_b match_out_b p4 vdd shunt_b decap_b arl_match_out
 v4 p4 0 dc 0 ac 1 portnum 4 z0 50
 
 * CORE
@@ -27,5 +27,5 @@ xcore base_a base_b col_a col_b cells_iref
 + sb2_1 sb2_2 sb2_3 sb2_4 sb1_1 sb1_2 sb1_3 sb1_4 sb0_1 sb0_2 sb0_3 sb0_4
 + cells_gate2 cells_gate1 cells_gate0 vdd gnd_a gnd_b 0 arl_core
 xwiring match_in_a match_in_b match_out_a match_out_b base_a base_b col_a col_b
-+ gnd_a gnd_b 0 shunt_a shunt_b arl_parasitics
++ gnd_a gnd_b 0 shunt_a shunt_b decap_a decap_b arl_parasitics
 .include benches/strip_ties.spice

@@ -35,8 +35,8 @@ xcore base_a base_b col_a col_b iref
 + b2_1 b2_2 b2_3 b2_4 b1_1 b1_2 b1_3 b1_4 b0_1 b0_2 b0_3 b0_4
 + gate2 gate1 gate0 vdd gnd_a gnd_b 0 arl_core
 xwiring match_in_a match_in_b match_out_a match_out_b base_a base_b col_a col_b
-+ gnd_a gnd_b 0 shunt_a shunt_b arl_parasitics
++ gnd_a gnd_b 0 shunt_a shunt_b decap_a decap_b arl_parasitics
 xmatch_in_a t1 match_in_a shunt_a arl_match_in
 xmatch_in_b t2 match_in_b shunt_b arl_match_in
-xmatch_out_a match_out_a t3 vdd shunt_a arl_match_out
-xmatch_out_b match_out_b t4 vdd shunt_b arl_match_out
+xmatch_out_a match_out_a t3 vdd shunt_a decap_a arl_match_out
+xmatch_out_b match_out_b t4 vdd shunt_b decap_b arl_match_out

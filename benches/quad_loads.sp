@@ -36,9 +36,9 @@ xcore base_a base_b col_a col_b iref
 + sb2_1 sb2_2 sb2_3 sb2_4 sb1_1 sb1_2 sb1_3 sb1_4 sb0_1 sb0_2 sb0_3 sb0_4
 + gate2 gate1 gate0 vdd gnd_a gnd_b 0 arl_core
 xwiring match_in_a match_in_b match_out_a match_out_b base_a base_b col_a col_b
-+ gnd_a gnd_b 0 shunt_a shunt_b arl_parasitics
-xmatch_out_a match_out_a load_a vdd shunt_a arl_match_out
-xmatch_out_b match_out_b load_b vdd shunt_b arl_match_out
++ gnd_a gnd_b 0 shunt_a shunt_b decap_a decap_b arl_parasitics
+xmatch_out_a match_out_a load_a vdd shunt_a decap_a arl_match_out
+xmatch_out_b match_out_b load_b vdd shunt_b decap_b arl_match_out
 
 * LOADS IN PLACE OF THE OUTPUT HYBRID
 rload_a load_a 0 50

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it, again with three more cases, and once more before the core was drawn (C1 to C6). A designer's review of the drawn core (W1 to W4) and a review of its repair plan (D1 to D6) followed, then a review of the quadrature lost on the redrawn core (E1 to E7) and of its repair plan (F1 to F5). The table keeps each finding with its failing case, severity, fix and the test or run that covers it. "Run" says whether that test or run has been carried out on the present design, and where. "CI" is ``signoff run signoff/arl_core.toml`` and ``signoff run signoff/arlbalanced.toml`` as ``.ci/run`` runs them. Their figures are from the extracted core with the wiring model (``spice/arl_parasitics.spice``) and the PMOS reference source in every bench, with arl_term and the kit gate inverters from their netlists. The same figures were read before CI from ``signoff sim signoff/arlbalanced.toml BENCH --corner typical,slow,slow_cold,fast`` on the same decks. Figures marked "schematic" are from the runs before drawing.
+The plan was reviewed before design work by working concrete cases through it, again with three more cases, and once more before the core was drawn (C1 to C6). A designer's review of the drawn core (W1 to W4) and a review of its repair plan (D1 to D6) followed, then a review of the quadrature lost on the redrawn core (E1 to E7) and of its repair plan (F1 to F5), and the driver on a real supply (G1). The table keeps each finding with its failing case, severity, fix and the test or run that covers it. "Run" says whether that test or run has been carried out on the present design, and where. "CI" is ``signoff run signoff/arl_core.toml`` and ``signoff run signoff/arlbalanced.toml`` as ``.ci/run`` runs them. Their figures are from the extracted core with the wiring model (``spice/arl_parasitics.spice``) and the PMOS reference source in every bench, with arl_term and the kit gate inverters from their netlists. The same figures were read before CI from ``signoff sim signoff/arlbalanced.toml BENCH --corner typical,slow,slow_cold,fast`` on the same decks. Figures marked "schematic" are from the runs before drawing.
 
 .. list-table::
    :header-rows: 1
@@ -192,7 +192,7 @@ The plan was reviewed before design work by working concrete cases through it, a
      - moderate
      - Each tree rooted at its cell's port at the row's middle gap; each feed's L budgeted against the matching inductor that absorbs it.
      - ``make returns`` prints each port's L beside its matching inductor
-     - yes: 41 pH on a base under the 142 pH series inductor of the T input match and 42 pH on a collector under the 110 pH feed
+     - yes: 41 pH on a base under the 127 pH series inductor of the T input match and 42 pH on a collector under the 130 pH feed
    * - E1
      - Cross-cell partial mutuals weighted by equal currents hid the coupling: weighted by the simulated branch currents, cell A's return sees 5.5 and 11 pH from cell B, and removing the nine cross-cell K elements took typical from 15.3, 9.9 deg, 1.65, 3.51 dB to 9.1, 5.5 deg, 0.75, 2.34 dB.
      - serious
@@ -214,7 +214,7 @@ The plan was reviewed before design work by working concrete cases through it, a
    * - E4
      - No gain was left to buy a match: worst S21 6.14 dB at slow, the cell 9.13 dB at 34 GHz at typical.
      - serious
-     - Emitter drop from 150 to 56 mV (50 ohm rppd), the T input match and a 110 pH collector feed. A shorter return gave 0.12 dB for 4 pH and was not the lever.
+     - Emitter drop from 150 to 56 mV (50 ohm rppd), the T input match and a collector feed retuned with it (130 pH now). A shorter return gave 0.12 dB for 4 pH and was not the lever.
      - project rows ``cell_gain_typical`` and ``cell_gain_slow``; the S21 rows
      - yes, CI: 10.99 dB at typical and 9.12 dB at slow; S21 at least 6.84 dB at every corner (7 dB aim missed at slow, low range)
    * - E5
@@ -265,6 +265,12 @@ The plan was reviewed before design work by working concrete cases through it, a
      - Every gamma, isolation, split and output-path row at all four corners, and every retune judged there.
      - the rows above
      - yes, CI, four corners; the collector-feed grid was judged at all four corners (doc/failures.md, "Quadrature on the new cell")
+   * - G1
+     - On a 1 nH bond wire the driver rang at 0.57 to 1.08 V p-p; vdd's real part reached -716 ohm.
+     - serious
+     - Feeds decoupled on their own plate, 2 ohm rppd from vdd; matching shunts grounded beside their port.
+     - supply and vdd_port rows
+     - yes, CI, four corners
 
 Planted faults
 --------------
@@ -282,15 +288,15 @@ Each fault is a patch that the faults check of ``signoff run signoff/arlbalanced
    * - fault_circuit
      - The output hybrid is wired with its through and coupled ports swapped.
      - s21_low
-     - -18.91 to -9.92 dB over the four corners
+     - -20.56 to -11.44 dB over the four corners
    * - fault_layout
      - A DC block is drawn too small for its input strap, so the cell input is open.
      - s21_low
-     - -33.46 to -29.66 dB
+     - -32.43 to -28.21 dB
    * - fault_circuit_model
      - Cell B's input L-section is instantiated with its ports swapped in arl_driver. The model figure that moves is model.gain_error_db, because the model cells are fitted from cell A and its matching.
      - model_gain
-     - model.gain_error_db 3.71 to 3.94 dB, against 0.34 to 0.43 dB without the patch
+     - model.gain_error_db 3.64 to 3.73 dB, against 0.06 to 0.15 dB without the patch
    * - fault_logic
      - The register resets to 101, so bit 2 is held at 1 after reset.
      - logic_bench

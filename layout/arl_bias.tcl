@@ -26,7 +26,7 @@ proc arl_bias {inst} {
     place npn13G2 ${inst}_q1 27.5 11.0 90
     arl_ring 27.5 11.0
     device rppd ${inst}_r1 27.5 5.4 90 w 1 l 1.25 bar 0
-    device sg13_lv_nmos ${inst}_m3 38.5 5.5 0 w 0.15 l 8 nf 1 botc 0 polycov 50 viagate 50
+    device sg13_lv_nmos ${inst}_m3 38.5 5.5 0 w 0.3 l 8 nf 1 botc 0 polycov 50 viagate 50
 
     # C1 keeps the 3.0 pF of a 45 um square in a block 60 um tall
     arl_mim 28.57 22.0 54.14 37.4

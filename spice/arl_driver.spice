@@ -31,11 +31,11 @@ xcore base_a base_b col_a col_b iref
 * Feeds and returns as drawn, which capacitance-only extraction can't see.
 * The returns land on vss, the ground plane under the core's edges.
 xwiring match_in_a match_in_b match_out_a match_out_b base_a base_b col_a col_b
-+ gnd_a gnd_b vss shunt_a shunt_b arl_parasitics
++ gnd_a gnd_b vss shunt_a shunt_b decap_a decap_b arl_parasitics
 
 * OUTPUT MATCHING
-xmatch_out_a match_out_a load_a vdd shunt_a arl_match_out
-xmatch_out_b match_out_b load_b vdd shunt_b arl_match_out
+xmatch_out_a match_out_a load_a vdd shunt_a decap_a arl_match_out
+xmatch_out_b match_out_b load_b vdd shunt_b decap_b arl_match_out
 
 * OUTPUT HYBRID
 * Cell A took the through path at the input, so it enters the coupled port

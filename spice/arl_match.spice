@@ -3,19 +3,23 @@
 * base's Q, so the input match is a T with a shunt L at the cell side, which
 * gives a second match point near 33 GHz. The cell's DC block keeps that L
 * off the base line.
-xl3 a m ind_q15 l=74p                 ; series, hybrid side
+xl3 a m ind_q15 l=58p                 ; series, hybrid side
 xc1 m vss cap_cmim w=8.94u l=8.94u    ; 121 fF shunt
-xl1 m b ind_q15 l=142p                ; series to the cell, absorbs the base feed's 39 pH
-xl2 b vss ind_q15 l=90p               ; shunt, cell side
+xl1 m b ind_q15 l=127p                ; series to the cell, absorbs the base feed's 41 pH
+xl2 b vss ind_q15 l=82p               ; shunt, cell side
 .ends arl_match_in
 
-.subckt arl_match_out c d vdd vss
+.subckt arl_match_out c d vdd vss decap
 * COLLECTOR FEED
-xl1 c vdd ind_q15 l=110p              ; resonates the collector and its tree near 34 GHz
+xl1 c feed ind_q15 l=130p             ; resonates the collector and its tree near 34 GHz
 * DC BLOCK AND SHUNT TRIM
-xc1 c d cap_cmim w=14u l=14u          ; 0.3 pF, 19 ohm at 28.5 GHz, part of the output match
+xc1 c d cap_cmim w=19u l=19u          ; 0.54 pF, part of the output match
 xc2 d vss cap_cmim w=0.8u l=0.8u
 * SUPPLY DECOUPLING
-xc3 vdd vss cap_cmim w=30u l=30u
-xc4 vdd vss cap_cmim w=30u l=30u
+* The feed's own RF ground. The MIMs return on their own plate (decap) to
+* the plane, so no collector current flows in the matching's ground, and
+* the rppd from vdd damps them against the supply's inductance.
+xc3 feed decap cap_cmim w=30u l=30u
+xc4 feed decap cap_cmim w=30u l=30u
+xr1 feed vdd decap rppd w=100u l=0.5u b=0   ; 2 ohm, 18 mV at 9 mA
 .ends arl_match_out

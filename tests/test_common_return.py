@@ -6,7 +6,7 @@ DRIVER = """.subckt arl_driver rf_in rf_out iref code2 code1 code0 vdd vss
 xcore base_a base_b col_a col_b iref
 + gate2 gate1 gate0 vdd gnd_a gnd_b vss arl_core
 xwiring feed_a feed_b load_a load_b base_a base_b col_a col_b
-+ gnd_a gnd_b vss shunt_a shunt_b arl_parasitics
++ gnd_a gnd_b vss shunt_a shunt_b decap_a decap_b arl_parasitics
 .ends arl_driver
 """
 
@@ -15,7 +15,8 @@ def test_common_inductance_sits_between_the_returns_and_vss():
     text = common_return.shared_return(DRIVER, 2.0)
     lines = text.splitlines()
     wiring = next(line for line in lines if line.startswith("xwiring"))
-    assert wiring.split()[-5:] == ["gnd_b", "return_plane", "shunt_a", "shunt_b", "arl_parasitics"]
+    assert wiring.split()[-7:] == ["gnd_b", "return_plane", "shunt_a", "shunt_b", "decap_a", "decap_b",
+                                   "arl_parasitics"]
     assert lines[lines.index(wiring) + 1] == "lcommon return_plane vss 2p"
     core = next(line for line in lines if line.startswith("xcore"))
     assert core.split()[-2] == "vss", "only the returns move"
@@ -23,9 +24,9 @@ def test_common_inductance_sits_between_the_returns_and_vss():
 
 @pytest.mark.parametrize("text, message", [
     (DRIVER.replace("arl_parasitics", "arl_return"), "0 arl_parasitics"),
-    (DRIVER + DRIVER.splitlines()[3] + " gnd_a gnd_b vss shunt_a shunt_b arl_parasitics\n", "2 arl_parasitics"),
+    (DRIVER + DRIVER.splitlines()[3] + " gnd_a gnd_b vss shunt_a shunt_b decap_a decap_b arl_parasitics\n", "2 arl_parasitics"),
     (DRIVER.replace("gnd_b vss shunt_a", "gnd_b plane shunt_a"), "not vss"),
-    (DRIVER.replace(" shunt_a shunt_b arl_parasitics", " arl_parasitics"), "expected 13"),
+    (DRIVER.replace(" decap_a decap_b arl_parasitics", " arl_parasitics"), "expected 15"),
 ])
 def test_driver_without_one_wiring_model_fails(text, message):
     with pytest.raises(common_return.SweepError, match=message):

@@ -66,6 +66,13 @@ def make_runs(root):
         (driver / "spec" / "coupling" / corner / "command.log").write_text(
             "".join(f"coupling_{branch}_{band}_ph = 2.5\n" for branch in datasheet.COUPLING_BRANCHES
                     for band in ("low", "high")))
+    for corner in CORNERS:
+        deck(driver / "spec" / "supply" / corner)
+        (driver / "spec" / "supply" / corner / "run.log").write_text(
+            "".join(f"{name.format(network)} = 0.5\n" for network in datasheet.SUPPLY_NETWORKS
+                    for name in datasheet.SUPPLY_FIGURES))
+        deck(driver / "spec" / "vdd_port" / corner)
+        (driver / "spec" / "vdd_port" / corner / "run.log").write_text("vdd_port_real_ohm = 0.99\n")
     return runs
 
 
@@ -375,6 +382,8 @@ def test_model_limits_taken_from_model_doc(project, capsys):
         ("build/signoff/arlbalanced/spec/power/slow/run.log", "cannot read"),
         ("build/signoff/arlbalanced/spec/drive/slow/run.log", "cannot read"),
         ("build/signoff/arlbalanced/spec/coupling/typical/command.log", "cannot read"),
+        ("build/signoff/arlbalanced/spec/supply/slow/run.log", "cannot read"),
+        ("build/signoff/arlbalanced/spec/vdd_port/typical/run.log", "cannot read"),
     ],
 )
 def test_missing_input_fails_and_writes_nothing(project, capsys, remove, message):

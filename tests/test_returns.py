@@ -67,7 +67,7 @@ def test_mutual_is_symmetric():
 
 def test_every_tree_reaches_all_fingers():
     for name, kind, cell, paths in returns.nets():
-        if kind in ("shield", "shunt"):
+        if kind in ("shield", "shunt", "decap"):
             continue
         assert len(paths) == 8
         if kind != "return":
@@ -80,7 +80,7 @@ def test_netlist_holds_the_computed_figures():
     text = (ROOT / "spice/arl_parasitics.spice").read_text()
     assert text.splitlines()[0] == (".subckt arl_parasitics in_a in_b out_a out_b "
                                     "pin_in_a pin_in_b pin_out_a pin_out_b gnd_a gnd_b vss")
-    assert text.splitlines()[1] == "+ shunt_a shunt_b"
+    assert text.splitlines()[1] == "+ shunt_a shunt_b decap_a decap_b"
     figures, mutual = returns.model()
     held_l = {name: float(value) * PH for name, value in re.findall(r"^l_(\w+) \S+ \S+ ([0-9.]+)p$", text, re.M)}
     held_r = {name: float(value) for name, value in re.findall(r"^r_(\w+) \S+ \S+ ([0-9.]+)$", text, re.M)}
@@ -105,8 +105,8 @@ MATCHING_TEXT = """.subckt arl_match_in a b vss
 xc1 a vss cap_cmim w=8u l=8u
 xl1 a b ind_q15 l=170p
 .ends arl_match_in
-.subckt arl_match_out c d vdd vss
-xl1 c vdd ind_q15 l=0.175n
+.subckt arl_match_out c d vdd vss decap
+xl1 c feed ind_q15 l=0.175n
 xc1 c d cap_cmim w=14u l=14u
 .ends arl_match_out
 """

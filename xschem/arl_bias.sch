@@ -59,12 +59,12 @@ C {lab_pin.sym} 270 0 0 0 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 230 0 0 0 {name=l12 sig_type=std_logic lab=iref}
 C {sg13g2_pr/sg13_lv_nmos.sym} 250 200 0 0 {name=M3
 l=8u
-w=0.15u
+w=0.3u
 ng=1
-as=0.0435p
-ad=0.0435p
-ps=0.88u
-pd=0.88u
+as=0.087p
+ad=0.087p
+ps=1.18u
+pd=1.18u
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -127,7 +127,7 @@ T {The cells' base current comes from M2, not from iref. The pin sits about 0.44
 T {R1, rppd 1 um by 1.25 um (390 ohm): about 120 mV at Q1's 0.315 mA, which sets the cells at about 9 mA over their 56 mV emitter drop} 0 400 0 0 0.3 0.3 {}
 T {R2, rppd 0.5 um by 40 um (21 kohm): lowers the collector node to about 8 kohm, so the loop has one dominant pole; its 15 uA from the base line adds to Q1's current and is part of R1's sizing} 0 440 0 0 0.3 0.3 {}
 T {M1, 2 um by 2 um: sub-uA sense device, its gate 0.36 V or more under vdd at every corner} 0 480 0 0 0.3 0.3 {}
-T {M3, 0.15 um by 8 um: weak diode load, so M2's gate reaches 0.83 V at fast on 2 uA} 0 520 0 0 0.3 0.3 {}
+T {M3, 0.3 um by 8 um: weak diode load, wide enough that M2's gate slews with the cells' base current under drive} 0 520 0 0 0.3 0.3 {}
 T {M2, 40 um by 0.13 um in 8 fingers: saturated with 0.11 V or more across it at every corner, 31 dB of loop gain or more} 0 560 0 0 0.3 0.3 {}
 T {C1, 54.14 um by 37.4 um MIM (3.0 pF, a 45 um square's within 0.01 %) from M2's gate to vdd: dominant pole, and M2 starts off while vdd ramps} 0 600 0 0 0.3 0.3 {}
 T {R4, R5, rppd 1 um square (330 ohm): keep the cells' bias lines apart at RF; at the 1 dB point the cell currents fall by 1.5 % at most, so their drop needs no cut} 0 640 0 0 0.3 0.3 {}

@@ -53,7 +53,7 @@ def deck(corner, folder):
         "iprobe 0 iref dc 0 ac 0",
         "xcell_a in_a col_a bias_a gnd_a 0 arl_cell",
         "xcell_b in_b col_b bias_b gnd_b 0 arl_cell",
-        "xwiring source_a source_b vdd vdd in_a in_b col_a col_b gnd_a gnd_b 0 0 0 arl_parasitics",
+        "xwiring source_a source_b vdd vdd in_a in_b col_a col_b gnd_a gnd_b 0 0 0 0 0 arl_parasitics",
         "rin_a source_a 0 50",
         "rin_b source_b 0 50",
     ]

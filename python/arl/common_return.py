@@ -17,7 +17,7 @@ COMMON_PH = (0.0, 1.0, 2.0, 5.0)
 CODES = {"001": "low", "101": "high"}
 CORNER = "typical"
 WIRING_PORTS = ["in_a", "in_b", "out_a", "out_b", "pin_in_a", "pin_in_b", "pin_out_a", "pin_out_b",
-                "gnd_a", "gnd_b", "vss", "shunt_a", "shunt_b"]
+                "gnd_a", "gnd_b", "vss", "shunt_a", "shunt_b", "decap_a", "decap_b"]
 HEADER = ["lc_ph", "code", "s21_centre_db", "imbalance_db", "phase_error_deg"]
 GENERATOR = "# python/arl/common_return.py, extracted core with the wiring model, typical"
 

@@ -333,6 +333,27 @@ def drive(run_dir, config):
     return table
 
 
+SUPPLY_NETWORKS = {
+    "bond": "1 nH, 0.3 ohm bond wire to a 150 fF pad",
+    "bond_decap": "the bond wire with 20 pF (10 pH, 0.2 ohm) at the pin",
+    "wiring": "20 pH, 0.1 ohm of wiring from an ideal source",
+}
+SUPPLY_FIGURES = ("ring_{}_mv", "growth_{}", "k_{}", "delta_{}")
+
+
+def supply(run_dir, config):
+    """What the supply bench printed for each network, and the vdd port's least
+    real part, at each corner."""
+    table = {}
+    for corner in config.corners:
+        log = run_dir / "spec" / "supply" / corner / "run.log"
+        table[corner] = {name.format(network): printed(log, name.format(network))
+                         for network in SUPPLY_NETWORKS for name in SUPPLY_FIGURES}
+        port = run_dir / "spec" / "vdd_port" / corner / "run.log"
+        table[corner]["vdd_port_real_ohm"] = printed(port, "vdd_port_real_ohm")
+    return table
+
+
 def coupling(run_dir, config):
     """Each branch's coupling from the other cell, over each range, at each corner."""
     table = {}
@@ -529,8 +550,13 @@ def wiring_section(figures, mutual, common):
         "Node 0 of every bench is the chip's ground plane. Each cell's emitter return leaves the core "
         "through its own exit: cell A's return sheet lands along the core's top edge (gnd_a) and cell B's "
         "along its bottom edge (gnd_b). The plane must be solid under both edges and reach each pin "
-        "directly, with no path that the two returns share. The RF ports, the hybrids, the terminations "
-        "and the matching's shunt parts reach the same plane.",
+        "directly, with no path that the two returns share. The RF ports, the hybrids, the terminations, "
+        "the matching's shunt parts and the supply decoupling reach the same plane beside each edge.",
+        "",
+        "The vdd pin was shown stable, at every corner and code, fed through a 1 nH bond wire to a 150 fF "
+        "pad with nothing else at the pin, through the same bond wire with 20 pF (10 pH, 0.2 ohm) at the "
+        "pin, and through 20 pH and 0.1 ohm of wiring from an ideal source (Supply at the pin). The pin "
+        "needs no decoupling of the chip's for the driver's RF path. Other supplies were not simulated.",
         "",
         "The two cells' emitter currents run 90 deg apart, so an inductance common to both returns adds "
         "resistance to one cell's emitter and takes it from the other's. The table shows what a shared "
@@ -741,6 +767,36 @@ def render(context):
         f"{min(figures['iref_headroom_v'] for figures in bias_table.values()):.2f} V between the pin and vdd "
         "in these runs. The loop's phase margin and crossover at every corner are in doc/bias_loop.md "
         "(`make bias-loop`, schematic).",
+    ]
+
+    supply_table = context["supply"]
+    out += [
+        "",
+        "### Supply at the pin",
+        "",
+        "Every other bench holds vdd with an ideal source at the pin. The supply bench (`benches/supply.sp`) "
+        "feeds the pin through each network below, with the reference fed from the pin and 50 ohm at both RF "
+        "ports. It kicks rf_in with 20 mV for 3 ps and reads the ring at rf_out 3.5 to 4 ns later at codes "
+        "001, 101 and 111 (growth is its peak-to-peak over that of the half nanosecond before), then sweeps "
+        f"Rollett K and delta from 1 to 60 GHz at all eight codes. Extracted core with the wiring model ({driver.run}):",
+        "",
+        "| corner | supply at the pin | ring (mV p-p) | growth | least K | largest abs(delta) |",
+        "|---|---|---|---|---|---|",
+    ]
+    for corner, figures in supply_table.items():
+        for network, words in SUPPLY_NETWORKS.items():
+            out.append(
+                f"| {corner} | {words} | {figures[f'ring_{network}_mv']:.2g} | {figures[f'growth_{network}']:.2f} "
+                f"| {figures[f'k_{network}']:.2f} | {figures[f'delta_{network}']:.3f} |"
+            )
+    port = {corner: figures["vdd_port_real_ohm"] for corner, figures in supply_table.items()}
+    out += [
+        "",
+        "The collector feeds take their RF ground from the driver's own decoupling, two 30 um MIMs a cell "
+        "on their own plate to the plane, and reach vdd through a 2 ohm rppd that damps that decoupling "
+        "against the supply's inductance. The vdd_port bench reads the least real part of the impedance into "
+        "the pin from 1 to 60 GHz over all eight codes, with the supply held through a choke: "
+        + ", ".join(f"{value:.2f} ohm at {corner}" for corner, value in port.items()) + ".",
     ]
 
     out += [
@@ -1002,6 +1058,7 @@ def build(args):
         "bias": bias(driver_dir, driver, core_dir, core),
         "drive": drive(driver_dir, driver),
         "coupling": coupling(driver_dir, driver),
+        "supply": supply(driver_dir, driver),
         "crossovers": crossovers(driver_dir, driver),
         "tuning": tuning(args.sparams),
         "broadband": broadband(args.sparams),

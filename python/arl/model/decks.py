@@ -59,12 +59,12 @@ def cell_circuit(header, netlist, source, load):
         "* CELL A UNDER TEST",
         *source,
         "xmatch_in_a p1 match_in_a shunt_a arl_match_in",
-        "xmatch_out_a match_out_a p2 vdd shunt_a arl_match_out",
+        "xmatch_out_a match_out_a p2 vdd shunt_a decap_a arl_match_out",
         *load,
         "",
         "* CELL B, TERMINATED",
         "xmatch_in_b t1 match_in_b shunt_b arl_match_in",
-        "xmatch_out_b match_out_b t2 vdd shunt_b arl_match_out",
+        "xmatch_out_b match_out_b t2 vdd shunt_b decap_b arl_match_out",
         "rt1 t1 0 50",
         "rt2 t2 0 50",
         "",
@@ -74,7 +74,7 @@ def cell_circuit(header, netlist, source, load):
         "+ " + " ".join(f"sb{name[1:]}" for name in STRIPS),
         "+ gate2 gate1 gate0 vdd gnd_a gnd_b 0 arl_core",
         "xwiring match_in_a match_in_b match_out_a match_out_b base_a base_b col_a col_b",
-        "+ gnd_a gnd_b 0 shunt_a shunt_b arl_parasitics",
+        "+ gnd_a gnd_b 0 shunt_a shunt_b decap_a decap_b arl_parasitics",
         f".include {ROOT / 'benches/strip_ties.spice'}",
     ]
     return includes, body
@@ -131,8 +131,8 @@ def bank_ac(header, netlist, frequencies, data):
             f"vgate_{run} gate_{run} 0 dc {gate}",
             f"xmatch_in_a_{run} ta_{run} match_in_a_{run} shunt_a_{run} arl_match_in",
             f"xmatch_in_b_{run} tb_{run} match_in_b_{run} shunt_b_{run} arl_match_in",
-            f"xmatch_out_a_{run} match_out_a_{run} la_{run} vdd shunt_a_{run} arl_match_out",
-            f"xmatch_out_b_{run} match_out_b_{run} lb_{run} vdd shunt_b_{run} arl_match_out",
+            f"xmatch_out_a_{run} match_out_a_{run} la_{run} vdd shunt_a_{run} decap_a_{run} arl_match_out",
+            f"xmatch_out_b_{run} match_out_b_{run} lb_{run} vdd shunt_b_{run} decap_b_{run} arl_match_out",
             *(f"r{node}_{run} {node}_{run} 0 50" for node in ("ta", "tb", "la", "lb")),
             f"xcore_{run} base_a_{run} base_b_{run} col_a_{run} col_b_{run} iref_{run}",
             "+ " + " ".join(f"{run}_in{name[1:]}" for name in STRIPS),
@@ -140,7 +140,7 @@ def bank_ac(header, netlist, frequencies, data):
             f"+ gate_{run} gate_{run} gate_{run} vdd gnd_a_{run} gnd_b_{run} 0 arl_core",
             f"xwiring_{run} match_in_a_{run} match_in_b_{run} match_out_a_{run} match_out_b_{run}",
             f"+ base_a_{run} base_b_{run} col_a_{run} col_b_{run} gnd_a_{run} gnd_b_{run} 0",
-            f"+ shunt_a_{run} shunt_b_{run} arl_parasitics",
+            f"+ shunt_a_{run} shunt_b_{run} decap_a_{run} decap_b_{run} arl_parasitics",
         ]
         # Lines 3 and 4 take the antiphase in the odd mode, so each joined
         # pair (1 with 3, 2 with 4) sees its shared node as a virtual ground.

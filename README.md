@@ -15,70 +15,75 @@ ArlBalanced-driver is a balanced driver amplifier for the transmit chain of a 5G
 
 ## Results
 
-The core (both cells, the bias and both switch banks) is drawn in Magic and extracted with capacitance only. The series R and L of its feeds and emitter returns, of each cell's vss shield and of its matching's ground run, and every mutual between them, which that extraction can't see, are computed from the drawn geometry by `make returns` into `spice/arl_parasitics.spice`, which sits outside the core in arl_driver and in every bench, and every bench feeds iref from a kit PMOS mirror off vdd. Every figure below is from `signoff run signoff/arlbalanced.toml` and `signoff run signoff/arl_core.toml` as run by `.ci/run`. The rows tagged extracted are on the extracted core with that parasitic model, with arl_term, the matching, the hybrids and the kit gate inverters from their netlists. The rows marked model come from the Verilog-A model driver, fitted at each corner from the extracted core, and the register's rows from its RTL in Icarus and from the kit's OpenROAD flow. Worst is the worst over the four corners (typical, slow, slow_cold, fast) unless a corner is named. The [datasheet](doc/datasheet.md) (`make datasheet`) holds every row with its source and run, the main curves and the code table.
+The core (both cells, the bias and both switch banks) is drawn in Magic and extracted with capacitance only. The series R and L of its feeds and emitter returns, of each cell's vss shield, of its matching's ground and of its supply decoupling's plate, and every mutual between them, which that extraction can't see, are computed from the drawn geometry by `make returns` into `spice/arl_parasitics.spice`, which sits outside the core in arl_driver and in every bench, and every bench feeds iref from a kit PMOS mirror off vdd. Every figure below is from `signoff run signoff/arlbalanced.toml` and `signoff run signoff/arl_core.toml` as run by `.ci/run`. The rows tagged extracted are on the extracted core with that parasitic model, with arl_term, the matching, the hybrids and the kit gate inverters from their netlists. The rows marked model come from the Verilog-A model driver, fitted at each corner from the extracted core, and the register's rows from its RTL in Icarus and from the kit's OpenROAD flow. Worst is the worst over the four corners (typical, slow, slow_cold, fast) unless a corner is named. The [datasheet](doc/datasheet.md) (`make datasheet`) holds every row with its source and run, the main curves and the code table.
 
 | row | limit | worst | at | source |
 |---|---|---|---|---|
-| S21 at 28.5 GHz, code 001 | at least 6 dB | 6.84 dB | slow | extracted with the parasitic model |
-| S21 at 32.5 GHz, code 101 | at least 6 dB | 7.59 dB | slow | extracted with the parasitic model |
-| S21 spread, 27 to 30 GHz | at most 1.5 dB | 0.72 dB | slow | extracted with the parasitic model |
-| S21 spread, 31 to 34 GHz | at most 1.5 dB | 0.70 dB | slow_cold | extracted with the parasitic model |
-| S11, 27 to 30 GHz | at most -10 dB | -13.6 dB | fast | extracted with the parasitic model |
-| S11, 31 to 34 GHz | at most -10 dB | -12.4 dB | fast | extracted with the parasitic model |
-| cell-input phase error, 27 to 30 GHz | at most 8 deg | **8.18 deg, missed (pending)** | fast | extracted with the parasitic model |
-| cell-input phase error, 31 to 34 GHz | at most 8 deg | **29.3 deg, missed (pending)** | fast | extracted with the parasitic model |
-| cell-input imbalance, 27 to 30 GHz | at most 1 dB | **2.13 dB, missed (pending)** | fast | extracted with the parasitic model |
-| cell-input imbalance, 31 to 34 GHz | at most 1 dB | **2.16 dB, missed (pending)** | fast | extracted with the parasitic model |
-| cell gain difference, sigma of 30 samples, 28.5 GHz | at most 0.3 dB | 0.192 dB | typical | extracted with the parasitic model |
-| cell gain difference, sigma of 30 samples, 32.5 GHz | at most 0.3 dB | 0.034 dB | typical | extracted with the parasitic model |
-| Rollett K, 1 to 60 GHz, all codes | above 1 | 2.77 | fast | extracted with the parasitic model |
-| Rollett delta, 1 to 60 GHz, all codes | below 1 | 0.68 | fast | extracted with the parasitic model |
-| supply power, idle | at most 30 mW | 22.29 mW | typical | extracted with the parasitic model |
-| tone gain after the register loads each code | at least 6 dB | 8.91 dB typical, 6.80 dB worst | slow | extracted with the parasitic model, register from kit cells |
-| model centre gain against the transistors | at most 0.7 dB | 0.43 dB | slow | model |
+| S21 at 28.5 GHz, code 001 | at least 6 dB | 7.05 dB | slow | extracted with the parasitic model |
+| S21 at 32.5 GHz, code 101 | at least 6 dB | 7.09 dB | slow | extracted with the parasitic model |
+| S21 spread, 27 to 30 GHz | at most 1.5 dB | 0.19 dB | slow | extracted with the parasitic model |
+| S21 spread, 31 to 34 GHz | at most 1.5 dB | 0.96 dB | slow_cold | extracted with the parasitic model |
+| S11, 27 to 30 GHz | at most -10 dB | -14.2 dB | slow | extracted with the parasitic model |
+| S11, 31 to 34 GHz | at most -10 dB | -12.4 dB | slow | extracted with the parasitic model |
+| cell-input phase error, 27 to 30 GHz | at most 8 deg | 5.46 deg | fast | extracted with the parasitic model |
+| cell-input phase error, 31 to 34 GHz | at most 8 deg | **9.72 deg, missed (pending)** | fast | extracted with the parasitic model |
+| cell-input imbalance, 27 to 30 GHz | at most 1 dB | 0.59 dB | slow_cold | extracted with the parasitic model |
+| cell-input imbalance, 31 to 34 GHz | at most 1 dB | **1.82 dB, missed (pending)** | fast | extracted with the parasitic model |
+| cell gain difference, sigma of 30 samples, 28.5 GHz | at most 0.3 dB | 0.132 dB | typical | extracted with the parasitic model |
+| cell gain difference, sigma of 30 samples, 32.5 GHz | at most 0.3 dB | 0.028 dB | typical | extracted with the parasitic model |
+| Rollett K, 1 to 60 GHz, all codes | above 1 | 2.86 | fast | extracted with the parasitic model |
+| Rollett delta, 1 to 60 GHz, all codes | below 1 | 0.70 | fast | extracted with the parasitic model |
+| supply power, idle | at most 30 mW | 22.65 mW | typical | extracted with the parasitic model |
+| tone gain after the register loads each code | at least 6 dB | 8.84 dB typical, 7.01 dB worst | slow | extracted with the parasitic model, register from kit cells |
+| model centre gain against the transistors | at most 0.7 dB | 0.15 dB | slow | model |
 | register testbench and reset test, failed checks | 0 | 0 | no corner | RTL, Icarus |
 | register outputs unknown after reset | 0 | 0 | no corner | RTL, Icarus |
 | register setup slack, 5 % derate | at least 0 ns | 5.10 ns | slow and fast Liberty | routed, OpenROAD |
 | register hold slack, 5 % derate | at least 0 ns | 0.12 ns | slow and fast Liberty | routed, OpenROAD |
 | register route violations | 0 | 0 | no corner | routed, OpenROAD |
-| output P1dB (stretch) | at least 2 dBm | 4.90 dBm | slow | model |
+| output P1dB (stretch) | at least 2 dBm | 5.14 dBm | slow | model |
 | hybrid loss beyond the split (stretch) | at most 2 dB | 1.10 dB | slow | extracted banks |
 
 The project's own rows, which hold the plan's budgets:
 
 | row | limit | worst | at | source |
 |---|---|---|---|---|
-| one core cell alone, Rollett K, 1 to 60 GHz | above 1 | 1.516 | fast | extracted with the parasitic model |
-| one core cell alone, Rollett delta, 1 to 60 GHz | below 1 | 0.853 | fast | extracted with the parasitic model |
-| each cell with its matching, S21 at 34 GHz | at least 10.5 dB typical, 8.8 dB slow | 10.99 dB, 9.12 dB | typical, slow | extracted with the parasitic model |
-| each cell's reflection at its hybrid port, 27 to 30 GHz | at most 0.25 | **0.287, missed (pending)** | fast | extracted with the parasitic model |
-| each cell's reflection at its hybrid port, 31 to 34 GHz | at most 0.25 | 0.140 | fast | extracted with the parasitic model |
-| each cell's abs(S21 S12), each range | at most -11 dB | -11.85 dB | fast | extracted with the parasitic model |
+| one core cell alone, Rollett K, 1 to 60 GHz | above 1 | 2.150 | fast | extracted with the parasitic model |
+| one core cell alone, Rollett delta, 1 to 60 GHz | below 1 | 0.871 | fast | extracted with the parasitic model |
+| each cell with its matching, S21 at 34 GHz | at least 10.5 dB typical, 8.8 dB slow | 10.62 dB, 8.87 dB | typical, slow | extracted with the parasitic model |
+| each cell's reflection at its hybrid port, 27 to 30 GHz | at most 0.25 | 0.240 | fast | extracted with the parasitic model |
+| each cell's reflection at its hybrid port, 31 to 34 GHz | at most 0.25 | 0.127 | fast | extracted with the parasitic model |
+| each cell's abs(S21 S12), each range | at most -11 dB | -12.57 dB | fast | extracted with the parasitic model |
 | base wiring of each cell, extraction | at most 100 fF | **170.0 fF (A), 146.9 fF (B), missed (pending)** | no corner | extracted |
 | difference of the two bases' wiring | at most 1.5 fF | **23.1 fF, missed (pending)** | no corner | extracted |
-| coupling from the other cell, worst branch, 27 to 30 GHz | at most 1 pH | **3.91 pH, missed (pending)** | slow | extracted with the parasitic model |
-| coupling from the other cell, worst branch, 31 to 34 GHz | at most 1 pH | **9.41 pH, missed (pending)** | slow | extracted with the parasitic model |
+| coupling from the other cell, worst branch, 27 to 30 GHz | at most 1 pH | **2.75 pH, missed (pending)** | fast | extracted with the parasitic model |
+| coupling from the other cell, worst branch, 31 to 34 GHz | at most 1 pH | **6.47 pH, missed (pending)** | slow | extracted with the parasitic model |
 | hybrid isolation, each hybrid, 27 to 30 GHz | at most -23 dB | **-18.8 dB, missed (pending)** | slow | extracted banks |
 | hybrid isolation, each hybrid, 31 to 34 GHz | at most -23 dB | **-15.5 dB, missed (pending)** | fast | extracted banks |
 | hybrid split into 50 ohm, 27 to 30 GHz | within 2 deg and 0.35 dB | 0.83 deg, **0.44 dB, missed (pending)** | slow | extracted banks |
 | hybrid split into 50 ohm, 31 to 34 GHz | within 2 deg and 0.35 dB | **2.18 deg, missed (pending)**, 0.31 dB | fast | extracted banks |
 | termination return loss, 27 to 34 GHz | at least 20 dB | 26.1 dB | fast | extracted banks |
-| output path through the output hybrid, 27 to 30 GHz | at most -34 dB | **-31.6 dB, missed (pending)** | slow_cold | extracted with the parasitic model |
-| output path through the output hybrid, 31 to 34 GHz | at most -34 dB | **-28.2 dB, missed (pending)** | fast | extracted with the parasitic model |
+| output path through the output hybrid, 27 to 30 GHz | at most -34 dB | **-32.3 dB, missed (pending)** | slow_cold | extracted with the parasitic model |
+| output path through the output hybrid, 31 to 34 GHz | at most -34 dB | **-29.2 dB, missed (pending)** | fast | extracted with the parasitic model |
 | hybrid equal split at code 001 | 28 to 29 GHz | 28.31 to 28.74 GHz | all corners | extracted banks |
 | hybrid equal split at code 101 | 32 to 33 GHz | 32.26 to 32.73 GHz | all corners | extracted banks |
-| iref pin under vdd, idle after a supply ramp | at least 0.25 V | 0.436 V | slow | extracted with the parasitic model |
-| reference and cell currents against an ideal 0.3 mA reference | at most 5 % | 0.87 % | slow | extracted with the parasitic model |
-| base line under vdd, idle | at least 0.1 V | 0.113 V | slow_cold | extracted with the parasitic model |
-| cell current under drive at the 1 dB point, against idle | at least -5 % | -1.5 % | slow_cold | extracted with the parasitic model |
-| iref pin under vdd under drive | at least 0.25 V | 0.252 V | slow | extracted with the parasitic model |
-| base line under vdd under drive | at least 0.1 V | 0.113 V | slow_cold | extracted with the parasitic model |
+| iref pin under vdd, idle after a supply ramp | at least 0.25 V | 0.491 V | slow | extracted with the parasitic model |
+| reference and cell currents against an ideal 0.3 mA reference | at most 5 % | 0.58 % | slow | extracted with the parasitic model |
+| base line under vdd, idle | at least 0.1 V | 0.112 V | slow_cold | extracted with the parasitic model |
+| cell current under drive at the 1 dB point, against idle | at least -5 % | -2.0 % | slow_cold | extracted with the parasitic model |
+| iref pin under vdd under drive | at least 0.25 V | 0.276 V | slow | extracted with the parasitic model |
+| base line under vdd under drive | at least 0.1 V | 0.111 V | slow_cold |
+| ring 3.5 to 4 ns after a 20 mV, 3 ps kick, codes 001, 101, 111, each supply below | at most 1 mV p-p, not growing | 8.4e-5 mV, growth 0.91 | slow | extracted with the parasitic model |
+| Rollett K and delta, 1 to 60 GHz, all codes, each supply below | above 1, below 1 | 2.86, 0.695 | fast | extracted with the parasitic model |
+| least real part into the vdd pin, 1 to 60 GHz, all codes | at least 0 ohm | 0.95 ohm | fast | extracted with the parasitic model | extracted with the parasitic model |
 
-The core passes DRC with the kit deck and matches its schematic in LVS (131 devices, 64 of them rppd, and 36 ports), and `make rules` is clean. Both configurations end in SIGNOFF OPEN, and every row that misses is listed in `signoff/pending` with its best figure and its analysis. `signoff/arl_core.toml` misses the three base-wiring rows and the low range's cell reflection. `signoff/arlbalanced.toml` misses the four cell-input quadrature rows (in bold), the coupling, hybrid isolation, hybrid split and output-path rows. Every gain, spread, S11, match, stability, power, function, model, register, bias and drive row is met. The four planted faults are each caught: an output hybrid wired with its through and coupled ports swapped (S21 row), a DC block drawn too small for its input strap (S21 row), cell B's input matching instantiated with its ports swapped, which the model fitted from cell A does not see (model row), and a register that resets to 101 (logic row).
+The supply rows feed vdd through a 1 nH, 0.3 ohm bond wire to a 150 fF pad with nothing else at the pin, through the same bond wire with 20 pF (10 pH, 0.2 ohm) at the pin, and through 20 pH and 0.1 ohm of wiring from an ideal source; each supply has its own ring, growth, K and delta rows, and the worst of the three is given above. Every other bench holds vdd with an ideal source at the pin.
 
-The cells run with a 56 mV emitter drop and a T input match (a shunt inductor at the cell side gives a second match point near 33 GHz), which brought the low range's phase error from 17.7 to 8.2 deg and the high range's imbalance from 4.43 to 2.16 dB, and left more gain (worst corners of this CI run against the last one, extracted with the parasitic model). The high range's phase error rose from 13.3 to 29.3 deg. On copies of the quad and quad_loads decks that this run wrote for the extracted core, taking the nine cross-cell K elements out of the wiring model and replacing the output hybrid by 50 ohm loads brings fast to 4.8 and 0.9 deg and 0.42 and 0.46 dB, so the coupling between the cells and the output path through the output hybrid hold what is left (doc/failures.md, "Quadrature on the new cell"). The coupling bench weighs the wiring model's mutuals by the branch currents of a driver simulation at the edges and the centre of each range. Each cell's feeds carry a net current that leaves through the core's single vss port, so the bundles do not cancel and the coupling stays at 3.3 to 9.4 pH. The hybrids' strips load the even mode through their substrate capacitance whether they float or not, so no strip arrangement makes the two modes move in step, and the isolation stays at -15.5 dB in the high range (doc/failures.md, "Hybrids that isolate"). The lower emitter drop costs matching: the gain difference's sigma at 28.5 GHz rose from 0.024 to 0.192 dB in the match bench's 30 samples on the extracted core, still inside its 0.3 dB row.
+The core passes DRC with the kit deck and matches its schematic in LVS (131 devices, 64 of them rppd, and 36 ports), and `make rules` is clean. Both configurations end in SIGNOFF OPEN, and every row that misses is listed in `signoff/pending` with its best figure and its analysis. `signoff/arl_core.toml` misses the three base-wiring rows. `signoff/arlbalanced.toml` misses the two high-range quadrature rows (in bold), the coupling, hybrid isolation, hybrid split and output-path rows. Every gain, spread, S11, low-range quadrature, match, stability, supply, power, function, model, register, bias and drive row is met. The four planted faults are each caught: an output hybrid wired with its through and coupled ports swapped (S21 row), a DC block drawn too small for its input strap (S21 row), cell B's input matching instantiated with its ports swapped, which the model fitted from cell A does not see (model row), and a register that resets to 101 (logic row).
 
-The reference HBT's collector is the iref pin, and a loop drives the cells' base line from vdd, so the pin sits at least 0.43 V under vdd at every corner when idle and 0.25 V at the 1 dB point; every bench feeds it from a kit PMOS mirror off vdd. `make returns` prints every feed budget met and both returns over their 8 pH budget (11.9 and 12.0 pH, from the drawn geometry), and the partial mutuals between the two cells for diagnosis only. Three more crossings of process, passives, supply and temperature were run once outside CI on the extracted core before the cell changed (`doc/crossings.md`).
+Each collector feed ends on its own node, grounded at RF by the driver's own decoupling (two 30 um MIMs a cell on their own plate to the plane) and fed from vdd through a 2 ohm rppd that damps that decoupling against the supply's inductance. The matching's shunts drop to the plane beside their port. With the decoupling returned through the input match's ground run instead, the driver rang at 0.57 to 1.08 V p-p on the bond wire and vdd's real part fell to -716 ohm (doc/failures.md, "The driver on a real supply"). The input T and the output match were retuned for the new grounds at all four corners, which met the low range's phase error and imbalance at every corner (5.46 deg and 0.59 dB worst) and brought the high range's to 9.72 deg and 1.82 dB at fast, from 29.3 deg and 2.16 dB. Copies of the quad and quad_loads decks showed on the design before this one that the coupling between the cells and the output path through the output hybrid hold most of the quadrature error (doc/failures.md, "Quadrature on the new cell"). The coupling bench weighs the wiring model's mutuals by the branch currents of a driver simulation at the edges and the centre of each range. Each cell's feeds carry a net current that leaves through the core's single vss port, so the bundles do not cancel and the coupling stays at 2.4 to 6.5 pH. The hybrids' strips load the even mode through their substrate capacitance whether they float or not, so no strip arrangement makes the two modes move in step, and the isolation stays at -15.5 dB in the high range (doc/failures.md, "Hybrids that isolate").
+
+The reference HBT's collector is the iref pin, and a loop drives the cells' base line from vdd, so the pin sits at least 0.49 V under vdd at every corner when idle and 0.28 V at the 1 dB point; every bench feeds it from a kit PMOS mirror off vdd. `make returns` prints every feed budget met and both returns over their 8 pH budget (11.9 and 12.0 pH, from the drawn geometry), and the partial mutuals between the two cells for diagnosis only. Three more crossings of process, passives, supply and temperature were run once outside CI on the extracted core before the cell changed (`doc/crossings.md`).
 
 ![arl_core as drawn](doc/plots/arl_core.png)
 

@@ -11,10 +11,10 @@ The figures are from the schematic, written by `make bias-loop`.
 
 | corner | loop gain at 1 kHz (dB) | crossover (MHz) | phase margin (deg) | iref (V) |
 |---|---|---|---|---|
-| typical | 33.7 | 8.60 | 72 | 0.713 |
-| slow | 35.0 | 4.84 | 77 | 0.704 |
-| slow_cold | 34.4 | 5.48 | 77 | 0.662 |
-| fast | 31.5 | 12.77 | 69 | 0.740 |
+| typical | 31.5 | 13.16 | 64 | 0.648 |
+| slow | 33.2 | 7.80 | 71 | 0.649 |
+| slow_cold | 32.2 | 9.05 | 69 | 0.621 |
+| fast | 29.3 | 19.88 | 56 | 0.661 |
 
 M2 stays saturated at every corner, because the cells' 56 mV emitter drop leaves the base line
 at least 0.11 V under vdd (the power bench's base_headroom row). A loop gain under 20 dB would

@@ -15,23 +15,25 @@ arl_bias holds the reference loop: Q1 (one npn13G2, R1 390 ohm in its emitter) t
 
 ### Matching
 
-One L-section can't hold abs(gamma) under 0.25 over 27 to 34 GHz at the base's Q, since the cell reflected 0.53 to 0.56 in the low range with the first cut's shunt MIM and series inductor. arl_match_in is now a T with a shunt inductor at the cell side, which adds a second match point near 33 GHz. It needs no control port, so the port lists of both matching subcircuits are unchanged.
+One L-section can't hold abs(gamma) under 0.25 over 27 to 34 GHz at the base's Q, since the cell reflected 0.53 to 0.56 in the low range with the first cut's shunt MIM and series inductor. arl_match_in is now a T with a shunt inductor at the cell side, which adds a second match point near 33 GHz. It needs no control port.
 
 | element | subcircuit | value | reason |
 |---|---|---|---|
-| xl3, series, hybrid side | arl_match_in | 74 pH | sets the low-range match point |
+| xl3, series, hybrid side | arl_match_in | 58 pH | sets the low-range match point |
 | xc1, shunt | arl_match_in | 8.94 um square MIM, 121 fF | |
-| xl1, series to the cell | arl_match_in | 142 pH | absorbs the base feed's 39 pH |
-| xl2, shunt, cell side | arl_match_in | 90 pH | second match point in the high range; the cell's DC block keeps it off the base line |
-| xl1, collector feed | arl_match_out | 110 pH | resonates the collector and its tree near 34 GHz |
-| xc1, DC block | arl_match_out | 14 um square MIM, 0.3 pF | part of the output match |
+| xl1, series to the cell | arl_match_in | 127 pH | absorbs the base feed's 41 pH |
+| xl2, shunt, cell side | arl_match_in | 82 pH | second match point in the high range; the cell's DC block keeps it off the base line |
+| xl1, collector feed | arl_match_out | 130 pH | resonates the collector and its tree near 34 GHz |
+| xc1, DC block | arl_match_out | 19 um square MIM, 0.54 pF | part of the output match |
 | xc2, trim | arl_match_out | 0.8 um square MIM | |
+| xc3, xc4, supply decoupling | arl_match_out | two 30 um square MIMs | the feed's own RF ground, on their own plate to the plane |
+| xr1, supply damping | arl_match_out | rppd, 100 um by 0.5 um, 2 ohm | from vdd to the feed; damps the decoupling against the supply's inductance |
 
-The values come from a fit over a cascade of each cell's two-port on the extracted core with the wiring model, once with the drawn 12 pH returns and once with them scaled to 8 pH, cells A and B apart, at all four corners (doc/failures.md, "Cell gain and match"). The inductors are ind_q15.
+The matching's shunts drop to the plane beside their port (2.4 pH in the wiring model), and the decoupling returns on its own plate (5.5 pH). The values come from a search over the six matching values, each point scored by its worst margin over the gain bench's S21, spread and S11 and this bench's gamma, reverse transfer and 34 GHz gain, on copies of both decks as `signoff sim` wrote them at all four corners (doc/failures.md, "The input match leaned on the ideal supply"). The inductors are ind_q15.
 
 ## Results
 
-The bench reads both cells at once as a four-port, each cell's ports between its hybrid-side matching port and 50 ohm, and prints the weaker or worse cell. `output_path` is the cell's worst abs(S21 S12) over the range plus the output hybrid's -23 dB isolation limit.
+The bench reads both cells at once as a four-port, each cell's ports between its hybrid-side matching port and 50 ohm, and prints the weaker or worse cell. `reverse_low_db` and `reverse_high_db` are the cell's worst abs(S21 S12) over each range. The schematic run below printed `output_path` instead, that figure plus the output hybrid's -23 dB isolation limit.
 
 ### Schematic with the estimated wiring
 
@@ -53,20 +55,18 @@ The figures come from `signoff run signoff/arl_core.toml`, which runs the same d
 
 | figure | limit | typical | slow | slow_cold | fast |
 |---|---|---|---|---|---|
-| s21_34_db | >= 10.5 dB typical, >= 8.8 dB slow | 11.03 | 9.15 | 10.56 | 12.94 |
-| s21_low_db, 28.5 GHz | | 11.36 | 9.34 | 10.99 | 13.44 |
-| s21_high_db, 32.5 GHz | | 11.25 | 9.36 | 10.81 | 13.18 |
-| k_min, 1 to 60 GHz | > 1 | 1.921 | 2.112 | 1.876 | 1.367 |
-| delta_max, 1 to 60 GHz | < 1 | 0.857 | 0.857 | 0.857 | 0.857 |
-| gamma_low, 27 to 30 GHz | <= 0.25 | 0.208 | 0.229 | 0.222 | 0.187 |
-| gamma_high, 31 to 34 GHz | <= 0.25 | 0.138 | 0.114 | 0.110 | 0.185 |
-| output_path_low_db | <= -34 dB | -34.92 | -35.99 | -34.67 | -34.10 |
-| output_path_high_db | <= -34 dB | -35.02 | -35.99 | -34.79 | -34.41 |
-| ic_ma, cell A | 9 mA | 9.12 | 7.87 | 9.59 | 10.52 |
-| vce_min_v | >= 0.9 V at slow_cold | 1.122 | 1.070 | 1.053 | 1.173 |
-| v_iref | at least 0.25 V under vdd | 0.713 | 0.704 | 0.662 | 0.740 |
-
-A copy of the same decks with l_gnd_a and l_gnd_b at 8 pH reads 11.15 dB (typical) and 9.24 dB (slow) at 34 GHz, K of 1.15 at fast, gamma of 0.237 (slow, low range) and an output path of -34.13 dB (fast, low range), so the match holds on the redrawn returns as well.
+| s21_34_db | >= 10.5 dB typical, >= 8.8 dB slow | 10.62 | 8.87 | 10.20 | 12.37 |
+| s21_low_db, 28.5 GHz | | 10.95 | 9.13 | 10.65 | 12.80 |
+| s21_high_db, 32.5 GHz | | 10.84 | 9.09 | 10.45 | 12.58 |
+| k_min, 1 to 60 GHz | > 1 | 2.295 | 2.475 | 2.217 | 2.150 |
+| delta_max, 1 to 60 GHz | < 1 | 0.870 | 0.869 | 0.869 | 0.871 |
+| gamma_low, 27 to 30 GHz | <= 0.25 | 0.234 | 0.236 | 0.226 | 0.240 |
+| gamma_high, 31 to 34 GHz | <= 0.25 | 0.079 | 0.082 | 0.069 | 0.127 |
+| reverse_low_db, abs(S21 S12) | <= -11 dB | -13.10 | -13.89 | -12.76 | -12.57 |
+| reverse_high_db, abs(S21 S12) | <= -11 dB | -13.24 | -13.94 | -12.93 | -12.92 |
+| ic_ma, cell A | 9 mA | 9.26 | 7.97 | 9.67 | 10.74 |
+| vce_min_v | >= 0.9 V at slow_cold | 1.100 | 1.050 | 1.029 | 1.148 |
+| v_iref | at least 0.25 V under vdd | 0.648 | 0.649 | 0.620 | 0.661 |
 
 ## Bias under drive
 
@@ -74,21 +74,20 @@ A copy of the same decks with l_gnd_a and l_gnd_b at 8 pH reads 11.15 dB (typica
 
 | figure | limit | typical | slow | slow_cold | fast |
 |---|---|---|---|---|---|
-| input 1 dB point, 28.5 GHz (dBm) | | -3.91 | -3.22 | -3.62 | -5.05 |
-| input 1 dB point, 32.5 GHz (dBm) | | -3.08 | -2.03 | -3.06 | -4.00 |
-| output 1 dB point, 28.5 GHz (dBm) | | 4.31 | 2.84 | 4.21 | 5.37 |
-| output 1 dB point, 32.5 GHz (dBm) | | 5.62 | 4.67 | 5.05 | 6.67 |
-| cell current change, 28.5 GHz (%) | | 7.13 | 0.92 | 3.17 | 9.29 |
-| cell current change, 32.5 GHz (%) | | 2.52 | -1.17 | -1.50 | 3.79 |
-| drive_current_pct, worse cell and range | >= -5 % | 2.52 | -1.17 | -1.50 | 3.79 |
-| drive_iref_headroom_v | >= 0.25 V | 0.356 | 0.253 | 0.359 | 0.497 |
-| drive_base_headroom_v | >= 0.1 V | 0.251 | 0.223 | 0.113 | 0.270 |
+| input 1 dB point, 28.5 GHz (dBm) | | -2.77 | -2.01 | -2.79 | -3.49 |
+| input 1 dB point, 32.5 GHz (dBm) | | -1.68 | -1.12 | -1.77 | -2.57 |
+| output 1 dB point, 28.5 GHz (dBm) | | 5.22 | 4.03 | 4.82 | 6.43 |
+| output 1 dB point, 32.5 GHz (dBm) | | 6.19 | 4.92 | 5.55 | 7.08 |
+| cell current change, 28.5 GHz (%) | | 6.57 | 1.45 | 1.82 | 7.99 |
+| cell current change, 32.5 GHz (%) | | 3.11 | 0.11 | -2.03 | 3.94 |
+| drive_current_pct, worse cell and range | >= -5 % | 3.11 | 0.11 | -2.03 | 3.94 |
+| drive_iref_headroom_v | >= 0.25 V | 0.422 | 0.276 | 0.381 | 0.567 |
+| drive_base_headroom_v | >= 0.1 V | 0.249 | 0.221 | 0.111 | 0.267 |
 
-The cells draw more current under drive with the 56 mV emitter drop, and this outweighs the base line's droop, so the feed resistance and the loop's slew were left as they are. The iref pin rises 0.17 V at slow while M2's gate slews, and ends 2.5 mV inside its row there.
+The figures are from `signoff run signoff/arlbalanced.toml`. The cells draw more current under drive with the 56 mV emitter drop, and this outweighs the base line's droop. The iref pin still rises while M2's gate slews, and M3 is 0.3 um wide so that the gate node follows fast enough to keep the pin 0.276 V under vdd at slow.
 
 ## Open points
 
-- The output path at fast is 0.1 dB (12 pH returns) and 0.13 dB (8 pH) inside its limit, and cell B, whose base carries 23 fF less wiring than cell A's, sets it. The low-range gamma at slow is 0.02 inside its limit.
-- The iref pin under drive at slow is 0.2525 V under vdd against 0.25 V. A base-line reservoir or a faster gate node is the lever.
+- The output path through the output hybrid misses its row (-32.3 dB low range, -29.2 dB high range, against -34 dB), because the hybrids isolate at -18.8 dB and -15.5 dB. The cells' own share, abs(S21 S12), is met.
 - The drive bench takes about 7 minutes a corner.
-- The cell current spreads from 7.87 mA (slow) to 10.52 mA (fast), against 8.21 to 9.44 mA with the 150 mV drop, because the reference runs at a quarter of a finger's current density and its VBE step is a larger share of the smaller drops.
+- The cell current spreads from 7.97 mA (slow) to 10.74 mA (fast), against 8.21 to 9.44 mA with the 150 mV drop, because the reference runs at a quarter of a finger's current density and its VBE step is a larger share of the smaller drops.

@@ -44,3 +44,27 @@ Every bench below was run at each crossing with the drawn core, arl_parasitics a
 | cell_alone.v_iref |  | 0.703 | 0.720 | 0.721 |
 
 The match bench (30 mismatch samples) was not run at the crossings.
+
+## Supply at the pin
+
+The supply and vdd_port benches were run once outside CI on the present design, at the three crossings above and at fast and hot at high supply (fast_hot_high: ff, bcs, 1.26 V, 85 C), on the extracted core:
+
+```
+signoff sim design/crossings.toml supply vdd_port \
+    --corner fast_hot_low,fast_hot_high,fast_devices_slow_passives,slow_devices_fast_passives \
+    --out build/signoff/cross_supply -j 8
+```
+
+The other benches above were not run at fast_hot_high. Ring is in mV p-p 3.5 to 4 ns after the kick, the worst of codes 001, 101 and 111; K and delta are over all eight codes from 1 to 60 GHz.
+
+| figure | limit | fast_hot_low | fast_hot_high | fast_devices_slow_passives | slow_devices_fast_passives |
+|---|---|---|---|---|---|
+| bond wire: ring, growth | at most 1 mV, at most 1 | 1.2e-5, 0.38 | 1.2e-5, 0.38 | 2.0e-5, 0.39 | 1.5e-5, 0.40 |
+| bond wire: K, delta | above 1, below 1 | 3.00, 0.694 | 3.02, 0.694 | 3.16, 0.690 | 3.02, 0.694 |
+| bond wire and 20 pF: ring, growth | at most 1 mV, at most 1 | 7.0e-5, 0.74 | 7.0e-5, 0.74 | 8.8e-5, 0.89 | 6.6e-5, 0.75 |
+| bond wire and 20 pF: K, delta | above 1, below 1 | 3.17, 0.688 | 3.19, 0.688 | 3.27, 0.683 | 3.18, 0.688 |
+| 20 pH wiring: ring, growth | at most 1 mV, at most 1 | 2.2e-8, 0.68 | 2.2e-8, 0.67 | 2.7e-8, 0.75 | 1.8e-8, 0.67 |
+| 20 pH wiring: K, delta | above 1, below 1 | 3.08, 0.695 | 3.11, 0.695 | 3.22, 0.692 | 3.10, 0.695 |
+| vdd_port.vdd_port_real_ohm | at least 0 ohm | 0.925 | 0.924 | 1.064 | 0.938 |
+
+Every figure meets its row at every crossing.

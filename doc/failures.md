@@ -234,8 +234,8 @@ An operating point taken after a driven transient, for the drive run and for the
 ## The drive transient was too slow at the sign-off's tolerance
 At reltol 1e-4 the extracted driver ran at about 8 s per ns. reltol 1e-3 gave cell currents within 1 % of it at 3.6 s per ns, while trtol 20 on top lost 2.7 %, so the deck sets reltol 1e-3 alone. A first drive run of 13 ns read the iref pin 10 mV low at slow: a 40 ns copy of the deck put its peak 24 to 28 ns into the drive (0.257 V under vdd), so the run is now 20 ns. Two ranges with a 3.6 ns compression staircase and a 20 ns drive run take about 7 minutes a corner, over the 2 minute aim.
 
-## The iref pin under drive is at its limit at slow (open)
-At the 1 dB point the cells' average current falls by at most 1.5 % (slow_cold, 32.5 GHz) and rises by up to 9.3 % (fast, 28.5 GHz), because the lower emitter drop makes the cells draw more current under drive and this outweighs the base line's droop. The iref pin still rises: the base line droops by about 10 mV while M2's gate slews (2 uA into 3 pF), Q1 loses about 20 uA, and the 8 kohm iref node turns that into 0.17 V. At slow it reaches 0.2525 V under vdd, 2.5 mV inside its row. A base-line reservoir or a faster gate node is the next lever, and neither was drawn in this cut.
+## The iref pin under drive at its limit at slow
+At the 1 dB point the cells' average current falls by at most 1.5 % (slow_cold, 32.5 GHz) and rises by up to 9.3 % (fast, 28.5 GHz), because the lower emitter drop makes the cells draw more current under drive and this outweighs the base line's droop. The iref pin still rises: the base line droops by about 10 mV while M2's gate slews (2 uA into 3 pF), Q1 loses about 20 uA, and the 8 kohm iref node turns that into 0.17 V. At slow it reached 0.2525 V under vdd, 2.5 mV inside its row, and 0.2473 V once the matching was retuned for the feeds' own decoupling, which moves the 1 dB point 1.2 dB up in drive (the drive bench at slow in `signoff run signoff/arlbalanced.toml`). Copies of that run's slow deck with one bias part changed in the extracted netlist read 0.2764 V with M3 0.3 um wide instead of 0.15 um, which doubles the gate node's pull-down, and 0.2525 V with C1 halved instead. M3 is now 0.3 um wide in the schematic and the drawing: the loop keeps 29.3 to 33.2 dB of gain and 56 to 71 deg of phase margin (`make bias-loop`, schematic), and the CI run reads 0.276 V at slow.
 
 # Quadrature on the new cell
 
@@ -259,3 +259,30 @@ The output path first took each cell's S21 and S12 from four more RF ports (port
 
 ## make returns stopped on the new matching
 `make returns` reads the matching's inductors from spice/arl_match.spice to set each feed's budget, and its pattern wanted nothing after the value. The T input match carries its reason as a comment at the end of each line, so the command stopped with "arl_match_in holds 0 ind_q15 inductors named xl1". The pattern now takes a trailing comment, and a test holds that case.
+
+# The driver on a real supply
+
+Every bench held vdd with an ideal source at the driver's pin. The supply bench (`benches/supply.sp`) feeds the pin through a 1 nH, 0.3 ohm bond wire to a 150 fF pad (bond), the same with 20 pF of 10 pH and 0.2 ohm at the pin (bond_decap), and 20 pH and 0.1 ohm of wiring from an ideal source (wiring), kicks rf_in with 20 mV for 3 ps, and sweeps K and delta at every code. The vdd_port bench reads the real part into the pin. On the design before the repair (`signoff sim signoff/arlbalanced.toml supply --corner CORNER` and the same for vdd_port, in a checkout of that design with these two benches added, extracted core with the wiring model):
+
+| corner | bond: ring, K | bond_decap: K | wiring: ring, growth, K, delta | vdd port, least real part |
+|---|---|---|---|---|
+| typical | 882 mV, 0.297 | 1.74 | 4.33 mV, 1.52, -1.24, 1.33 | -26.8 ohm |
+| slow | 570 mV, -1.14 | 2.93 | 0.10 mV, 0.97, -1.24, 1.61 | -715.8 ohm |
+| slow_cold | 830 mV, 0.669 | 2.15 | 1.44 mV, 1.36, -1.43, 1.12 | -23.9 ohm |
+| fast | 1076 mV, 2.00 | 0.913 | 474 mV, 1.65, -0.65, 0.75 | -12.3 ohm |
+
+## The decoupling returned through the input match's ground
+Both collector feeds ended on vdd, and their only decoupling (two 30 um MIMs a cell) returned through the 59 pH ground run that the input match's shunts shared. A scratch copy of the driver with the feeds' supply ends brought out apart read: cell A's feed side alone passive (at least 4.4 ohm from 0.1 to 60 GHz, typical), the pin passive with the MIMs taken out (at least 5.7 ohm), and the pin passive with the same MIMs returned to an ideal ground instead (at least 0.02 ohm). The collector current in the MIMs raised the input match's ground, and that path carried the negative resistance into vdd.
+
+Each feed now ends on its own node, decoupled by the same two MIMs on their own plate to the plane (5.5 pH, `make returns`), and reaches vdd through a 2 ohm rppd (100 um by 0.5 um, 18 mV at 9 mA). The pin then reads about half that resistance at its least, 0.95 to 1.08 ohm over the corners, and on every supply the ring 3.5 to 4 ns after the kick is under 1e-4 mV and decaying, with K at least 2.86 (`signoff run signoff/arlbalanced.toml`).
+
+## The input match leaned on the ideal supply
+With the ideal source at the pin, the decoupling MIMs had also grounded the input match's shunt node through vdd, so the match was tuned on a ground of about -j2 ohm where the 59 pH run alone is +j11 ohm. With the decoupling on its own plate, the same matching lost the high range: 1.83 dB of spread at typical and 2.51 dB at slow on the gain bench's circuit, and cell gamma of 0.33 to 0.40 (scratch decks from `signoff sim` at the four corners).
+- Attempt 1, the T retuned on the 93 um run, each point scored by its worst margin over the gain bench's S21, spread and S11 and the cell-alone bench's gamma and 34 GHz gain at the four corners. The best point (no hybrid-side series inductor) left gamma at 0.26 to 0.30, the cell's S21 S12 at -9.7 dB at fast against -11 dB, and 8.58 dB at 34 GHz at slow against 8.8 dB.
+- Attempt 2, the matching's shunts dropped to the plane beside their port on a 10 um TopMetal2 strap (2.4 pH), as the decoupling does, and the T retuned in the same way with the cell's reverse transfer in the score: 58 pH, 121 fF, 127 pH and 82 pH, a 130 pH feed and a 19 um DC block. The scratch decks read 7.03 dB of S21 at slow, gamma 0.226 to 0.242 in the low range and 0.070 to 0.126 in the high range, and 10.60 and 8.85 dB at 34 GHz at typical and slow. This is the design now.
+
+## The supply bench's operating points
+Two operating points failed in the supply bench. After a transient that ended in a ring, the next code's operating point had no start, so the kick loop reads the circuit again (`reset`) before each code. At slow, with the 20 pF branch at the pin, the operating point of code 101 failed in gmin and source stepping even from the netlist, while every other code and supply converged. The deck sets rshunt=1e12, 1 pA per volt from every node to ground, with which it converges.
+
+The trapezoidal rule rang from one time point to the next at about 0.5 uV on rf_out after the kick, so the growth figure read noise (0.99 where the ring had decayed for 3 ns). The deck sets xmu=0.49, which damps that ringing and moved a self-sustained ring of the design before the repair by 0.6 % (813.96 against 818.61 mV p-p, typical, code 001).
+
