@@ -1,6 +1,7 @@
 import json
 import shutil
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -400,3 +401,27 @@ def test_sets_listed_for_make_are_valid(capsys):
     words = capsys.readouterr().out.split()
     assert words[::2] == ["--set"] * 14
     assert ("high", "101", "slow_cold") in [sparams.parse_set(word) for word in words[1::2]]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_drive_p1db_takes_the_least_in_both_orders(order):
+    table = {"typical": {"p1db_out_low_dbm": 5.2, "p1db_out_high_dbm": 6.2},
+             "slow": {"p1db_out_low_dbm": 3.9, "p1db_out_high_dbm": 4.9}}
+    table = dict(list(table.items())[::order])
+    assert datasheet.drive_p1db(table) == (3.9, "slow", "28.5 GHz")
+
+
+def test_drive_p1db_of_nothing_fails():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.drive_p1db({})
+
+
+def test_p1db_row_names_both_runs():
+    spec = {"name": "p1db", "about": "output P1dB from the model", "min": 2, "unit": "dBm", "stretch": True}
+    row = datasheet.Row(spec, SimpleNamespace(run="`signoff run signoff/arlbalanced.toml`"), False, "met",
+                        "slow", 4.9, "model")
+    level, corner, centre = datasheet.drive_p1db({"slow": {"p1db_out_low_dbm": 2.9, "p1db_out_high_dbm": 4.1}})
+    words = f"code 101, 32.5 GHz (model); {level:.1f} dBm at {centre}, {corner}, on transistors"
+    line = datasheet.results_table([row], {"p1db": words})[-1]
+    assert "| 4.90 dBm | slow, code 101, 32.5 GHz (model); 2.9 dBm at 28.5 GHz, slow, on transistors |" in line
+    assert datasheet.results_table([row])[-1].count("|") == line.count("|")

@@ -633,7 +633,21 @@ def cell(text):
     return str(text).replace("|", "\\|")
 
 
-def results_table(rows):
+BAND_CENTRES = {"low": "28.5 GHz", "high": "32.5 GHz"}
+
+
+def drive_p1db(drive_table):
+    """The least output 1 dB point of the drive bench: (dBm, corner, centre)."""
+    entries = [(figures[f"p1db_out_{band}_dbm"], corner, BAND_CENTRES[band])
+               for corner, figures in drive_table.items() for band in BAND_CENTRES]
+    if not entries:
+        raise DatasheetError("the drive bench gave no output 1 dB point")
+    return min(entries)
+
+
+def results_table(rows, conditions=None):
+    """conditions: extra words on where a row's figure was taken, by row name."""
+    conditions = conditions or {}
     lines = ["| row | limit | worst | at | status | from | run |", "|---|---|---|---|---|---|---|"]
     for row in rows:
         name = row.spec.get("about", row.spec["name"])
@@ -645,6 +659,7 @@ def results_table(rows):
             worst_text, where = "not measured", ""
         else:
             worst_text, where = with_unit(row.value, row.spec.get("unit", "")), row.where
+            where = ", ".join(part for part in (where, conditions.get(row.spec["name"], "")) if part)
         status = row.status if not (row.spec.get("stretch") and row.status == "missed") else "not met"
         lines.append(
             f"| {cell(name)} | {limit_text(row.spec)} | {worst_text} | {where} | {status} | {row.tag} "
@@ -694,6 +709,9 @@ def tuning_summary(figures, limit):
 
 def render(context):
     rows, bias_table, xovers = context["rows"], context["bias"], context["crossovers"]
+    drive_level, drive_corner, drive_centre = drive_p1db(context["drive"])
+    p1db_conditions = (f"code 101, 32.5 GHz (model); {drive_level:.2f} dBm at {drive_centre}, "
+                       f"{drive_corner}, on transistors (drive bench, extracted)")
     core, driver = context["core"], context["driver"]
     tuning_figures, stable = context["tuning"], context["stability"]
     limits = context["limits"]
@@ -857,7 +875,7 @@ def render(context):
         "- RTL, Icarus: the code register's RTL in Icarus",
         "- routed, OpenROAD: the code register through the kit's OpenROAD flow",
         "",
-        *results_table(rows),
+        *results_table(rows, {"p1db": p1db_conditions}),
         "",
         *sampled_note(rows),
     ]

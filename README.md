@@ -41,7 +41,7 @@ The core (both cells, the bias and both switch banks) is drawn in Magic and extr
 | register setup slack, 5 % derate | at least 0 ns | 5.10 ns | slow and fast Liberty | routed, OpenROAD |
 | register hold slack, 5 % derate | at least 0 ns | 0.12 ns | slow and fast Liberty | routed, OpenROAD |
 | register route violations | 0 | 0 | no corner | routed, OpenROAD |
-| output P1dB (stretch) | at least 2 dBm | 5.14 dBm | slow | model |
+| output P1dB (stretch) | at least 2 dBm | 5.14 dBm at code 101, 32.5 GHz (model); 4.03 dBm at 28.5 GHz on transistors (drive bench) | slow | model; drive bench extracted with the parasitic model |
 | hybrid loss beyond the split (stretch) | at most 2 dB | 1.10 dB | slow | extracted banks |
 
 The project's own rows, which hold the plan's budgets:
