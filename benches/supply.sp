@@ -33,8 +33,8 @@ vout rf_out 0 dc 0 ac 1 portnum 2 z0 50
 .option xmu=0.49
 
 * With the 20 pF branch at the pin the operating point of code 101 at slow
-* failed in gmin and source stepping; 1e12 ohm from every node to ground
-* lets it converge and moves no figure.
+* failed in gmin and source stepping; 1e12 ohm (1 pA per volt) from every
+* node to ground lets it converge.
 .option rshunt=1e12
 
 .control

@@ -555,8 +555,8 @@ def wiring_section(figures, mutual, common):
         "",
         "The vdd pin was shown stable, at every corner and code, fed through a 1 nH bond wire to a 150 fF "
         "pad with nothing else at the pin, through the same bond wire with 20 pF (10 pH, 0.2 ohm) at the "
-        "pin, and through 20 pH and 0.1 ohm of wiring from an ideal source (Supply at the pin). The pin "
-        "needs no decoupling of the chip's for the driver's RF path. Other supplies were not simulated.",
+        "pin, and through 20 pH and 0.1 ohm of wiring from an ideal source (Supply at the pin). The first and "
+        "third hold nothing at the pin beyond the driver's own decoupling. Other supplies were not simulated.",
         "",
         "The two cells' emitter currents run 90 deg apart, so an inductance common to both returns adds "
         "resistance to one cell's emitter and takes it from the other's. The table shows what a shared "
@@ -792,7 +792,7 @@ def render(context):
         "",
         "### Supply at the pin",
         "",
-        "Every other bench holds vdd with an ideal source at the pin. The supply bench (`benches/supply.sp`) "
+        "Apart from the supply and vdd_port benches, every bench holds vdd with an ideal source at the pin. The supply bench (`benches/supply.sp`) "
         "feeds the pin through each network below, with the reference fed from the pin and 50 ohm at both RF "
         "ports. It kicks rf_in with 20 mV for 3 ps and reads the ring at rf_out 3.5 to 4 ns later at codes "
         "001, 101 and 111 (growth is its peak-to-peak over that of the half nanosecond before), then sweeps "

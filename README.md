@@ -77,7 +77,7 @@ The project's own rows, which hold the plan's budgets:
 | Rollett K and delta, 1 to 60 GHz, all codes, each supply below | above 1, below 1 | 2.86, 0.695 | fast | extracted with the parasitic model |
 | least real part into the vdd pin, 1 to 60 GHz, all codes | at least 0 ohm | 0.95 ohm | fast | extracted with the parasitic model | extracted with the parasitic model |
 
-The supply rows feed vdd through a 1 nH, 0.3 ohm bond wire to a 150 fF pad with nothing else at the pin, through the same bond wire with 20 pF (10 pH, 0.2 ohm) at the pin, and through 20 pH and 0.1 ohm of wiring from an ideal source; each supply has its own ring, growth, K and delta rows, and the worst of the three is given above. Every other bench holds vdd with an ideal source at the pin.
+The supply rows feed vdd through a 1 nH, 0.3 ohm bond wire to a 150 fF pad with nothing else at the pin, through the same bond wire with 20 pF (10 pH, 0.2 ohm) at the pin, and through 20 pH and 0.1 ohm of wiring from an ideal source; each supply has its own ring, growth, K and delta rows, and the worst of the three is given above. The other benches hold vdd with an ideal source at the pin, but for the vdd port bench, which holds it through a choke.
 
 The core passes DRC with the kit deck and matches its schematic in LVS (131 devices, 64 of them rppd, and 36 ports), and `make rules` is clean. Both configurations end in SIGNOFF OPEN, and every row that misses is listed in `signoff/pending` with its best figure and its analysis. `signoff/arl_core.toml` misses the three base-wiring rows. `signoff/arlbalanced.toml` misses the two high-range quadrature rows (in bold), the coupling, hybrid isolation, hybrid split and output-path rows. Every gain, spread, S11, low-range quadrature, match, stability, supply, power, function, model, register, bias and drive row is met. The four planted faults are each caught: an output hybrid wired with its through and coupled ports swapped (S21 row), a DC block drawn too small for its input strap (S21 row), cell B's input matching instantiated with its ports swapped, which the model fitted from cell A does not see (model row), and a register that resets to 101 (logic row).
 

@@ -24,18 +24,39 @@ arl_top is the IP. arl_driver is the same circuit without the code register and 
 
 ## Supply and bias
 
-The driver runs from one 1.2 V supply (±5 %) from -40 to 85 C. It draws 22.29 mW at typical from the supply and the reference (extracted, `signoff run signoff/arlbalanced.toml`). The specification's limit is at most 30 mW.
+The driver runs from one 1.2 V supply (±5 %) from -40 to 85 C. It draws 22.65 mW at typical from the supply and the reference (extracted, `signoff run signoff/arlbalanced.toml`). The specification's limit is at most 30 mW.
 
 The reference HBT's collector is the iref pin. A loop senses the pin against vdd and drives the base line from vdd through a PMOS pass device, so the pin sits well under vdd and the cells' base current comes from the supply, not from iref. The benches feed the pin from a kit PMOS mirror off vdd, and the power bench starts from a supply ramp. The table gives what the power bench printed at every corner (`signoff run signoff/arlbalanced.toml`), with the least VCE in cell A from the cell-alone bench (`signoff run signoff/arl_core.toml`), both on the extracted core. The error is the worst of the two cells' currents and the delivered reference against the same driver fed by an ideal 0.3 mA.
 
 | corner | iref pin (V) | headroom to vdd (V) | reference delivered (mA) | cell A (mA) | cell B (mA) | error (%) | least VCE in cell A (V) |
 |---|---|---|---|---|---|---|---|
-| typical | 0.713 | 0.487 | 0.2987 | 9.13 | 9.13 | 0.52 | 1.122 |
-| slow | 0.704 | 0.436 | 0.2979 | 7.90 | 7.90 | 0.87 | 1.070 |
-| slow_cold | 0.662 | 0.478 | 0.2982 | 9.61 | 9.61 | 0.69 | 1.053 |
-| fast | 0.740 | 0.520 | 0.2995 | 10.53 | 10.53 | 0.22 | 1.173 |
+| typical | 0.648 | 0.552 | 0.2994 | 9.28 | 9.28 | 0.24 | 1.100 |
+| slow | 0.649 | 0.491 | 0.2986 | 8.01 | 8.01 | 0.58 | 1.050 |
+| slow_cold | 0.620 | 0.520 | 0.2986 | 9.69 | 9.69 | 0.51 | 1.029 |
+| fast | 0.661 | 0.599 | 0.3002 | 10.75 | 10.75 | 0.09 | 1.148 |
 
-The reference source must deliver 0.3 mA into a pin at the voltages above, that is with at least 0.44 V between the pin and vdd in these runs. The loop's phase margin and crossover at every corner are in doc/bias_loop.md (`make bias-loop`, schematic).
+The reference source must deliver 0.3 mA into a pin at the voltages above, that is with at least 0.49 V between the pin and vdd in these runs. The loop's phase margin and crossover at every corner are in doc/bias_loop.md (`make bias-loop`, schematic).
+
+### Supply at the pin
+
+Apart from the supply and vdd_port benches, every bench holds vdd with an ideal source at the pin. The supply bench (`benches/supply.sp`) feeds the pin through each network below, with the reference fed from the pin and 50 ohm at both RF ports. It kicks rf_in with 20 mV for 3 ps and reads the ring at rf_out 3.5 to 4 ns later at codes 001, 101 and 111 (growth is its peak-to-peak over that of the half nanosecond before), then sweeps Rollett K and delta from 1 to 60 GHz at all eight codes. Extracted core with the wiring model (`signoff run signoff/arlbalanced.toml`):
+
+| corner | supply at the pin | ring (mV p-p) | growth | least K | largest abs(delta) |
+|---|---|---|---|---|---|
+| typical | 1 nH, 0.3 ohm bond wire to a 150 fF pad | 1.4e-05 | 0.44 | 3.04 | 0.692 |
+| typical | the bond wire with 20 pF (10 pH, 0.2 ohm) at the pin | 6.6e-05 | 0.81 | 3.17 | 0.685 |
+| typical | 20 pH, 0.1 ohm of wiring from an ideal source | 2.4e-08 | 0.71 | 3.11 | 0.694 |
+| slow | 1 nH, 0.3 ohm bond wire to a 150 fF pad | 2.7e-05 | 0.42 | 3.31 | 0.690 |
+| slow | the bond wire with 20 pF (10 pH, 0.2 ohm) at the pin | 8.4e-05 | 0.91 | 3.40 | 0.683 |
+| slow | 20 pH, 0.1 ohm of wiring from an ideal source | 2.1e-08 | 0.72 | 3.36 | 0.692 |
+| slow_cold | 1 nH, 0.3 ohm bond wire to a 150 fF pad | 2.2e-05 | 0.40 | 2.97 | 0.690 |
+| slow_cold | the bond wire with 20 pF (10 pH, 0.2 ohm) at the pin | 8.2e-05 | 0.90 | 3.06 | 0.683 |
+| slow_cold | 20 pH, 0.1 ohm of wiring from an ideal source | 2.4e-08 | 0.74 | 3.02 | 0.692 |
+| fast | 1 nH, 0.3 ohm bond wire to a 150 fF pad | 6.7e-06 | 0.34 | 2.86 | 0.694 |
+| fast | the bond wire with 20 pF (10 pH, 0.2 ohm) at the pin | 7.1e-05 | 0.72 | 3.06 | 0.687 |
+| fast | 20 pH, 0.1 ohm of wiring from an ideal source | 2.7e-08 | 0.70 | 2.96 | 0.695 |
+
+The collector feeds take their RF ground from the driver's own decoupling, two 30 um MIMs a cell on their own plate to the plane, and reach vdd through a 2 ohm rppd that damps that decoupling against the supply's inductance. The vdd_port bench reads the least real part of the impedance into the pin from 1 to 60 GHz over all eight codes, with the supply held through a choke: 1.00 ohm at typical, 1.06 ohm at slow, 1.08 ohm at slow_cold, 0.95 ohm at fast.
 
 ### Bias under drive
 
@@ -43,14 +64,14 @@ The drive bench (`benches/drive.sp`) finds each range's input 1 dB point at its 
 
 | corner | range | input 1 dB point (dBm) | output 1 dB point (dBm) | cell current change (%) | iref pin under vdd (V) | base line under vdd (V) |
 |---|---|---|---|---|---|---|
-| typical | low | -3.7 | 4.3 | +7.3 | 0.357 | 0.251 |
-| typical | high | -2.8 | 5.7 | +2.5 | 0.393 | 0.251 |
-| slow | low | -3.0 | 2.9 | +1.0 | 0.252 | 0.223 |
-| slow | high | -1.8 | 4.7 | -1.2 | 0.276 | 0.223 |
-| slow_cold | low | -3.5 | 4.1 | +3.2 | 0.360 | 0.113 |
-| slow_cold | high | -2.8 | 5.1 | -1.5 | 0.362 | 0.113 |
-| fast | low | -4.6 | 5.4 | +9.7 | 0.496 | 0.270 |
-| fast | high | -3.7 | 6.7 | +3.8 | 0.515 | 0.270 |
+| typical | low | -2.8 | 5.2 | +6.6 | 0.422 | 0.249 |
+| typical | high | -1.7 | 6.2 | +3.1 | 0.432 | 0.249 |
+| slow | low | -2.0 | 4.0 | +1.4 | 0.276 | 0.221 |
+| slow | high | -1.1 | 4.9 | +0.1 | 0.310 | 0.221 |
+| slow_cold | low | -2.8 | 4.8 | +1.8 | 0.406 | 0.111 |
+| slow_cold | high | -1.8 | 5.6 | -2.0 | 0.381 | 0.111 |
+| fast | low | -3.5 | 6.4 | +8.0 | 0.567 | 0.267 |
+| fast | high | -2.6 | 7.1 | +3.9 | 0.582 | 0.267 |
 
 ## Coupling between the cells
 
@@ -58,27 +79,29 @@ The coupling bench (`python/arl/coupling.py`) simulates the driver at 27, 28.5 a
 
 | corner | range | in_a | out_a | gnd_a | in_b | out_b | gnd_b |
 |---|---|---|---|---|---|---|---|
-| typical | low | 2.23 | 2.23 | 3.55 | 2.10 | 1.91 | 2.97 |
-| typical | high | 3.34 | 3.65 | 7.88 | 2.69 | 2.15 | 4.26 |
-| slow | low | 1.99 | 2.35 | 3.91 | 1.89 | 2.04 | 3.29 |
-| slow | high | 2.90 | 3.94 | 9.41 | 2.30 | 2.24 | 4.76 |
-| slow_cold | low | 2.24 | 2.33 | 3.79 | 2.05 | 1.92 | 3.04 |
-| slow_cold | high | 3.30 | 3.91 | 8.74 | 2.51 | 2.12 | 4.33 |
-| fast | low | 2.58 | 2.13 | 3.28 | 2.39 | 1.79 | 2.71 |
-| fast | high | 3.96 | 3.42 | 6.83 | 3.19 | 2.06 | 3.88 |
+| typical | low | 2.08 | 1.66 | 2.55 | 2.20 | 1.35 | 1.87 |
+| typical | high | 1.92 | 2.61 | 5.24 | 1.80 | 1.29 | 2.51 |
+| slow | low | 1.63 | 1.66 | 2.70 | 1.80 | 1.37 | 1.96 |
+| slow | high | 1.57 | 2.81 | 6.47 | 1.40 | 1.30 | 2.81 |
+| slow_cold | low | 1.84 | 1.55 | 2.44 | 1.98 | 1.23 | 1.75 |
+| slow_cold | high | 1.70 | 2.64 | 5.58 | 1.53 | 1.22 | 2.50 |
+| fast | low | 2.75 | 1.73 | 2.54 | 2.73 | 1.33 | 1.83 |
+| fast | high | 2.52 | 2.55 | 4.62 | 2.38 | 1.33 | 2.37 |
 
 ## Integration rules
 
-Node 0 of every bench is the chip's ground plane. Each cell's emitter return leaves the core through its own exit: cell A's return sheet lands along the core's top edge (gnd_a) and cell B's along its bottom edge (gnd_b). The plane must be solid under both edges and reach each pin directly, with no path that the two returns share. The RF ports, the hybrids, the terminations and the matching's shunt parts reach the same plane.
+Node 0 of every bench is the chip's ground plane. Each cell's emitter return leaves the core through its own exit: cell A's return sheet lands along the core's top edge (gnd_a) and cell B's along its bottom edge (gnd_b). The plane must be solid under both edges and reach each pin directly, with no path that the two returns share. The RF ports, the hybrids, the terminations, the matching's shunt parts and the supply decoupling reach the same plane beside each edge.
+
+The vdd pin was shown stable, at every corner and code, fed through a 1 nH bond wire to a 150 fF pad with nothing else at the pin, through the same bond wire with 20 pF (10 pH, 0.2 ohm) at the pin, and through 20 pH and 0.1 ohm of wiring from an ideal source (Supply at the pin). The first and third hold nothing at the pin beyond the driver's own decoupling. Other supplies were not simulated.
 
 The two cells' emitter currents run 90 deg apart, so an inductance common to both returns adds resistance to one cell's emitter and takes it from the other's. The table shows what a shared path costs. Each point adds the inductance between both return landings and vss in a copy of arl_driver (`make common-return`, python/arl/common_return.py, extracted core with the wiring model, typical). S21 is at each range's centre, and imbalance and phase error are the worst over the range at the cell inputs.
 
 | common inductance (pH) | S21 28.5 GHz, 001 (dB) | imbalance 27 to 30 GHz (dB) | S21 32.5 GHz, 101 (dB) | imbalance 31 to 34 GHz (dB) | phase error, worse range (deg) |
 |---|---|---|---|---|---|
-| 0 | 8.95 | 1.64 | 9.56 | 1.63 | 20.71 |
-| 1 | 8.77 | 1.92 | 9.41 | 1.38 | 20.64 |
-| 2 | 8.61 | 2.18 | 9.28 | 1.40 | 20.66 |
-| 5 | 8.22 | 2.84 | 8.95 | 2.05 | 20.99 |
+| 0 | 9.00 | 0.54 | 8.92 | 1.28 | 7.70 |
+| 1 | 9.03 | 0.57 | 8.98 | 1.07 | 6.93 |
+| 2 | 9.06 | 0.64 | 9.03 | 0.80 | 6.43 |
+| 5 | 9.14 | 1.01 | 9.00 | 0.43 | 8.41 |
 
 ## Feeds and returns
 
@@ -90,12 +113,14 @@ Capacitance-only extraction sees no R or L in the core's wiring. `make returns` 
 | out_a | 41.5 | 0.817 | 0.817 to 0.817 | 40.5 to 42.6 |
 | gnd_a | 11.9 | 0.094 | 0.094 to 0.094 | 10.8 to 12.6 |
 | shield_a | 65.7 | 3.168 | 3.168 to 3.168 | 65.7 to 65.7 |
-| shunt_a | 59.4 | 0.102 | 0.102 to 0.102 | 59.4 to 59.4 |
+| shunt_a | 2.4 | 0.011 | 0.011 to 0.011 | 2.4 to 2.4 |
+| decap_a | 5.5 | 0.007 | 0.007 to 0.007 | 5.5 to 5.5 |
 | in_b | 41.0 | 0.882 | 0.882 to 0.882 | 39.7 to 42.3 |
 | out_b | 41.5 | 0.815 | 0.815 to 0.815 | 40.6 to 42.5 |
 | gnd_b | 12.0 | 0.094 | 0.094 to 0.094 | 11.1 to 12.7 |
 | shield_b | 65.7 | 3.168 | 3.168 to 3.168 | 65.7 to 65.7 |
-| shunt_b | 59.4 | 0.102 | 0.102 to 0.102 | 59.4 to 59.4 |
+| shunt_b | 2.4 | 0.011 | 0.011 to 0.011 | 2.4 to 2.4 |
+| decap_b | 5.5 | 0.007 | 0.007 to 0.007 | 5.5 to 5.5 |
 
 The largest partial mutual inductance between the two cells' nets is -9.93 pH (shield_a and shield_b). Partial pairs are for diagnosis only: the coupling rows weigh them by the branch currents of a driver simulation. The model holds every pair above 0.05 pH as a K element, so the rows above include it.
 
@@ -110,30 +135,30 @@ Every row of both configurations is listed with its worst figure over the corner
 
 | row | limit | worst | at | status | from | run |
 |---|---|---|---|---|---|---|
-| S21 at 28.5 GHz, low range, nominal code | at least 6 dB | 6.84 dB | slow | met | extracted | `signoff run signoff/arlbalanced.toml` |
-| S21 at 32.5 GHz, high range, nominal code | at least 6 dB | 7.59 dB | slow | met | extracted | `signoff run signoff/arlbalanced.toml` |
-| S21 spread over 27 to 30 GHz | at most 1.5 dB | 0.72 dB | slow | met | extracted | `signoff run signoff/arlbalanced.toml` |
-| S21 spread over 31 to 34 GHz | at most 1.5 dB | 0.70 dB | slow_cold | met | extracted | `signoff run signoff/arlbalanced.toml` |
-| worst S11 over 27 to 30 GHz | at most -10 dB | -13.61 dB | fast | met | extracted | `signoff run signoff/arlbalanced.toml` |
-| worst S11 over 31 to 34 GHz | at most -10 dB | -12.45 dB | fast | met | extracted | `signoff run signoff/arlbalanced.toml` |
-| worst distance of the cell-input phase difference from 90 deg, 27 to 30 GHz | at most 8 deg | 8.18 deg | fast | missed | extracted | `signoff run signoff/arlbalanced.toml` |
-| worst distance of the cell-input phase difference from 90 deg, 31 to 34 GHz | at most 8 deg | 29.26 deg | fast | missed | extracted | `signoff run signoff/arlbalanced.toml` |
-| worst cell-input amplitude imbalance, 27 to 30 GHz | at most 1 dB | 2.13 dB | fast | missed | extracted | `signoff run signoff/arlbalanced.toml` |
-| worst cell-input amplitude imbalance, 31 to 34 GHz | at most 1 dB | 2.16 dB | fast | missed | extracted | `signoff run signoff/arlbalanced.toml` |
-| sigma of the gain difference between the two cells at 28.5 GHz | at most 0.3 dB | 0.19 dB | typical, sigma of 30 samples | met | extracted | `signoff run signoff/arlbalanced.toml` |
-| sigma of the gain difference between the two cells at 32.5 GHz | at most 0.3 dB | 0.034 dB | typical, sigma of 30 samples | met | extracted | `signoff run signoff/arlbalanced.toml` |
-| least Rollett K over 1 to 60 GHz and all eight codes | at least 1 | 2.77 | fast | met | extracted | `signoff run signoff/arlbalanced.toml` |
-| greatest \|delta\| over 1 to 60 GHz and all eight codes | at most 1 | 0.68 | fast | met | extracted | `signoff run signoff/arlbalanced.toml` |
-| power from the 1.2 V supply and the bias reference, idle | at most 30 mW | 22.29 mW | typical | met | extracted | `signoff run signoff/arlbalanced.toml` |
-| tone gain in each range after the logic loads its nominal code | at least 6 dB | 8.91 dB | typical | met | extracted | `signoff run signoff/arlbalanced.toml` |
-| tone gain in each range after the logic loads its nominal code | at least 6 dB | 6.80 dB | slow | met | extracted | `signoff run signoff/arlbalanced.toml` |
-| centre-band gain of the Verilog-A model against the transistors | at most 0.7 dB | 0.43 dB | slow | met | model | `signoff run signoff/arlbalanced.toml` |
+| S21 at 28.5 GHz, low range, nominal code | at least 6 dB | 7.05 dB | slow | met | extracted | `signoff run signoff/arlbalanced.toml` |
+| S21 at 32.5 GHz, high range, nominal code | at least 6 dB | 7.09 dB | slow | met | extracted | `signoff run signoff/arlbalanced.toml` |
+| S21 spread over 27 to 30 GHz | at most 1.5 dB | 0.19 dB | slow | met | extracted | `signoff run signoff/arlbalanced.toml` |
+| S21 spread over 31 to 34 GHz | at most 1.5 dB | 0.96 dB | slow_cold | met | extracted | `signoff run signoff/arlbalanced.toml` |
+| worst S11 over 27 to 30 GHz | at most -10 dB | -14.21 dB | slow | met | extracted | `signoff run signoff/arlbalanced.toml` |
+| worst S11 over 31 to 34 GHz | at most -10 dB | -12.40 dB | slow | met | extracted | `signoff run signoff/arlbalanced.toml` |
+| worst distance of the cell-input phase difference from 90 deg, 27 to 30 GHz | at most 8 deg | 5.46 deg | fast | met | extracted | `signoff run signoff/arlbalanced.toml` |
+| worst distance of the cell-input phase difference from 90 deg, 31 to 34 GHz | at most 8 deg | 9.72 deg | fast | missed | extracted | `signoff run signoff/arlbalanced.toml` |
+| worst cell-input amplitude imbalance, 27 to 30 GHz | at most 1 dB | 0.59 dB | slow_cold | met | extracted | `signoff run signoff/arlbalanced.toml` |
+| worst cell-input amplitude imbalance, 31 to 34 GHz | at most 1 dB | 1.82 dB | fast | missed | extracted | `signoff run signoff/arlbalanced.toml` |
+| sigma of the gain difference between the two cells at 28.5 GHz | at most 0.3 dB | 0.13 dB | typical, sigma of 30 samples | met | extracted | `signoff run signoff/arlbalanced.toml` |
+| sigma of the gain difference between the two cells at 32.5 GHz | at most 0.3 dB | 0.028 dB | typical, sigma of 30 samples | met | extracted | `signoff run signoff/arlbalanced.toml` |
+| least Rollett K over 1 to 60 GHz and all eight codes | at least 1 | 2.86 | fast | met | extracted | `signoff run signoff/arlbalanced.toml` |
+| greatest \|delta\| over 1 to 60 GHz and all eight codes | at most 1 | 0.70 | fast | met | extracted | `signoff run signoff/arlbalanced.toml` |
+| power from the 1.2 V supply and the bias reference, idle | at most 30 mW | 22.65 mW | typical | met | extracted | `signoff run signoff/arlbalanced.toml` |
+| tone gain in each range after the logic loads its nominal code | at least 6 dB | 8.84 dB | typical | met | extracted | `signoff run signoff/arlbalanced.toml` |
+| tone gain in each range after the logic loads its nominal code | at least 6 dB | 7.01 dB | slow | met | extracted | `signoff run signoff/arlbalanced.toml` |
+| centre-band gain of the Verilog-A model against the transistors | at most 0.7 dB | 0.15 dB | slow | met | model | `signoff run signoff/arlbalanced.toml` |
 | failed checks of the self-checking bench and the reset test | at most 0 | 0 | typical | met | RTL, Icarus | `signoff run signoff/arlbalanced.toml` |
 | outputs unknown after reset | at most 0 | 0 | typical | met | RTL, Icarus | `signoff run signoff/arlbalanced.toml` |
 | worst setup slack over the slow and fast corners, 5% derate | at least 0 ns | 5.10 ns | typical | met | routed, OpenROAD | `signoff run signoff/arlbalanced.toml` |
 | worst hold slack over the slow and fast corners, 5% derate | at least 0 ns | 0.12 ns | typical | met | routed, OpenROAD | `signoff run signoff/arlbalanced.toml` |
 | violations left after detailed routing | at most 0 | 0 | typical | met | routed, OpenROAD | `signoff run signoff/arlbalanced.toml` |
-| output 1 dB compression point, from the model (stretch) | at least 2 dBm | 4.90 dBm | slow | met | model | `signoff run signoff/arlbalanced.toml` |
+| output 1 dB compression point, from the model (stretch) | at least 2 dBm | 5.14 dBm | slow, code 101, 32.5 GHz (model); 4.03 dBm at 28.5 GHz, slow, on transistors (drive bench, extracted) | met | model | `signoff run signoff/arlbalanced.toml` |
 | insertion loss of the input hybrid beyond the 3 dB split, worst centre (stretch) | at most 2 dB | 1.10 dB | slow | met | extracted | `signoff run signoff/arlbalanced.toml` |
 | insertion loss of the output hybrid beyond the 3 dB split, worst centre (stretch) | at most 2 dB | 1.10 dB | slow | met | extracted | `signoff run signoff/arlbalanced.toml` |
 | equal-split frequency of the hybrid at code 001 (project's own) | 28 to 29 GHz | 28.74 GHz | slow | met | extracted | `signoff run signoff/arlbalanced.toml` |
@@ -151,36 +176,47 @@ Every row of both configurations is listed with its worst figure over the corner
 | output hybrid into 50 ohm, largest distance of the through to coupled phase from 90 deg, 31 to 34 GHz at code 101 (project's own) | at most 2 deg | 2.18 deg | fast | missed | extracted | `signoff run signoff/arlbalanced.toml` |
 | output hybrid into 50 ohm, largest amplitude difference of the through and coupled ports, 31 to 34 GHz at code 101 (project's own) | at most 0.35 dB | 0.31 dB | fast | met | extracted | `signoff run signoff/arlbalanced.toml` |
 | return loss of the isolated-port termination arl_term, worst over 27 to 34 GHz (project's own) | at least 20 dB | 26.06 dB | fast | met | extracted | `signoff run signoff/arlbalanced.toml` |
-| vdd less the iref pin's voltage, idle after a supply ramp (project's own) | at least 0.25 V | 0.44 V | slow | met | extracted | `signoff run signoff/arlbalanced.toml` |
-| largest error of the delivered reference current and of each cell's current against an ideal 0.3 mA reference (project's own) | at most 5 % | 0.87 % | slow | met | extracted | `signoff run signoff/arlbalanced.toml` |
-| worst induced coupling from the other cell over a cell's feeds and return, 27, 28.5 and 30 GHz at code 001 (project's own) | at most 1 pH | 3.91 pH | slow | missed | extracted | `signoff run signoff/arlbalanced.toml` |
-| worst induced coupling from the other cell over a cell's feeds and return, 31, 32.5 and 34 GHz at code 101 (project's own) | at most 1 pH | 9.41 pH | slow | missed | extracted | `signoff run signoff/arlbalanced.toml` |
-| worst product of one cell's S21, the output hybrid's through-to-coupled transfer and the other cell's S12, 27 to 30 GHz at code 001 (project's own) | at most -34 dB | -31.56 dB | slow_cold | missed | extracted | `signoff run signoff/arlbalanced.toml` |
-| worst product of one cell's S21, the output hybrid's through-to-coupled transfer and the other cell's S12, 31 to 34 GHz at code 101 (project's own) | at most -34 dB | -28.21 dB | fast | missed | extracted | `signoff run signoff/arlbalanced.toml` |
+| vdd less the iref pin's voltage, idle after a supply ramp (project's own) | at least 0.25 V | 0.49 V | slow | met | extracted | `signoff run signoff/arlbalanced.toml` |
+| largest error of the delivered reference current and of each cell's current against an ideal 0.3 mA reference (project's own) | at most 5 % | 0.58 % | slow | met | extracted | `signoff run signoff/arlbalanced.toml` |
+| worst induced coupling from the other cell over a cell's feeds and return, 27, 28.5 and 30 GHz at code 001 (project's own) | at most 1 pH | 2.75 pH | fast | missed | extracted | `signoff run signoff/arlbalanced.toml` |
+| worst induced coupling from the other cell over a cell's feeds and return, 31, 32.5 and 34 GHz at code 101 (project's own) | at most 1 pH | 6.47 pH | slow | missed | extracted | `signoff run signoff/arlbalanced.toml` |
+| worst product of one cell's S21, the output hybrid's through-to-coupled transfer and the other cell's S12, 27 to 30 GHz at code 001 (project's own) | at most -34 dB | -32.33 dB | slow_cold | missed | extracted | `signoff run signoff/arlbalanced.toml` |
+| worst product of one cell's S21, the output hybrid's through-to-coupled transfer and the other cell's S12, 31 to 34 GHz at code 101 (project's own) | at most -34 dB | -29.24 dB | fast | missed | extracted | `signoff run signoff/arlbalanced.toml` |
 | vdd less the base line (M2's drain), idle after a supply ramp (project's own) | at least 0.1 V | 0.11 V | slow_cold | met | extracted | `signoff run signoff/arlbalanced.toml` |
-| change of each cell's average current under drive against its idle value, worse cell and range (project's own) | at least -5 % | -1.53 % | slow_cold | met | extracted | `signoff run signoff/arlbalanced.toml` |
-| vdd less the iref pin's highest voltage under drive, worse range (project's own) | at least 0.25 V | 0.25 V | slow | met | extracted | `signoff run signoff/arlbalanced.toml` |
+| change of each cell's average current under drive against its idle value, worse cell and range (project's own) | at least -5 % | -2.03 % | slow_cold | met | extracted | `signoff run signoff/arlbalanced.toml` |
+| vdd less the iref pin's highest voltage under drive, worse range (project's own) | at least 0.25 V | 0.28 V | slow | met | extracted | `signoff run signoff/arlbalanced.toml` |
 | vdd less the base line's highest voltage under drive, so the pass device stays saturated, worse range (project's own) | at least 0.1 V | 0.11 V | slow_cold | met | extracted | `signoff run signoff/arlbalanced.toml` |
-| least Rollett K of one core cell with its matching in 50 ohm, the other terminated, 1 to 60 GHz | at least 1 | 1.52 | fast | met | extracted | `signoff run signoff/arl_core.toml` |
-| greatest \|delta\| of one core cell with its matching in 50 ohm, the other terminated, 1 to 60 GHz | at most 1 | 0.85 | fast | met | extracted | `signoff run signoff/arl_core.toml` |
+| peak-to-peak ring at rf_out 3.5 to 4 ns after the kick, worst of codes 001, 101 and 111, 1 nH and 0.3 ohm bond wire to a 150 fF pad (project's own) | at most 1 mV | 2.7e-05 mV | slow | met | extracted | `signoff run signoff/arlbalanced.toml` |
+| the ring's peak-to-peak 3.5 to 4 ns after the kick over that of 3 to 3.5 ns, worst code, 1 nH and 0.3 ohm bond wire to a 150 fF pad (project's own) | at most 1 | 0.44 | typical | met | extracted | `signoff run signoff/arlbalanced.toml` |
+| least Rollett K from 1 to 60 GHz over all eight codes, 1 nH and 0.3 ohm bond wire to a 150 fF pad (project's own) | at least 1 | 2.86 | fast | met | extracted | `signoff run signoff/arlbalanced.toml` |
+| largest abs(delta) from 1 to 60 GHz over all eight codes, 1 nH and 0.3 ohm bond wire to a 150 fF pad (project's own) | at most 1 | 0.69 | fast | met | extracted | `signoff run signoff/arlbalanced.toml` |
+| peak-to-peak ring at rf_out 3.5 to 4 ns after the kick, worst of codes 001, 101 and 111, the bond wire with 20 pF of 10 pH and 0.2 ohm at the pin (project's own) | at most 1 mV | 8.4e-05 mV | slow | met | extracted | `signoff run signoff/arlbalanced.toml` |
+| the ring's peak-to-peak 3.5 to 4 ns after the kick over that of 3 to 3.5 ns, worst code, the bond wire with 20 pF of 10 pH and 0.2 ohm at the pin (project's own) | at most 1 | 0.91 | slow | met | extracted | `signoff run signoff/arlbalanced.toml` |
+| least Rollett K from 1 to 60 GHz over all eight codes, the bond wire with 20 pF of 10 pH and 0.2 ohm at the pin (project's own) | at least 1 | 3.06 | fast | met | extracted | `signoff run signoff/arlbalanced.toml` |
+| largest abs(delta) from 1 to 60 GHz over all eight codes, the bond wire with 20 pF of 10 pH and 0.2 ohm at the pin (project's own) | at most 1 | 0.69 | fast | met | extracted | `signoff run signoff/arlbalanced.toml` |
+| peak-to-peak ring at rf_out 3.5 to 4 ns after the kick, worst of codes 001, 101 and 111, 20 pH and 0.1 ohm of wiring from an ideal source (project's own) | at most 1 mV | 2.7e-08 mV | fast | met | extracted | `signoff run signoff/arlbalanced.toml` |
+| the ring's peak-to-peak 3.5 to 4 ns after the kick over that of 3 to 3.5 ns, worst code, 20 pH and 0.1 ohm of wiring from an ideal source (project's own) | at most 1 | 0.74 | slow_cold | met | extracted | `signoff run signoff/arlbalanced.toml` |
+| least Rollett K from 1 to 60 GHz over all eight codes, 20 pH and 0.1 ohm of wiring from an ideal source (project's own) | at least 1 | 2.96 | fast | met | extracted | `signoff run signoff/arlbalanced.toml` |
+| largest abs(delta) from 1 to 60 GHz over all eight codes, 20 pH and 0.1 ohm of wiring from an ideal source (project's own) | at most 1 | 0.70 | fast | met | extracted | `signoff run signoff/arlbalanced.toml` |
+| least real part of the impedance into the vdd pin from 1 to 60 GHz over all eight codes (project's own) | at least 0 ohm | 0.95 ohm | fast | met | extracted | `signoff run signoff/arlbalanced.toml` |
+| least Rollett K of one core cell with its matching in 50 ohm, the other terminated, 1 to 60 GHz | at least 1 | 2.15 | fast | met | extracted | `signoff run signoff/arl_core.toml` |
+| greatest \|delta\| of one core cell with its matching in 50 ohm, the other terminated, 1 to 60 GHz | at most 1 | 0.87 | fast | met | extracted | `signoff run signoff/arl_core.toml` |
 | wiring capacitance on cell A's base net in the extraction (project's own) | at most 100 fF | 169.99 fF | typical | missed | extracted | `signoff run signoff/arl_core.toml` |
 | wiring capacitance on cell B's base net in the extraction (project's own) | at most 100 fF | 146.94 fF | typical | missed | extracted | `signoff run signoff/arl_core.toml` |
 | difference of the two cells' base wiring in the extraction (project's own) | at most 1.5 fF | 23.05 fF | typical | missed | extracted | `signoff run signoff/arl_core.toml` |
-| S21 at 34 GHz of the weaker cell with its matching between 50 ohm ports (project's own) | at least 10.5 dB | 10.99 dB | typical | met | extracted | `signoff run signoff/arl_core.toml` |
-| S21 at 34 GHz of the weaker cell with its matching between 50 ohm ports, slow (project's own) | at least 8.8 dB | 9.12 dB | slow | met | extracted | `signoff run signoff/arl_core.toml` |
-| worst abs(S11) of either cell at its hybrid port, 27 to 30 GHz (project's own) | at most 0.25 | 0.29 | fast | missed | extracted | `signoff run signoff/arl_core.toml` |
-| worst abs(S11) of either cell at its hybrid port, 31 to 34 GHz (project's own) | at most 0.25 | 0.14 | fast | met | extracted | `signoff run signoff/arl_core.toml` |
-| worst abs(S21 S12) of either cell, 27 to 30 GHz: its share of the -34 dB output path with the output hybrid at its -23 dB isolation (project's own) | at most -11 dB | -11.85 dB | fast | met | extracted | `signoff run signoff/arl_core.toml` |
-| worst abs(S21 S12) of either cell, 31 to 34 GHz: its share of the -34 dB output path with the output hybrid at its -23 dB isolation (project's own) | at most -11 dB | -11.89 dB | fast | met | extracted | `signoff run signoff/arl_core.toml` |
+| S21 at 34 GHz of the weaker cell with its matching between 50 ohm ports (project's own) | at least 10.5 dB | 10.62 dB | typical | met | extracted | `signoff run signoff/arl_core.toml` |
+| S21 at 34 GHz of the weaker cell with its matching between 50 ohm ports, slow (project's own) | at least 8.8 dB | 8.87 dB | slow | met | extracted | `signoff run signoff/arl_core.toml` |
+| worst abs(S11) of either cell at its hybrid port, 27 to 30 GHz (project's own) | at most 0.25 | 0.24 | fast | met | extracted | `signoff run signoff/arl_core.toml` |
+| worst abs(S11) of either cell at its hybrid port, 31 to 34 GHz (project's own) | at most 0.25 | 0.13 | fast | met | extracted | `signoff run signoff/arl_core.toml` |
+| worst abs(S21 S12) of either cell, 27 to 30 GHz: its share of the -34 dB output path with the output hybrid at its -23 dB isolation (project's own) | at most -11 dB | -12.57 dB | fast | met | extracted | `signoff run signoff/arl_core.toml` |
+| worst abs(S21 S12) of either cell, 31 to 34 GHz: its share of the -34 dB output path with the output hybrid at its -23 dB isolation (project's own) | at most -11 dB | -12.92 dB | fast | met | extracted | `signoff run signoff/arl_core.toml` |
 
 The rows cell_match_low and cell_match_high come from 30 fixed-seed mismatch samples at typical alone. A stretch row gates nothing.
 
 These rows miss their limits:
 
-- phase_low (arlbalanced): 8.18 deg at fast, 8.18 deg at fast (5.55 to 8.18 over the corners) with the new cell and its T input match, met at typical, slow and slow_cold; missed after the three retunes of the old matching and the collector-feed and DC-block grid on the new cell (doc/failures.md, "Quadrature on the new cell"). The cross-cell coupling (3.3 to 3.9 pH, coupling row) and the output path (-31.6 to -32.2 dB against -34 dB) are the causes: with the cross-cell K elements taken out and the output hybrid replaced by 50 ohm, a copy of the deck reads 4.79 deg at fast.
-- phase_high (arlbalanced): 29.26 deg at fast, 29.26 deg at fast (15.42 to 29.26 over the corners) with the new cell; the best point of the collector-feed grid that keeps the spread row (130 pH) read 23.35 deg, and feeds of 175 to 200 pH reach 4.5 to 10.7 deg but put the high range's spread at 1.57 to 1.85 dB against 1.5 dB (doc/failures.md, "Quadrature on the new cell"). Without the cross-cell K elements the same deck reads 10.87 deg at fast, and 0.88 deg with the output hybrid replaced by 50 ohm as well: the coupling (6.8 to 9.4 pH) and the output path (-28.2 dB) are the causes.
-- imbalance_low (arlbalanced): 2.13 dB at fast, 2.13 dB at fast (1.34 to 2.13 over the corners) with the new cell; the grid's best admissible point read 1.49 dB at fast (doc/failures.md, "Quadrature on the new cell"). Without the cross-cell K elements 1.13 dB at fast, and 0.42 dB with the output hybrid replaced by 50 ohm as well.
-- imbalance_high (arlbalanced): 2.16 dB at fast, 2.16 dB at fast (1.30 to 2.16 over the corners) with the new cell, against 4.43 dB with the old; the grid's points read 2.05 to 3.25 dB at fast (doc/failures.md, "Quadrature on the new cell"). Without the cross-cell K elements 0.70 dB at fast: the coupling (6.8 to 9.4 pH in the high range) is the cause.
+- phase_high (arlbalanced): 9.72 deg at fast, 9.72 deg at fast (6.10 to 9.72 over the corners, met at typical, slow and slow_cold) with the feeds on their own decoupling and the matching retuned (doc/failures.md, "The input match leaned on the ideal supply"); 29.26 deg before. The cross-cell coupling (4.6 to 6.5 pH in the high range, coupling row) and the output path (-29.2 to -30.7 dB against -34 dB) are the causes named in doc/failures.md, "Quadrature on the new cell".
+- imbalance_high (arlbalanced): 1.82 dB at fast, 1.82 dB at fast (0.91 to 1.82 over the corners, met at slow only) with the same design, against 2.16 dB before; the coupling (4.6 to 6.5 pH) and the output path through the output hybrid are the causes (doc/failures.md, "Quadrature on the new cell").
 - isolation_in_low (arlbalanced): -18.76 dB at slow, missed after three recorded attempts (doc/failures.md, "Hybrids that isolate"): -18.76 dB at slow (-19.66 to -18.76 over the corners) with the kept coupler and banks; the best attempt, a coupler refitted for isolation with smaller fine strips, read -21.11 dB at typical and -20.33 dB at slow. Every strip that is not grounded loads the even mode through its substrate capacitance, so the even node holds about twice what equal modal phase allows; the strips' substrate share is the lever.
 - isolation_in_high (arlbalanced): -15.52 dB at fast, missed after the same three attempts: -15.52 dB at fast (-15.86 to -15.52 over the corners) with the kept design; the best attempt read -17.05 dB at typical and -16.96 dB at slow. A capacitor at each pair's shared node, sized for equal modal phase of each bit's change, made it worse (-15.98 dB against -16.38 dB at typical on the schematic).
 - isolation_out_low (arlbalanced): -18.76 dB at slow, missed after the same three attempts: the output hybrid is the same circuit on the mirrored bank and reads as the input hybrid, -18.76 dB at slow (-19.66 to -18.76 over the corners).
@@ -189,14 +225,13 @@ These rows miss their limits:
 - split_phase_in_high (arlbalanced): 2.18 deg at fast, missed at fast only: 2.18 deg (1.22 to 2.18 over the corners, 1.77 deg at typical) with the kept design; the refitted coupler of the second attempt read 0.46 deg at typical and 0.28 deg at slow, but was not kept because it narrows the fine steps and misses the isolation rows.
 - split_amp_out_low (arlbalanced): 0.44 dB at slow, missed: 0.44 dB at slow (0.36 to 0.44 over the corners), as the input hybrid.
 - split_phase_out_high (arlbalanced): 2.18 deg at fast, missed at fast only: 2.18 deg (1.22 to 2.18 over the corners), as the input hybrid.
-- coupling_low (arlbalanced): 3.91 pH at slow, 3.28 to 3.91 pH over the corners (worst cell A's return, slow) with the new cell on the ABBA core: each cell's feeds carry a net current that returns through the core's single vss port, which no branch of the model holds, so no grouping drawn with one port per cell net came under 6 pH on the old cell; the folded cross-quad that reads 1.7 and 2.4 pH needs two ports a cell net (doc/failures.md, "Core in bundles").
-- coupling_high (arlbalanced): 9.41 pH at slow, 6.83 to 9.41 pH over the corners (worst cell A's return, slow) with the new cell on the same core, for the same cause.
-- output_path_low (arlbalanced): -31.56 dB at slow_cold, -31.56 to -32.17 dB over the corners: the output hybrid's through-to-coupled leakage of -19 dB (isolation rows) times the cells' forward and reverse transfer; the cells' own share (cell_reverse rows) is met, so the hybrid's isolation is the lever (doc/failures.md, "Hybrids that isolate").
-- output_path_high (arlbalanced): -28.21 dB at fast, -28.21 to -29.85 dB over the corners, with the output hybrid's -15.5 dB through-to-coupled leakage, for the same cause.
+- coupling_low (arlbalanced): 2.75 pH at fast, 2.44 to 2.75 pH over the corners (worst cell A's base feed, fast) with the feeds on their own decoupling: each cell's feeds carry a net current that returns through the core's single vss port, which no branch of the model holds, so no grouping drawn with one port per cell net came under 6 pH on the old cell; the folded cross-quad that reads 1.7 and 2.4 pH needs two ports a cell net (doc/failures.md, "Core in bundles").
+- coupling_high (arlbalanced): 6.47 pH at slow, 4.62 to 6.47 pH over the corners (worst cell A's return, slow) on the same core, for the same cause.
+- output_path_low (arlbalanced): -32.33 dB at slow_cold, -32.33 to -32.74 dB over the corners: the output hybrid's through-to-coupled leakage of -19 dB (isolation rows) times the cells' forward and reverse transfer; the cells' own share (cell_reverse rows) is met, so the hybrid's isolation is the lever (doc/failures.md, "Hybrids that isolate").
+- output_path_high (arlbalanced): -29.24 dB at fast, -29.24 to -30.70 dB over the corners, with the output hybrid's -15.5 dB through-to-coupled leakage, for the same cause.
 - base_wiring_a (arl_core): 169.99 fF at typical, 170.0 fF on cell A's base net in the extraction of the ABBA core, whose base trees carry about 1300 um2 of Metal2 and Metal3 to meet 1 ohm of port R (doc/failures.md, "Core in bundles").
 - base_wiring_b (arl_core): 146.94 fF at typical, 146.9 fF on cell B's base net in the same extraction.
 - base_wiring_difference (arl_core): 23.05 fF at typical, 23.1 fF between the two bases in the same extraction: ABBA gives cell A the outer pair of each group of four, whose leaf arms are 19.55 um long against cell B's 3.65 um.
-- gamma_low (arl_core): 0.29 at fast, 0.263 to 0.287 over the corners (cell B, worst at fast) on the wiring model with each cell's shield and matching ground run; the same matching read 0.187 to 0.229 on the model without them, on which its three recorded fits were made (doc/failures.md, "Cell gain and match").
 
 ## Curves
 
@@ -216,7 +251,7 @@ The hybrid alone at the nominal codes, typical: through (S21) and coupled (S31) 
 
 ![stability](plots/stability.png)
 
-Rollett K and mu from 1 to 60 GHz, every code at typical in colour and the nominal codes at the other corners in grey (extracted). The least K over these sets is 2.90 (code 111, typical, 31.25 GHz). The least mu is 1.006 (code 111, typical, 1 GHz), where |S11| is 0.688 and |S22| is 0.994. scikit-rf 2.3.0 gives K but not mu, so mu is computed in python/arl/sparams.py by the Edwards-Sinsky formula. The specification's stability rows, on all eight codes at every corner, are those of the results table.
+Rollett K and mu from 1 to 60 GHz, every code at typical in colour and the nominal codes at the other corners in grey (extracted). The least K over these sets is 3.00 (code 101, fast, 28 GHz). The least mu is 1.015 (code 111, typical, 1 GHz), where |S11| is 0.704 and |S22| is 0.986. scikit-rf 2.3.0 gives K but not mu, so mu is computed in python/arl/sparams.py by the Edwards-Sinsky formula. The specification's stability rows, on all eight codes at every corner, are those of the results table.
 
 ![model against the transistors](plots/model_curves.png)
 
@@ -243,29 +278,29 @@ Frequency rises with the code. The crossover is the equal-split frequency of the
 
 ## What the tuning buys
 
-The driver's S21 is broadband. At typical it stays above -2.03 dB at code 001 and -2.42 dB at code 101 from 20 to 34 GHz (extracted), so the wrong code still gives gain in either range. The tuning's worth is in the quadrature at the cell inputs and in the power that the isolated-port terminations absorb.
+The driver's S21 is broadband. At typical it stays above 1.80 dB at code 001 and 1.40 dB at code 101 from 20 to 34 GHz (extracted), so the wrong code still gives gain in either range. The tuning's worth is in the quadrature at the cell inputs and in the power that the isolated-port terminations absorb.
 
 We ran the driver with each nominal code across both ranges, at typical and slow_cold, and read the two cell bases as the quad bench does (phase error from 90 deg and amplitude imbalance of their ratio). The termination shares are the power in the input termination over the available input power, and the power in the output termination over the power delivered to rf_out, both averaged over the range, with each termination taken at 50 ohm. These runs are part of the sets above (python/arl/sparams.py, as `make sparams`, extracted).
 
 | range | corner | code | phase error (deg) | imbalance (dB) | S21 (dB) | input termination (%) | output termination (%) |
 |---|---|---|---|---|---|---|---|
-| 31 to 34 GHz | typical | 101 | 20.71 | 1.63 | 9.16 to 9.63 | 1.1 | 1.1 |
-| 31 to 34 GHz | typical | 001 | 16.79 | 1.49 | 8.50 to 9.17 | 0.3 | 3.3 |
-| 31 to 34 GHz | slow_cold | 101 | 18.78 | 1.64 | 8.46 to 9.16 | 1.9 | 1.3 |
-| 31 to 34 GHz | slow_cold | 001 | 15.32 | 1.32 | 7.81 to 8.69 | 0.8 | 3.8 |
-| 27 to 30 GHz | typical | 001 | 6.43 | 1.64 | 8.44 to 9.16 | 3.4 | 0.6 |
-| 27 to 30 GHz | typical | 101 | 8.42 | 1.06 | 8.60 to 9.51 | 4.7 | 1.0 |
-| 27 to 30 GHz | slow_cold | 001 | 7.15 | 1.56 | 8.22 to 8.73 | 4.7 | 0.7 |
-| 27 to 30 GHz | slow_cold | 101 | 9.30 | 0.97 | 8.38 to 9.11 | 6.8 | 1.0 |
+| 31 to 34 GHz | typical | 101 | 7.70 | 1.28 | 8.43 to 9.22 | 1.0 | 0.6 |
+| 31 to 34 GHz | typical | 001 | 5.37 | 0.35 | 7.83 to 8.76 | 0.4 | 2.7 |
+| 31 to 34 GHz | slow_cold | 101 | 6.86 | 1.02 | 7.80 to 8.76 | 2.2 | 0.7 |
+| 31 to 34 GHz | slow_cold | 001 | 4.75 | 0.44 | 7.21 to 8.29 | 1.2 | 3.1 |
+| 27 to 30 GHz | typical | 001 | 3.78 | 0.54 | 8.87 to 9.00 | 1.7 | 0.5 |
+| 27 to 30 GHz | typical | 101 | 6.13 | 0.47 | 9.12 to 9.34 | 2.0 | 0.7 |
+| 27 to 30 GHz | slow_cold | 001 | 4.10 | 0.59 | 8.49 to 8.63 | 2.8 | 0.5 |
+| 27 to 30 GHz | slow_cold | 101 | 5.42 | 0.46 | 8.80 to 8.95 | 3.7 | 0.8 |
 
 Phase error and imbalance are the worst over the range, and S21 is its least and greatest.
 
-- 31 to 34 GHz, typical: imbalance 1.63 dB at 101 against 1.49 dB at 001, over the specification's 1 dB. Phase error 20.71 deg against 16.79 deg. Output termination 1.1 % against 3.3 %.
-- 31 to 34 GHz, slow_cold: imbalance 1.64 dB at 101 against 1.32 dB at 001, over the specification's 1 dB. Phase error 18.78 deg against 15.32 deg. Output termination 1.3 % against 3.8 %.
-- 27 to 30 GHz, typical: imbalance 1.64 dB at 001 against 1.06 dB at 101, over the specification's 1 dB. Phase error 6.43 deg against 8.42 deg. Output termination 0.6 % against 1.0 %.
-- 27 to 30 GHz, slow_cold: imbalance 1.56 dB at 001 against 0.97 dB at 101. Phase error 7.15 deg against 9.30 deg. Output termination 0.7 % against 1.0 %.
+- 31 to 34 GHz, typical: imbalance 1.28 dB at 101 against 0.35 dB at 001. Phase error 7.70 deg against 5.37 deg. Output termination 0.6 % against 2.7 %.
+- 31 to 34 GHz, slow_cold: imbalance 1.02 dB at 101 against 0.44 dB at 001. Phase error 6.86 deg against 4.75 deg. Output termination 0.7 % against 3.1 %.
+- 27 to 30 GHz, typical: imbalance 0.54 dB at 001 against 0.47 dB at 101. Phase error 3.78 deg against 6.13 deg. Output termination 0.5 % against 0.7 %.
+- 27 to 30 GHz, slow_cold: imbalance 0.59 dB at 001 against 0.46 dB at 101. Phase error 4.10 deg against 5.42 deg. Output termination 0.5 % against 0.8 %.
 
-The nominal code gives the lower output termination share in every case. The other range's code would miss the 1 dB imbalance limit in 3 of the 4 cases. The imbalance is not lower at the nominal code in 4 of the 4 cases (31 to 34 GHz at typical, 31 to 34 GHz at slow_cold, 27 to 30 GHz at typical, 27 to 30 GHz at slow_cold). The phase error is not lower at the nominal code in 2 of the 4 cases (31 to 34 GHz at typical, 31 to 34 GHz at slow_cold). The input termination share is not lower at the nominal code in 2 of the 4 cases (31 to 34 GHz at typical, 31 to 34 GHz at slow_cold).
+The nominal code gives the lower output termination share in every case. The other range's code would miss the 1 dB imbalance limit in 0 of the 4 cases. The imbalance is not lower at the nominal code in 4 of the 4 cases (31 to 34 GHz at typical, 31 to 34 GHz at slow_cold, 27 to 30 GHz at typical, 27 to 30 GHz at slow_cold). The phase error is not lower at the nominal code in 2 of the 4 cases (31 to 34 GHz at typical, 31 to 34 GHz at slow_cold). The input termination share is not lower at the nominal code in 2 of the 4 cases (31 to 34 GHz at typical, 31 to 34 GHz at slow_cold).
 
 ![tuning](plots/tuning.png)
 
