@@ -44,8 +44,7 @@ let supply = v(source)
 set supply = "$&supply"
 
 * STABILITY
-* An operating point that starts from the last code's can fail at slow, so
-* each code starts again from the netlist.
+* Each code starts from the netlist, as in the kick loop below.
 foreach network 1 2 3
   set k_least = 1e9
   set delta_most = 0
@@ -83,7 +82,9 @@ end
 
 * KICK
 * The ring is read 3.5 to 4 ns after the kick, and its growth is its
-* peak-to-peak there over that of the half nanosecond before.
+* peak-to-peak there over that of the half nanosecond before. A run that
+* ends in a ring leaves the next operating point no start, so each code
+* starts again from the netlist.
 foreach network 1 2 3
   set ring_most = 0
   set growth_most = 0

@@ -556,7 +556,7 @@ def netlist(figures, mutual):
         "* equally over the eight fingers, of each emitter return, of each cell's",
         "* vss shield (a loop closed on vss at both ends), of the ground run of its",
         "* matching shunts (shunt_a, shunt_b) and of its supply decoupling's plate",
-        "* (decap_a, decap_b) to the return's landing, with a K element for every",
+        "* (decap_a, decap_b) to the plane under its edge, with a K element for every",
         f"* pair whose mutual exceeds {MUTUAL_NETLISTED * 1e12:.2f} pH.",
     ]
     ends = {"in_a": ("in_a", "pin_in_a"), "in_b": ("in_b", "pin_in_b"),
